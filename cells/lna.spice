@@ -1,0 +1,17 @@
+* lna: the IP. lna_core with the five external inductors (cells/ind_q8.spice), M1's estimated
+* gate resistance RG1, and, until the core is drawn, the estimated wire loads (cells/lna_wires.spice).
+* A bench includes cells/ind_q8.spice, cells/lna_wires.spice, cells/lna_core.spice and this file.
+*
+* RG1 (DR-4): the kit's nfet_01v8 has rgatemod = 0, so M1's poly gate resistance is added here as a
+* noisy resistor: RG1 = Rsh*Wf/(k*nf*L) = 48.2*2/(3*81*0.15) = 2.6 ohm, for 2 um fingers contacted
+* at one end (k = 3), 81 fingers, L = 0.15 um; the sizing report gives its effect on the noise measure.
+.subckt lna rfin rfout iref en vdd vss
+RG1  rfin ng  2.6
+XLG1 ng   in  ind_q8 l=7.5n
+XLS1 s1   vss ind_q8 l=1.6n
+XLD1 vdd  d1  ind_q8 l=6n
+XLS2 s2   vss ind_q8 l=0.8n
+XLD2 vdd  d2  ind_q8 l=6n
+Xc   in s1 d1 s2 d2 rfout iref en vdd vss lna_core
+Xw   in s1 d1 s2 d2 rfout vss lna_wires
+.ends lna

@@ -1,0 +1,7 @@
+* lna_enable: en -> enb inverter and the clamp of vbias to vss (first cut). No clocked logic.
+.subckt lna_enable en enb vbias vdd vss
+XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp: with en = 0 it holds vbias, and through R_b the gates, at vss
+XMCL vbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends lna_enable

@@ -1,0 +1,16 @@
+* lna_stage1: the input stage of the PCSNIM match (the specification's section 1; "An Ultra-Low-Power
+* 24 GHz Low-Noise Amplifier Using 0.13 um CMOS Technology", section II-B). LG1 and LS1 are outside
+* the core; RG1 sits in the top cell (DR-4).
+* Ports: in (LG1's core end), g1 (M1's gate, biased from vbias through R_b1 in lna_bias), s1 (to LS1),
+* d1 (to LD1 and the interstage), vss.
+* Diffusion: 2 um fingers, contacted diffusion 0.31 um long, shared between fingers:
+* ad = as = 0.31*W/2, pd = ps = W + 0.62*nf (first-cut estimate, replaced by extraction).
+.subckt lna_stage1 in g1 s1 d1 vss
+* M1: 81 fingers of 2 um x 0.15 um (W = 162 um) at 450 uA, 2.8 uA/um: moderate inversion, large
+* enough for the stage-current mismatch row (DR-1), its Cgs about 0.18 pF is most of Ct (DR-8).
+XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=81 ad=25.11 as=25.11 pd=212.22 ps=212.22
+* CEX1: tops Ct = Cgs1 + CEX1 up for the least NF at 50 ohm with the Q = 8 losses (DR-8).
+XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* CIN: DC block from LG1 to the gate, at least ten times Ct (DR-8): 4 pF.
+XCIN in g1 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+.ends lna_stage1
