@@ -1,0 +1,53 @@
+* noise: NF at 2.44 GHz from .noise, referred to a 290 K source (the specification's section 3;
+* the architecture, section Benches and figures; DR-4, DR-8). The load is noiseless (noisy=0), so
+* F counts the amplifier and the source only. The source resistor Rs makes its noise at the circuit
+* temperature T (read from the simulator as temper); its 290 K contribution is that noise times 290/T,
+* so F = 1 + (total - source)/(source * 290/T). Each contribution is printed as its share of F - 1:
+*   f_lg1_ls1  LG1 and LS1 losses (Q = 8)        f_rg1    M1's gate resistance (DR-4)
+*   f_m1       M1                                 f_rbias  the bias resistors R_b1, R_b2 (DR-8)
+*   f_ld1      LD1's loss                         f_stage2 M2, LS2 and LD2 losses
+*   f_other    all else: mirror, replica, switches, clamp (F - 1 less the shares above)
+.include cells/ind_q8.spice
+.include cells/lna_wires.spice
+.include cells/lna_core.spice
+.include cells/lna.spice
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 10u
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+Rl rfout 0 50 noisy=0
+Xdut rfin rfout iref en vdd 0 lna
+* the circuit temperature in C, as a node voltage (no current, no noise)
+Bt tc 0 v=temper
+.control
+op
+let tk = v(tc) + 273.15
+set tk = "$&tk"
+noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
+setplot noise1
+let tkv = $tk
+let n_src = onoise_rs^2
+let n_src290 = n_src*290/tkv
+let n_tot = onoise_spectrum^2
+let f1 = (n_tot - n_src)/n_src290
+let nf_db = 10*log10(1 + f1)
+let f_lg1_ls1 = (onoise_r.xdut.xlg1.r1^2 + onoise_r.xdut.xls1.r1^2)/n_src290
+let f_rg1 = onoise_r.xdut.rg1^2/n_src290
+let f_m1 = onoise.m.xdut.xc.xs1.xm1.msky130_fd_pr__nfet_01v8^2/n_src290
+let f_rbias = (onoise_r.xdut.xc.xb.xrb1.rbody^2 + onoise_r.xdut.xc.xb.xrb1.rhead^2 + onoise_r.xdut.xc.xb.xrb2.rbody^2 + onoise_r.xdut.xc.xb.xrb2.rhead^2)/n_src290
+let f_ld1 = onoise_r.xdut.xld1.r1^2/n_src290
+let f_stage2 = (onoise.m.xdut.xc.xs2.xm2.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut.xls2.r1^2 + onoise_r.xdut.xld2.r1^2)/n_src290
+let f_rest0 = f1 - f_lg1_ls1 - f_rg1 - f_m1 - f_rbias - f_ld1 - f_stage2
+echo "t_circuit_k = $&tkv"
+echo "nf_db = $&nf_db"
+echo "f_minus_1 = $&f1"
+echo "f_lg1_ls1 = $&f_lg1_ls1"
+echo "f_rg1 = $&f_rg1"
+echo "f_m1 = $&f_m1"
+echo "f_rbias = $&f_rbias"
+echo "f_ld1 = $&f_ld1"
+echo "f_stage2 = $&f_stage2"
+echo "f_other = $&f_rest0"
+.endc
+.end
