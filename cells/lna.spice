@@ -7,11 +7,11 @@
 * at one end (k = 3), 81 fingers, L = 0.15 um; the sizing report gives its effect on the noise measure.
 .subckt lna rfin rfout iref en vdd vss
 RG1  rfin ng  2.6
-XLG1 ng   in  ind_q8 l=7.5n
-XLS1 s1   vss ind_q8 l=1.6n
-XLD1 vdd  d1  ind_q8 l=6n
-XLS2 s2   vss ind_q8 l=0.8n
-XLD2 vdd  d2  ind_q8 l=6n
+XLG1 ng   in  ind_q8 l=10.6n
+XLS1 s1   vss ind_q8 l=2.15n
+XLD1 vdd  d1  ind_q8 l=11.2n
+XLS2 s2   vss ind_q8 l=2.8n
+XLD2 vdd  d2  ind_q8 l=9.4n
 Xc   in s1 d1 s2 d2 rfout iref en vdd vss lna_core
 Xw   in s1 d1 s2 d2 rfout vss lna_wires
 .ends lna

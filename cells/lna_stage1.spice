@@ -10,7 +10,7 @@
 * enough for the stage-current mismatch row (DR-1), its Cgs about 0.18 pF is most of Ct (DR-8).
 XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=81 ad=25.11 as=25.11 pd=212.22 ps=212.22
 * CEX1: tops Ct = Cgs1 + CEX1 up for the least NF at 50 ohm with the Q = 8 losses (DR-8).
-XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * CIN: DC block from LG1 to the gate, at least ten times Ct (DR-8): 4 pF.
 XCIN in g1 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 .ends lna_stage1

@@ -3,10 +3,10 @@
 * LD2 and the output section), vss.
 .subckt lna_stage2 d1 g2 s2 d2 vss
 * CD1: interstage coupling and DC block, d1 to g2.
-XCD1 d1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD1 d1 g2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * M2: the same 2 um x 0.15 um finger as M1, 90 fingers (W = 180 um) at 500 uA, the same density,
 * so one replica serves both stages (DR-9).
 XM2  d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=90 ad=27.9 as=27.9 pd=235.8 ps=235.8
 * CEX2: sets Re of the second stage's input with LS2, for the interstage match.
-XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 .ends lna_stage2
