@@ -9,7 +9,7 @@
 * MP2:MP3 = 5:27 (257 uA measured: MP3 works at |Vds| 0.25 V, MP2 at 1.1 V). MP3 feeds the
 * replica's drain dr; MN4 (2 units off MN1) sinks 20 uA out of vbias, which the loop device MA
 * carries, so the replica MR carries 237 uA, more than half of M1's 450 uA (DR-1). Bias branches:
-* 10 + 10 + 50 + 257 uA = 327 uA beside the two stages (idle bench, tt: 2.31 mW in all).
+* 10 + 10 + 50 + 257 uA = 327 uA beside the two stages (idle bench, tt: 2.29 mW in all).
 *
 * Replica with its drain held near vdd (DIBL). At L = 0.15 um one 2 um finger carries 5.56 uA (M1's
 * and M2's density) at Vgs 0.653 V with Vds 1.795 V (M1's drain: vdd less LD1's 5 mV), but needs
@@ -51,10 +51,12 @@ XMN4 vbias n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=9.
 * gm/Id 13: 0.8% for the step. 32 fingers of gate, 5.4 pF, slew in 0.12 us on 50 uA.
 XMP2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5  ad=14.5 as=14.5 pd=102.9 ps=102.9
 XMP3 dr p2 vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=1 nf=27 ad=78.3 as=78.3 pd=555.66 ps=555.66
-* --- replica: M1's finger (2 um x 0.15 um), 47 fingers, gate vbias, drain dr, 237 uA (5.05 uA a
-* finger against M1's 5.56: the residual DIBL step). 47 from the idle bench at tt: M1 449 uA, M2
-* 505 uA. Area 14.1 um2 against M1's 24.3: DR-1's spread is in the idle bench's 30 samples.
-XMR dr vbias vss vss sky130_fd_pr__nfet_01v8 w=94 l=0.15 nf=47 ad=13.63 as=13.63 pd=121.26 ps=121.26
+* --- replica: M1's finger (2 um x 0.15 um), 46 fingers, gate vbias, drain dr, 237 uA (5.16 uA a
+* finger against M1's 5.56: the residual DIBL step, and the inductors' series loss in the stages'
+* sources). 46 from the idle bench at tt with the tuned inductors: M1 453 uA (+0.6%), M2 495 uA
+* (-1.1%); 47 left them at -1.4% and -3.1%. Area 13.8 um2 against M1's 24.3: DR-1's spread is in
+* the idle bench's 30 samples (sigma 2.8% and 2.9% at tt).
+XMR dr vbias vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.15 nf=46 ad=13.34 as=13.34 pd=118.68 ps=118.68
 * --- drain loop: MA, 160 um x 0.35 um (16 fingers of 10 um), 20 uA in weak inversion: |Vgs| 0.89 V
 * at tt against MP0's 1.13 V (body tied to source, read in a scratch sweep at the four corners);
 * gm about 0.55 mS. Its threshold mismatch (0.8 mV) moves dr by as much: no visible current.

@@ -19,3 +19,7 @@ vdd at the four corners, MR at 47 fingers and 237 uA. Idle bench: M1 -0.2%, +1.4
 and M2 +1.1%, +2.6%, -3.4%, -2.2% at tt, ss_hot, ss_cold, ff_cold. The residual step (5.05 uA a
 finger in MR against 5.56 in M1) is Vds 1.55 V against 1.795 V; a drain closer to vdd would
 take MP3 out of saturation at ss_cold.
+Once the RF chain was tuned (LS1 2.15n, LS2 2.8n, LD1 11.2n, LD2 9.4n), the inductors' series
+resistance in the stages' sources and drains left M1 at -1.4% and M2 at -3.1% at tt with 47
+fingers; MR is now 46 fingers: +0.6% and -1.1% (idle bench, `signoff sim signoff/nestmatch_lna.toml
+idle --corner tt`, 30 samples: sigma 2.8% and 2.9%).
