@@ -4,7 +4,7 @@ CONFIG  := signoff/nestmatch_lna.toml
 BENCHES := sp noise p1db iip3 tran idle settle off ringdown
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest signoff sizing clean
+.PHONY: all benches test pytest signoff sizing dr5-grid clean
 
 all: benches
 
@@ -14,6 +14,17 @@ benches:
 
 sizing:
 	$(PYTHON) -m sizing.run
+
+# DR-5's grid check: the sp bench at ten times its K and Delta density (2000 points a decade) at tt,
+# from a copy in build/ of the deck and the configuration; compare its k_min with the sp bench's.
+dr5-grid:
+	@mkdir -p build/dr5
+	sed 's/^sp dec 200 0.1e9 20e9/sp dec 2000 0.1e9 20e9/' benches/sp.sp > build/dr5/sp10.sp
+	grep -q '^sp dec 2000 ' build/dr5/sp10.sp
+	sed 's#deck = "benches/sp.sp"#deck = "build/dr5/sp10.sp"#' $(CONFIG) > build/dr5/dr5.toml
+	grep -q 'build/dr5/sp10.sp' build/dr5/dr5.toml
+	signoff sim build/dr5/dr5.toml sp --corner tt --samples 0 --out build/dr5/out
+	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/dr5/base
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@
 * noisy resistor: RG1 = Rsh*Wf/(k*nf*L) = 48.2*2/(3*81*0.15) = 2.6 ohm, for 2 um fingers contacted
 * at one end (k = 3), 81 fingers, L = 0.15 um; the sizing report gives its effect on the noise measure.
 * Inductors (Q = 8): LG1 10.6n and LS1 2.15n close the input match on the whole chain (DR-7:
-* S11 -14.0 dB, NF 3.21 dB at tt; LG1 + LS1 = 12.75 nH <= 18 nH); LD1 11.2n tunes d1 with CD1 and
+* S11 -13.9 dB, NF 3.19 dB at tt in the sign-off run of commit 81c16e6; LG1 + LS1 = 12.75 nH <= 18 nH); LD1 11.2n tunes d1 with CD1 and
 * stage 2's input (Av1 3.6 <= 4); LS2 2.8n degenerates M2 for linearity and stability (K >= 1.01 at
 * ff_cold); LD2 9.4n with CD2 is the output L-section. Values from a tuning of the whole chain at tt
 * (differential evolution over the nine passives, fixed seed), then checked at every corner by

@@ -14,7 +14,7 @@
 XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=81 ad=25.11 as=25.11 pd=212.22 ps=212.22
 * CEX1: 8 x 8 um, about 0.14 pF: Ct = Cgs1 + CEX1 near 0.28 pF. The sizing report's NF-against-CEX1
 * curve is flat from 150 to 250 fF on the stage alone; the whole chain (Miller share of Cgd1 at
-* Av1 3.6, DR-7) put the least NF with S11 <= -14 dB here (tuning run on the whole amplifier, tt).
+* Av1 3.6, DR-7) put the least NF with S11 near -14 dB here (tuning run on the whole amplifier, tt).
 XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * CIN: DC block from LG1 to the gate, at least ten times Ct (DR-8): 4 pF.
 XCIN in g1 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6

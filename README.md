@@ -38,38 +38,41 @@ wire loads; the drawn core, the SystemVerilog model and the datasheet are not bu
 
 ## Results
 
-Sign-off run `signoff run signoff/nestmatch_lna.toml` of 2026-12-22 on commit 1835016 (the circuit
-of this commit; figures from build/signoff/nestmatch_lna/spec/values.csv of that run), schematic
-with estimated wire loads at every corner. tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V, 85 C, res and cap
-high; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_cold: ff, 1.98 V, -40 C, res and cap low.
+Sign-off run `signoff run signoff/nestmatch_lna.toml` of 2026-12-22, made by .ci/run on a clean
+clone of commit 81c16e6 (figures from build/signoff/nestmatch_lna/spec/values.csv of that run), on
+the schematic with estimated wire loads at every corner. tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V, 85 C,
+res and cap high; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_cold: ff, 1.98 V, -40 C, res and
+cap low.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s21 (dB) | >= 7 | 15.73 | 13.67 | 15.26 | 17.83 | met (schematic) |
-| nf (dB) | <= 5.5 | 3.21 | 3.98 | 2.60 | 2.43 | met (schematic) |
-| s11 over 2.40-2.48 GHz (dB) | <= -8 | -14.04 | -12.68 | -11.78 | -13.55 | met (schematic) |
-| k_min, 0.1-20 GHz | >= 1.001 | 1.349 | 1.767 | 1.710 | 1.013 | met (schematic) |
+| s21 (dB) | >= 7 | 15.84 | 13.80 | 15.37 | 17.92 | met (schematic) |
+| nf (dB) | <= 5.5 | 3.19 | 3.95 | 2.58 | 2.41 | met (schematic) |
+| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.94 | -12.62 | -11.74 | -13.42 | met (schematic) |
+| k_min, 0.1-20 GHz | >= 1.001 | 1.349 | 1.763 | 1.711 | 1.017 | met (schematic) |
 | delta_max, 0.1-20 GHz | <= 0.999 | 0.9978 | 0.9979 | 0.9978 | 0.9975 | met (schematic) |
-| ip1db (dBm) | >= -30 | -6.72 | -4.53 | -6.06 | -9.58 | met (schematic); see the note on gain expansion |
-| power (mW) | <= 3 at tt | 2.26 | | | | met (schematic) |
+| ip1db (dBm) | >= -30 | -6.85 | -4.66 | -6.19 | -9.71 | met (schematic); see the note on gain expansion |
+| power (mW) | <= 3 at tt | 2.29 | | | | met (schematic) |
 | model_s21 (dB) | <= 1 | | | | | pending: the model is not built |
 | enable_settle (us) | <= 2 at ss_cold | | | 1.57 | | met (schematic) |
-| stage1_current_mismatch (%), 30 samples | -10 to 10 | -6.31 to +3.63 | | | | met (schematic) |
-| stage2_current_mismatch (%), 30 samples | -10 to 10 | -7.92 to +2.93 | | | | met (schematic) |
-| tran_gain (dB) | <= 1 | 0.0010 | 0.0007 | 0.0010 | 0.0012 | met (schematic) |
-| nf_typical (dB, stretch) | <= 4.5 at tt | 3.21 | | | | met (schematic) |
-| iip3 (dBm, stretch) | >= -20 at tt | -11.23 | | | | met (schematic) |
+| stage1_current_mismatch (%), 30 samples | -10 to 10 | -4.34 to +5.78 (sigma 2.76) | | | | met (schematic) |
+| stage2_current_mismatch (%), 30 samples | -10 to 10 | -6.05 to +5.07 (sigma 2.88) | | | | met (schematic) |
+| tran_gain (dB) | <= 1 | 0.0009 | 0.0006 | 0.0009 | 0.0011 | met (schematic) |
+| nf_typical (dB, stretch) | <= 4.5 at tt | 3.19 | | | | met (schematic) |
+| iip3 (dBm, stretch) | >= -20 at tt | -10.93 | | | | met (schematic) |
 | core_area (um2) | reported | | | | | pending: not drawn |
 | off_current (uA, own row) | <= 1 | 0.0002 | 0.0014 | 0.00001 | 0.00003 | met (schematic) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.377 | 0.758 | met (schematic) |
 | ringdown (own row) | <= 0.1 | 5.4e-5 | 3.5e-5 | 3.7e-5 | 8.5e-5 | met (schematic) |
 
 Every binding figure is on the schematic, not yet on the extracted core, so none is signed off.
-The p1db bench finds the gain rising with input level (both stages rectify under drive) before it
-falls 1 dB below its small-signal value; docs/failures/tran-p1db-expansion.md gives the figures.
-Power is above the specification's "about 1.5 mW" because the replica carries about half of M1's
-current for the mismatch rows (DR-1, DR-2): M1 444 uA, M2 485 uA, bias branches 327 uA at tt (idle
-bench, `signoff sim signoff/nestmatch_lna.toml idle --corner tt`). The noise figure comes from
+The sigmas of the mismatch rows are computed from that run's 30 samples.
+Gain expansion: in the same run's p1db bench the gain rises 1 dB above its small-signal value at
+about -20 dBm at every corner and peaks 1.7 to 2.8 dB above it (at -15 to -12 dBm) before it falls
+1 dB below it at the ip1db figure: both stages rectify under drive
+(docs/failures/tran-p1db-expansion.md). Power is above the specification's "about 1.5 mW" because
+the replica carries about half of M1's current for the mismatch rows (DR-1, DR-2): M1 453 uA, M2
+495 uA, bias branches 327 uA at tt (idle bench of the same run). The noise figure comes from
 ngspice .noise with the kit's BSIM model, which omits induced gate noise.
 
 ## Commands
@@ -77,6 +80,7 @@ ngspice .noise with the kit's BSIM model, which omits induced gate noise.
     make          # every bench at tt through `signoff sim`, then the table (build/signoff/tt/spec/table.md)
     make test     # CI: pytest (tests/), then `signoff run signoff/nestmatch_lna.toml`, then signoff/pending
     make sizing   # the noise-measure sweep: writes docs/sizing.md and docs/sizing_contour.png
+    make dr5-grid # DR-5: the sp bench at ten times its K density against the bench itself, at tt
 
 The project needs `signoff`, the machine's sign-off command: `signoff run signoff/nestmatch_lna.toml`
 from the project's root judges every row of the specification at its corners. Only its last line

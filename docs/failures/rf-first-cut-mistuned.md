@@ -12,5 +12,5 @@ the input resonance sat above the band, and LS2 was too small to damp stage 2.
 **Fix.** The nine passives were tuned on the whole chain at tt in a scratch script (ngspice .sp and
 .noise on the same cells, replica-style bias, differential evolution with a fixed seed): least NF
 with S11 <= -14 dB, S21 14 to 16 dB, K >= 1.3 and Av1 <= 4 as penalties. Result at tt: S21 15.7 dB,
-S11 -14.0 dB, NF 3.21 dB, k_min 1.35, Av1 3.6; the sign-off run of 2026-12-22 holds every binding
+S11 -14.0 dB, NF 3.21 dB, k_min 1.35, Av1 3.6; the sign-off run of 2026-12-22 on commit 1835016 held every binding
 row at the four corners (k_min 1.013 at ff_cold is the smallest margin).
