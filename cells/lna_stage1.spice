@@ -16,6 +16,7 @@ XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=81 ad=25.11 as=25.11 p
 * curve is flat from 150 to 250 fF on the stage alone; the whole chain (Miller share of Cgd1 at
 * Av1 3.6, DR-7) put the least NF with S11 near -14 dB here (tuning run on the whole amplifier, tt).
 XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* CIN: DC block from LG1 to the gate, at least ten times Ct (DR-8): 4 pF.
-XCIN in g1 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* CIN: DC block from LG1 to the gate, at least ten times Ct (DR-8): 4 pF. Top plate (first
+* terminal) on g1, the met3 bottom plate and its substrate capacitance on LG1's side (DR-15).
+XCIN g1 in sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 .ends lna_stage1
