@@ -1,18 +1,25 @@
 * idle: bias currents and power at steady state, from a transient (never an operating point alone)
-* The architecture, sections Bias and enable and Budgets; DR-1, DR-2, DR-3. The amplifier is fed
-* from {vdd}, en high, the ideal 10 uA reference drawn out of iref (no shunt), both RF ports on
-* 50 ohm with no signal. The transient starts from ngspice's operating point and runs 3 us, so a
-* bias that fell into a wrong state would move; every current is the average over 2 to 3 us.
+* The architecture, sections Bias and enable and Budgets; DR-1, DR-2, DR-3, DR-14, DR-16. The
+* amplifier is fed from {vdd}, en high, the ideal 10 uA reference drawn out of iref (no shunt), both
+* RF ports on 50 ohm with no signal. Each transient starts from ngspice's operating point and runs
+* 3 us, so a bias that fell into a wrong state would move; every figure is the average over 2 to
+* 3 us.
 * Stage currents are the currents of LD1 and LD2 (the only DC paths of M1 and M2's drains: CD1 and
-* CD2 block DC). Inner branch currents are read from the devices of lna_bias by name.
-* Prints:
+* CD2 block DC). Only nets and parts that stay on the extracted core are probed: the inductors
+* (outside the core), the supply, the reference pin and the core's net vbias; no device inside the
+* core is probed (extraction renumbers the devices).
+* Prints, with the inductors as in the design (ind_q8: series R for a Q of 8 at 2.44 GHz):
 *   p_mw        vdd times the supply current, in mW (the 10 uA reference flows from vdd through
-*               MP0, so it is counted)
+*               the bias, so it is counted); i_dd_ua, the supply current
 *   i1_ua, i2_ua, i1_dev_pct, i2_dev_pct: stage currents and their deviation from the designed
-*               ("nominal") currents stated in the header of lna_bias: 450 uA and 500 uA
+*               ("nominal") currents i1_nom and i2_nom below
 *   i_bias_ua   supply current less the two stages: every bias branch, the reference included
-*   i_ref_ua, i_a_ua, i_b_ua, i_c_ua, i_loop_ua, i_replica_ua: MP0, MP1, MN2, MP3, MN4 (the drain loop), MR
-*   v_iref      the reference pin above vss (DR-3: >= 0.3 V), v_bias, v_dr (the replica's drain)
+*   v_iref      the reference pin above vss (DR-3: >= 0.3 V); v_bias, the core's net vbias
+* Then DR-16: a second transient with the series resistance R1 of all five inductors (LG1, LS1, LD1,
+* LS2, LD2) altered to 1 uohm, as if the inductors had no loss at DC, against the same nominal
+* currents:
+*   i1_dc0_ua, i2_dc0_ua, i1_dev_dc0_pct, i2_dev_dc0_pct, p_dc0_mw
+*   i1_sens_dc0_pct, i2_sens_dc0_pct: dc0 less full, i1_dev_dc0_pct - i1_dev_pct (points of %)
 .include cells/ind_q8.spice
 .include cells/lna_wires.spice
 .include cells/lna_core.spice
@@ -23,15 +30,14 @@ Iref iref 0 10u
 Rs rfin 0 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
-.save v(vdd) i(Vdd) v(iref) v(xdut.xc.vbias) v(xdut.xc.xb.dr)
+.save v(vdd) i(Vdd) v(iref) v(xdut.xc.vbias)
 .save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1)
-.save @m.xdut.xc.xb.xmp0.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xc.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xc.xb.xmn2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xc.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xc.xb.xmn4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xc.xb.xmr.msky130_fd_pr__nfet_01v8[id]
 .control
+* designed ("nominal") stage currents: from the header of cells/lna_bias.spice ("Designed stage
+* currents at tt, 1.8 V, 27 C"); change these two lines with that header
+let i1_nom = 450e-6
+let i2_nom = 500e-6
+* --- the design's inductors
 tran 5n 3u
 meas tran vdd_avg avg v(vdd) from=2u to=3u
 meas tran idd avg i(Vdd) from=2u to=3u
@@ -39,42 +45,48 @@ meas tran i1 avg i(l.xdut.xld1.l1) from=2u to=3u
 meas tran i2 avg i(l.xdut.xld2.l1) from=2u to=3u
 meas tran vi avg v(iref) from=2u to=3u
 meas tran vb avg v(xdut.xc.vbias) from=2u to=3u
-meas tran vdr avg v(xdut.xc.xb.dr) from=2u to=3u
-meas tran iref0 avg @m.xdut.xc.xb.xmp0.msky130_fd_pr__pfet_01v8[id] from=2u to=3u
-meas tran ia avg @m.xdut.xc.xb.xmp1.msky130_fd_pr__pfet_01v8[id] from=2u to=3u
-meas tran ib avg @m.xdut.xc.xb.xmn2.msky130_fd_pr__nfet_01v8[id] from=2u to=3u
-meas tran ic avg @m.xdut.xc.xb.xmp3.msky130_fd_pr__pfet_01v8[id] from=2u to=3u
-meas tran ish avg @m.xdut.xc.xb.xmn4.msky130_fd_pr__nfet_01v8[id] from=2u to=3u
-meas tran ir avg @m.xdut.xc.xb.xmr.msky130_fd_pr__nfet_01v8[id] from=2u to=3u
-* designed ("nominal") stage currents: the header of lna_bias
-let i1_nom = 450e-6
-let i2_nom = 500e-6
 let p_mw = -idd*vdd_avg*1e3
+let i_dd_ua = -idd*1e6
 let i1_ua = i1*1e6
 let i2_ua = i2*1e6
 let i1_dev_pct = 100*(i1/i1_nom - 1)
 let i2_dev_pct = 100*(i2/i2_nom - 1)
 let i_bias_ua = (-idd - i1 - i2)*1e6
-let i_ref_ua = abs(iref0)*1e6
-let i_a_ua = abs(ia)*1e6
-let i_b_ua = abs(ib)*1e6
-let i_c_ua = abs(ic)*1e6
-let i_loop_ua = abs(ish)*1e6
-let i_replica_ua = abs(ir)*1e6
 echo "p_mw = $&p_mw"
+echo "i_dd_ua = $&i_dd_ua"
 echo "i1_ua = $&i1_ua"
 echo "i2_ua = $&i2_ua"
 echo "i1_dev_pct = $&i1_dev_pct"
 echo "i2_dev_pct = $&i2_dev_pct"
 echo "i_bias_ua = $&i_bias_ua"
-echo "i_ref_ua = $&i_ref_ua"
-echo "i_a_ua = $&i_a_ua"
-echo "i_b_ua = $&i_b_ua"
-echo "i_c_ua = $&i_c_ua"
-echo "i_loop_ua = $&i_loop_ua"
-echo "i_replica_ua = $&i_replica_ua"
 echo "v_iref = $&vi"
 echo "v_bias = $&vb"
-echo "v_dr = $&vdr"
+set s_i1 = "$&i1_dev_pct"
+set s_i2 = "$&i2_dev_pct"
+* --- DR-16: the inductors' series resistance removed at DC (and at RF: no signal here)
+alter r.xdut.xlg1.r1 = 1e-6
+alter r.xdut.xls1.r1 = 1e-6
+alter r.xdut.xld1.r1 = 1e-6
+alter r.xdut.xls2.r1 = 1e-6
+alter r.xdut.xld2.r1 = 1e-6
+tran 5n 3u
+meas tran vdd_z avg v(vdd) from=2u to=3u
+meas tran idd_z avg i(Vdd) from=2u to=3u
+meas tran i1_z avg i(l.xdut.xld1.l1) from=2u to=3u
+meas tran i2_z avg i(l.xdut.xld2.l1) from=2u to=3u
+let p_dc0_mw = -idd_z*vdd_z*1e3
+let i1_dc0_ua = i1_z*1e6
+let i2_dc0_ua = i2_z*1e6
+let i1_dev_dc0_pct = 100*(i1_z/i1_nom - 1)
+let i2_dev_dc0_pct = 100*(i2_z/i2_nom - 1)
+let i1_sens_dc0_pct = i1_dev_dc0_pct - $s_i1
+let i2_sens_dc0_pct = i2_dev_dc0_pct - $s_i2
+echo "p_dc0_mw = $&p_dc0_mw"
+echo "i1_dc0_ua = $&i1_dc0_ua"
+echo "i2_dc0_ua = $&i2_dc0_ua"
+echo "i1_dev_dc0_pct = $&i1_dev_dc0_pct"
+echo "i2_dev_dc0_pct = $&i2_dev_dc0_pct"
+echo "i1_sens_dc0_pct = $&i1_sens_dc0_pct"
+echo "i2_sens_dc0_pct = $&i2_sens_dc0_pct"
 .endc
 .end

@@ -1,4 +1,4 @@
-* iip3: input third-order intercept from a two-tone transient, tones at 2.43 and 2.45 GHz
+* iip3: input third-order intercept from a two-tone transient, tones at 2.43 and 2.45 GHz (DR-6, DR-17)
 *
 * Gain reference (the architecture, section Benches and figures; DR-6): two sine EMFs in series, equal
 * amplitude E each, behind Rs = 50 ohm; the available input power per tone is E^2/(8*50 ohm); the load
@@ -7,23 +7,43 @@
 * Fourier: all four tones (2.41, 2.43, 2.45, 2.47 GHz) are odd multiples of 10 MHz, so a window of
 * 100 ns (two 20 MHz beat periods) holds a whole number of periods of each (241, 243, 245, 247) and
 * the four lie on bins of one 10 MHz grid: each amplitude is a Fourier integral over that window,
-* free of leakage from the others. The window starts after 200 ns of settling: the Q = 8 tanks decay
-* in about 1 ns, but the mean of the gates, moved by the drive, returns through R_b (40 kohm) with a
-* time constant near 100 ns; on the first cut at tt, IIP3 after 50 ns of settling read 0.16 dB above
-* its value after 250 ns. The time step is held at a 128th of a 2.44 GHz period (halving it, with
-* reltol 1e-4, moved IIP3 by 0.03 dB on the first cut).
+* free of leakage from the others. The window starts after 200 ns of settling: the mean of the
+* gates, moved by the drive, returns through R_b (40 kohm) with a time constant near 100 ns
+* (docs/failures/tran-p1db-settle.md). Each level also measures the same figures over the 100 ns
+* before the window: drift_db (per level) is the IIP3 of the window less that of the window before,
+* iip3_drift_db the largest |drift_db| of the levels used. The time step is held at a 128th of a
+* 2.44 GHz period (docs/failures/tran-step-error.md).
 *
-* iip3_dbm = Pin + (P_fund - P_im3)/2 at Pin = -40 dBm per tone (about 14 dB below the P1dB budget),
-* with P_fund the mean of the two output tones and P_im3 the larger of the two IM3 products (the
-* worse side). The same is computed at -45 and -35 dBm per tone (iip3_lo_dbm, iip3_hi_dbm), and
-* im3_slope is the growth of the worse IM3 product per dB of input from -45 to -35 dBm: the
-* extrapolation holds where the three IIP3 figures agree within about 1 dB and the slope is near 3.
+* Levels per tone: -60 to -30 dBm in 5 dB steps. At each, iip3 = Pin + (P_fund - P_im3)/2, with
+* P_fund the mean of the two output tones and P_im3 the larger of the two IM3 products (the worse
+* side); the IM3 slope of a step is the growth of that product in dB per dB of input. The figure
+* comes from the longest run of consecutive levels (at least two; of equal runs the lowest) whose
+* every step has an IM3 slope of 3 within 0.2: im3_slope is the slope from the run's first to its
+* last level, im3_slope_min and im3_slope_max the least and greatest of its steps, iip3_spread_db the
+* spread of its levels' IIP3, pin_lo_dbm and pin_hi_dbm its ends. iip3_dbm, the mean of the run's
+* IIP3, is printed only if that spread is under 1 dB; otherwise, or where no step has a slope of
+* 3 +/- 0.2, the deck says why and prints no iip3_dbm.
+*
+* Numerical floor: IM3 at -60 dBm per tone lies near 95 dB below the output tones (about -149 dBm,
+* 10 nV at the load), far under ngspice's default tolerances (vntol 1 uV, reltol 1e-3). This deck
+* tightens them (the .options line below: reltol 1e-5, vntol 1e-11, abstol 1e-14). Scratch runs of
+* this deck on a working-tree state of the cells during the retune after commit bfde081 (gain 6.5
+* dB at tt; build/benches/iip3_tol, plain ngspice, ngbehavior hsa, the options changed alone):
+* with the defaults each level's IIP3 moved up to 0.35 dB between the window and the 100 ns before
+* it and the figure read 0.9 dB low; with reltol 1e-5, vntol 1e-11 and abstol 1e-14
+* that drift was at most 0.008 dB, the IM3 slope 2.98 to 3.00 from -60 to -40 dBm, and each level
+* within 0.04 dB of a run at reltol 1e-5, vntol 1e-9; abstol 1e-13 (with reltol 1e-6) put -60 dBm
+* on a floor (slope 2.64 to -55 dBm); tighter still (vntol 1e-12, abstol 1e-15) failed at the
+* start with a time step too small. The slope rule keeps a level on a floor out of the figure.
+* About 65 s at tt.
+*
 * A tone whose transient or Fourier integral failed voids the run: the deck says so and prints no
 * figure.
 .include cells/ind_q8.spice
 .include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
+.options reltol=1e-5 vntol=1e-11 abstol=1e-14
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 10u
@@ -33,6 +53,7 @@ Rs e rfin 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
 .control
+let t_pre = 100e-9
 let t_set = 200e-9
 let t_end = t_set + 100e-9
 let dt = 1/(128*2.44e9)
@@ -41,22 +62,29 @@ let f_v[0] = 2.41e9
 let f_v[1] = 2.43e9
 let f_v[2] = 2.45e9
 let f_v[3] = 2.47e9
-* levels per tone, dBm: the first is the reported one
-let pin_v = vector(3)
-let pin_v[0] = -40
-let pin_v[1] = -45
-let pin_v[2] = -35
-let iip3_v = vector(3)
-let im3_v = vector(3)
+let n_lev = 7
+let pin_v = vector(n_lev)
+let k = 0
+while k < n_lev
+  let pin_v[k] = -60 + 5*k
+  let k = k + 1
+end
+let iip3_v = vector(n_lev)
+let im3_v = vector(n_lev)
+let fund_v = vector(n_lev)
+let drift_v = vector(n_lev)
+let void = 0
 save rfout
 let k = 0
-while k < 3
+while k < n_lev
   let pin = pin_v[k]
   let e_amp = sqrt(8*50*1e-3*10^(pin/10))
   alter @vt1[sin] = [ 0 $&e_amp 2.43e9 ]
   alter @vt2[sin] = [ 0 $&e_amp 2.45e9 ]
   tran $&dt $&t_end 0 $&dt
+* p_v: output tones over the window; q_v: over the window before
   let p_v = vector(4)
+  let q_v = vector(4)
   let j = 0
   while j < 4
     let f = f_v[j]
@@ -64,14 +92,27 @@ while k < 3
     let ws = v(rfout)*sin(2*pi*f*time)
     let ic = 0
     let is = 0
+    let ic0 = 0
+    let is0 = 0
     meas tran ic integ wc from=$&t_set to=$&t_end
     meas tran is integ ws from=$&t_set to=$&t_end
+    meas tran ic0 integ wc from=$&t_pre to=$&t_set
+    meas tran is0 integ ws from=$&t_pre to=$&t_set
     let a = 2*sqrt(ic^2 + is^2)/(t_end - t_set)
+    let a0 = 2*sqrt(ic0^2 + is0^2)/(t_set - t_pre)
     if a > 0
       let p_v[j] = 10*log10(a^2/(2*50)/1e-3)
     else
       echo "iip3: level $&k, tone $&j: no output measured, the transient failed"
       let p_v[j] = -999
+      let void = 1
+    end
+    if a0 > 0
+      let q_v[j] = 10*log10(a0^2/(2*50)/1e-3)
+    else
+      echo "iip3: level $&k, tone $&j: no output measured before the window, the transient failed"
+      let q_v[j] = -999
+      let void = 1
     end
     let j = j + 1
   end
@@ -80,41 +121,132 @@ while k < 3
   if p_v[3] > p_v[0]
     let p_im3 = p_v[3]
   end
-  let iip3 = pin + (p_fund - p_im3)/2
-  if vecmin(p_v) < -900
-    let iip3 = -999
+  let q_fund = 10*log10((10^(q_v[1]/10) + 10^(q_v[2]/10))/2)
+  let q_im3 = q_v[0]
+  if q_v[3] > q_v[0]
+    let q_im3 = q_v[3]
   end
+  let iip3 = pin + (p_fund - p_im3)/2
+  let drift = iip3 - (pin + (q_fund - q_im3)/2)
   let p0 = p_v[0]
   let p1 = p_v[1]
   let p2 = p_v[2]
   let p3 = p_v[3]
-  echo "level $&k: pin_dbm $&pin per tone; output dBm at 2.41 GHz $&p0, 2.43 GHz $&p1, 2.45 GHz $&p2, 2.47 GHz $&p3; iip3_dbm $&iip3"
-  set iip3_str = "$&iip3"
-  set im3_str = "$&p_im3"
+  let g_db = p_fund - pin
+  echo "level $&k: pin_dbm $&pin per tone; output dBm at 2.41 GHz $&p0, 2.43 GHz $&p1, 2.45 GHz $&p2, 2.47 GHz $&p3; gain_db $&g_db; iip3_dbm $&iip3, drift_db $&drift"
+  set s_iip3 = "$&iip3"
+  set s_im3 = "$&p_im3"
+  set s_fund = "$&p_fund"
+  set s_drift = "$&drift"
   set tplot = $curplot
   setplot const
-  let iip3_v[k] = $iip3_str
-  let im3_v[k] = $im3_str
+  let iip3_v[k] = $s_iip3
+  let im3_v[k] = $s_im3
+  let fund_v[k] = $s_fund
+  let drift_v[k] = $s_drift
   destroy $tplot
+  if void = 1
+    break
+  end
   let k = k + 1
 end
-let iip3_void = 0
-if vecmin(iip3_v) < -900
-  let iip3_void = 1
-end
-let iip3_dbm = iip3_v[0]
-let iip3_lo_dbm = iip3_v[1]
-let iip3_hi_dbm = iip3_v[2]
-let iip3_spread_db = vecmax(iip3_v) - vecmin(iip3_v)
-let im3_slope = (im3_v[2] - im3_v[1])/(pin_v[2] - pin_v[1])
-if iip3_void = 1
+if void = 1
   echo "iip3: a level was not measured (see above): no figure printed"
 else
-  echo "iip3_dbm = $&iip3_dbm"
-  echo "iip3_lo_dbm = $&iip3_lo_dbm"
-  echo "iip3_hi_dbm = $&iip3_hi_dbm"
-  echo "iip3_spread_db = $&iip3_spread_db"
-  echo "im3_slope = $&im3_slope"
+* slope of every step, and whether it is 3 within 0.2
+  let n_st = n_lev - 1
+  let sl_v = vector(n_st)
+  let sok_v = vector(n_st)
+  let k = 0
+  while k < n_st
+    let sl_v[k] = (im3_v[k+1] - im3_v[k])/(pin_v[k+1] - pin_v[k])
+    let fs = (fund_v[k+1] - fund_v[k])/(pin_v[k+1] - pin_v[k])
+    let sok_v[k] = 0
+    if abs(sl_v[k] - 3) <= 0.2
+      let sok_v[k] = 1
+    end
+    let pa = pin_v[k]
+    let pb = pin_v[k+1]
+    let sl = sl_v[k]
+    let ok = sok_v[k]
+    echo "step $&pa to $&pb dBm: im3 slope $&sl, fundamental slope $&fs, slope 3 +/- 0.2: $&ok"
+    let k = k + 1
+  end
+* longest run of consecutive steps with slope 3 +/- 0.2 (of equal runs, the lowest)
+  let best_a = -1
+  let best_n = 0
+  let run_a = -1
+  let run_n = 0
+  let k = 0
+  while k < n_st
+    if sok_v[k] = 1
+      if run_n = 0
+        let run_a = k
+      end
+      let run_n = run_n + 1
+      if run_n > best_n
+        let best_n = run_n
+        let best_a = run_a
+      end
+    else
+      let run_n = 0
+    end
+    let k = k + 1
+  end
+  if best_n = 0
+    echo "iip3: no step between adjacent levels has an IM3 slope of 3 within 0.2: iip3_dbm not printed"
+  else
+    let ka = best_a
+    let kb = best_a + best_n
+    let im3_slope = (im3_v[kb] - im3_v[ka])/(pin_v[kb] - pin_v[ka])
+    let im3_slope_min = sl_v[ka]
+    let im3_slope_max = sl_v[ka]
+    let i_max = iip3_v[ka]
+    let i_min = iip3_v[ka]
+    let i_sum = 0
+    let d_max = 0
+    let k = ka
+    while k <= kb
+      if k < kb
+        if sl_v[k] < im3_slope_min
+          let im3_slope_min = sl_v[k]
+        end
+        if sl_v[k] > im3_slope_max
+          let im3_slope_max = sl_v[k]
+        end
+      end
+      if iip3_v[k] > i_max
+        let i_max = iip3_v[k]
+      end
+      if iip3_v[k] < i_min
+        let i_min = iip3_v[k]
+      end
+      if abs(drift_v[k]) > d_max
+        let d_max = abs(drift_v[k])
+      end
+      let i_sum = i_sum + iip3_v[k]
+      let k = k + 1
+    end
+    let iip3_spread_db = i_max - i_min
+    let pin_lo_dbm = pin_v[ka]
+    let pin_hi_dbm = pin_v[kb]
+    let n_used = kb - ka + 1
+    let iip3_drift_db = d_max
+    echo "pin_lo_dbm = $&pin_lo_dbm"
+    echo "pin_hi_dbm = $&pin_hi_dbm"
+    echo "levels_used = $&n_used"
+    echo "im3_slope = $&im3_slope"
+    echo "im3_slope_min = $&im3_slope_min"
+    echo "im3_slope_max = $&im3_slope_max"
+    echo "iip3_spread_db = $&iip3_spread_db"
+    echo "iip3_drift_db = $&iip3_drift_db"
+    if iip3_spread_db < 1
+      let iip3_dbm = i_sum/n_used
+      echo "iip3_dbm = $&iip3_dbm"
+    else
+      echo "iip3: the IIP3 of the levels with an IM3 slope of 3 +/- 0.2 spread by $&iip3_spread_db dB, not under 1 dB: iip3_dbm not printed"
+    end
+  end
 end
 .endc
 .end

@@ -8,7 +8,8 @@ the amplifier, give 3 dB of loss within 0.1 dB.
 Each test copies a bench deck into a temporary folder, replaces its four `.include cells/...` lines
 with a resistive network defined as the subcircuit `lna` (same ports: rfin rfout iref en vdd vss,
 iref given a DC path to vdd), adds `.param vdd=1.8`, and runs it with plain ngspice (no kit is
-needed: the network has no transistors). Every other line of the deck, its sources, its Xdut line
+needed: the network has no transistors). The networks also hold the probe nets that the p1db deck
+reads (d1, d2, and g1, g2 inside an instance xc) at DC, inside the devices' range. Every other line of the deck, its sources, its Xdut line
 and its measurement, is left as it is.
 
 - A matched 3 dB tee: tran's gain_tran_db and s21_tran_db, and p1db's g_ss_db, are -3.0 dB within
@@ -44,6 +45,28 @@ INCLUDES = [
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$")
 
 
+# The p1db deck reads the drains xdut.d1, xdut.d2 and the gates xdut.xc.g1, xdut.xc.g2 (DR-12): the
+# test networks hold them at DC, drains near vdd and gates at vdd/3, inside the devices' range.
+PROBES = [
+    "* the p1db deck's probe nets, at DC: drains near vdd, gates in the instance xc at vdd/3",
+    "Rd1 vdd d1 1k",
+    "Rd1l d1 vss 1meg",
+    "Rd2 vdd d2 1k",
+    "Rd2l d2 vss 1meg",
+    "Xc vdd vss probe_gates",
+]
+PROBES_SUBCKT = "\n".join(
+    [
+        ".subckt probe_gates vdd vss",
+        "Rg1a vdd g1 20k",
+        "Rg1b g1 vss 10k",
+        "Rg2a vdd g2 20k",
+        "Rg2b g2 vss 10k",
+        ".ends probe_gates",
+    ]
+)
+
+
 def tee(loss_db):
     """Series and shunt resistors of a matched tee attenuator of loss_db on Z0."""
     k = 10 ** (loss_db / 20)
@@ -64,8 +87,7 @@ def network_subckt(loss_db, shunt_in=None):
         f"R3 mid rfout {r1:.9g}",
         "* DC path for the bench's 10 uA reference sink",
         "Rir iref vdd 10k",
-        ".ends lna",
-    ]
+    ] + PROBES + [".ends lna", PROBES_SUBCKT]
     return "\n".join(lines)
 
 

@@ -12,6 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from sizing import kit, rf, spice, sweep  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
 
 def _pi_attenuator(loss_db, z0=50.0):
     k = 10 ** (loss_db / 20)
@@ -88,18 +90,20 @@ def test_missing_touchstone_file_names_the_file(tmp_path):
         rf.read_s2p(str(path))
 
 
-def test_garbled_touchstone_file_names_the_file(tmp_path):
-    path = tmp_path / "garbled.s2p"
-    path.write_text("# Hz S RI R 50\n2.44e9 0.1 0.2 zz 0.4 0.5\n")
+def test_garbled_touchstone_file_names_the_file():
+    # tests/cases/garbled.s2p: a data line with a non-number ("zz") in place of S11's angle
+    path = os.path.join(CASES, "garbled.s2p")
+    assert os.path.isfile(path), f"{path}: test case missing"
     with pytest.raises(rf.TouchstoneError, match="garbled.s2p"):
-        rf.read_s2p(str(path))
+        rf.read_s2p(path)
 
 
-def test_empty_touchstone_file_names_the_file(tmp_path):
-    path = tmp_path / "empty.s2p"
-    path.write_text("")
+def test_empty_touchstone_file_names_the_file():
+    # tests/cases/empty.s2p: zero bytes
+    path = os.path.join(CASES, "empty.s2p")
+    assert os.path.isfile(path) and os.path.getsize(path) == 0, f"{path}: test case missing or not empty"
     with pytest.raises(rf.TouchstoneError, match="empty.s2p"):
-        rf.read_s2p(str(path))
+        rf.read_s2p(path)
 
 
 def test_unknown_corner_is_named():
