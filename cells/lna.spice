@@ -3,25 +3,25 @@
 * A bench includes cells/ind_q8.spice, cells/lna_wires.spice, cells/lna_core.spice and this file.
 *
 * RG1 (DR-4): the kit's nfet_01v8 has rgatemod = 0, so M1's poly gate resistance is added here as a
-* noisy resistor: RG1 = Rsh*Wf/(k*nf*L) = 48.2*2/(3*81*0.15) = 2.6 ohm, for 2 um fingers contacted
-* at one end (k = 3), 81 fingers, L = 0.15 um; the sizing report gives its effect on the noise measure.
-* RG2 is M2's, by the same estimate (90 fingers: 2.38 ohm). M2's gate is inside the core, so RG2
+* noisy resistor: RG1 = Rsh*Wf/(k*nf*L) = 48.2*2/(12*150*0.15) = 0.357 ohm, for 2 um fingers
+* contacted at both ends (k = 12; 3 at one end), 150 fingers, L = 0.15 um.
+* RG2 is M2's, by the same estimate (104 fingers: 0.515 ohm). M2's gate is inside the core, so RG2
 * sits in series with stage 2's input, between d1 and the core's port i2 (CD1's driven plate):
 * like RG1 ahead of LG1 and CIN, it carries the whole signal current into CD1, CEX2 and M2's gate.
-* Inductors (Q = 8): LG1 10.6n and LS1 2.15n close the input match on the whole chain (DR-7:
-* S11 -13.9 dB, NF 3.19 dB at tt in the sign-off run of commit 81c16e6; LG1 + LS1 = 12.75 nH <= 18 nH); LD1 11.2n tunes d1 with CD1 and
-* stage 2's input (Av1 3.6 <= 4); LS2 2.8n degenerates M2 for linearity and stability (K >= 1.01 at
-* ff_cold); LD2 9.4n with CD2 is the output L-section. Values from a tuning of the whole chain at tt
-* (differential evolution over the nine passives, fixed seed), then checked at every corner by
-* the sign-off run.
+* Inductors (Q = 8), from the `make tune` run of 2026-12-22 (build/tune/run-20261222-203047), which weighs NF at tt against S11, S22, ripple, K and Av1 at
+* all four corners (sizing/tune.py): LG1 8.25n and LS1 3.3n close the input match on the whole
+* chain (DR-7; LG1 + LS1 = 11.55 nH <= 18 nH); LD1 7.25n tunes d1 with stage 2's input; LS2 3.4n
+* degenerates M2 and sets the real part of stage 2's input, which loads d1 (Av1 <= 4 at every
+* corner); LD2 7.6n with CD2 is the output L-section. Figures at tt from that run: S21 11.08 dB,
+* S11 -13.9 dB, S22 -18.7 dB, NF 3.74 dB, k_min 2.04, Av1 3.20, S21's peak at 2.415 GHz.
 .subckt lna rfin rfout iref en vdd vss
-RG1  rfin ng  2.6
-XLG1 ng   in  ind_q8 l=10.6n
-XLS1 s1   vss ind_q8 l=2.15n
-XLD1 vdd  d1  ind_q8 l=11.2n
-XLS2 s2   vss ind_q8 l=2.8n
-XLD2 vdd  d2  ind_q8 l=9.4n
-RG2  d1   i2  2.38
+RG1  rfin ng  0.357
+XLG1 ng   in  ind_q8 l=8.25n
+XLS1 s1   vss ind_q8 l=3.30n
+XLD1 vdd  d1  ind_q8 l=7.25n
+XLS2 s2   vss ind_q8 l=3.40n
+XLD2 vdd  d2  ind_q8 l=7.60n
+RG2  d1   i2  0.515
 Xc   in s1 d1 i2 s2 d2 rfout iref en vdd vss lna_core
 Xw   in s1 d1 i2 s2 d2 rfout vss lna_wires
 .ends lna

@@ -17,9 +17,9 @@ Cw_i2  i2  vss 5f
 Cw_s2  s2  vss 15f
 Cw_d2  d2  vss 15f
 Cw_out out vss 20f
-Cb_in  in  vss {12e-18*(44.6+0.28)**2 + 164e-18*(44.6+0.28)}
-Cb_i2  i2  vss {12e-18*(24+0.28)**2 + 164e-18*(24+0.28)}
-Cb_s1  s1  vss {12e-18*(8+0.28)**2 + 164e-18*(8+0.28)}
-Cb_s2  s2  vss {12e-18*(6.2+0.28)**2 + 164e-18*(6.2+0.28)}
-Cb_out out vss {12e-18*(15.3+0.28)**2 + 164e-18*(15.3+0.28)}
+Cb_in  in  vss {12e-18*(34.0+0.28)**2 + 164e-18*(34.0+0.28)}
+Cb_i2  i2  vss {12e-18*(38.9+0.28)**2 + 164e-18*(38.9+0.28)}
+Cb_s1  s1  vss {12e-18*(4.7+0.28)**2 + 164e-18*(4.7+0.28)}
+Cb_s2  s2  vss {12e-18*(4.4+0.28)**2 + 164e-18*(4.4+0.28)}
+Cb_out out vss {12e-18*(14.0+0.28)**2 + 164e-18*(14.0+0.28)}
 .ends lna_wires

@@ -20,6 +20,18 @@ CORNERS = {
     # corner: (fet parameters, res parameters, cap parameters, corner file, rescap file)
     "tt": ("parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
            "corners/tt.spice", "rescap/res_typical__cap_typical.spice"),
+    "ss_high": ("parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_high.spice",
+                "corners/ss.spice", "rescap/res_high__cap_high.spice"),
+    "ff_low": ("parameters_fet_ff.spice", "parameters_res_low.spice", "parameters_cap_low.spice",
+               "corners/ff.spice", "rescap/res_low__cap_low.spice"),
+}
+
+# The specification's corners (the locked limits' [[corner]] entries): kit corner, vdd, temperature.
+SPEC_CORNERS = {
+    "tt": ("tt", 1.8, 27.0),
+    "ss_hot": ("ss_high", 1.62, 85.0),
+    "ss_cold": ("ss_high", 1.62, -40.0),
+    "ff_cold": ("ff_low", 1.98, -40.0),
 }
 
 SPICEINIT = """set num_threads=1
@@ -55,8 +67,9 @@ def header(corner="tt", temp_c=TEMP_C):
                                              "models_fet.spice", "models_bjt.spice",
                                              "models_diodes.spice", "models_resistors.spice",
                                              "models_capacitors.spice")]
+    process = os.path.basename(corner_file).split(".")[0]
     files += [os.path.join(comb, corner_file),
-              os.path.join(comb, os.path.dirname(corner_file), corner, "specialized_cells.spice"),
+              os.path.join(comb, os.path.dirname(corner_file), process, "specialized_cells.spice"),
               os.path.join(comb, rescap),
               os.path.join(comb, rescap.replace(".spice", "__lin.spice"))]
     for f in files:

@@ -1,0 +1,441 @@
+"""`make tune`: the whole-chain tuning of the RF passives, then a check at every corner.
+
+The chain is the project's own cells (cells/*.spice) with the amplifier's real bias: the device
+sizes and currents stay as the cells have them, and the tuning sets only the passives of the
+signal path:
+  LG1, LS1, LD1, LS2, LD2   the five Q = 8 inductors outside the core (cells/lna.spice)
+  CEX1, CIN, CD1, CEX2, CD2 the five cap_mim_m3_1 of the path, as the side of a square (um);
+                            their bottom-plate estimates in cells/lna_wires.spice follow the side.
+Each candidate is the cells with these values substituted (build/tune/RUN/cells.spice keeps the
+parametrised copy), simulated in ngspice with the kit's models:
+  - .sp 2.40-2.48 GHz at 5 MHz: S21 at 2.44 GHz, worst S11 and S22 over the band, S21's ripple;
+  - .sp 1-4 GHz at 5 MHz: the frequency of S21's peak and the 3 dB band around it;
+  - .sp 0.1-20 GHz at 100 points a decade: least Rollett K and greatest |Delta|;
+  - .ac at 2.44 GHz: stage 1's voltage gain Av1 = |V(d1)/V(g1)| (DR-7);
+  - .noise at 2.44 GHz from a 50 ohm source referred to 290 K, the load noiseless: NF.
+
+Objective, over the four corners of the specification (the architecture's budgets, with margin;
+DR-7, DR-13, DR-18), minimised:
+  cost = NF at tt (dB)
+       + 2 * max(0, S11_band - g11)            at each corner; g11 = -13 dB at tt, -11 elsewhere
+       + 2 * max(0, S22_band + 11)             at each corner (own row: -10)
+       + 4 * max(0, ripple - 0.8)              S21's ripple over the band, each corner (own row: 1)
+       + 20 * max(0, 1.1 - K_min)              each corner (target 1.05)
+       + 4 * max(0, Av1 - 3.9)                 each corner (target 4)
+       + 2 * max(0, 13 - S21)                  at tt (target 13 dB)
+       + 2 * max(0, 9.5 - S21)                 at ss_hot (target 9 dB)
+       + 0.5 * max(0, NF - 5.0)                at ss_hot (target 5 dB)
+       + 40 * max(0, |f_peak - 2.44| - 0.015)  at tt: S21's peak within 2.44 GHz +/- 15 MHz (GHz)
+       + 2 * max(0, LG1 + LS1 - 18)            in nH (the architecture's S11 corner rule)
+A candidate whose simulation fails at any corner, or whose figures are not printed, costs 1e3.
+
+Search: scipy's differential evolution (fixed seed; the cells' present values are one member of
+the first population; each population is evaluated in batches, one ngspice run per corner and
+worker that alters the parameters and resets the circuit for each candidate), then a Nelder-Mead
+polish from the best point. The result is rounded to what is drawn (inductors to 0.05 nH, MIM
+sides to 0.1 um), evaluated again, and checked at the four corners of the specification against
+the design targets. It prints the values to write into the cells, whose comments cite the run.
+
+Usage: python3 -m sizing.tune [--build DIR] [--seed N] [--maxiter N] [--popsize N] [--polish N]
+                              [--workers N] [--check-only]
+"""
+import argparse
+import datetime
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+from scipy.optimize import differential_evolution, minimize
+
+from . import kit, spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELL_FILES = ["ind_q8", "lna_wires", "lna_stage1", "lna_stage2", "lna_output", "lna_bias",
+              "lna_enable", "lna_core", "lna"]
+
+# name, cell file, instance, unit, lower, upper, rounding step
+PARAMS = [
+    ("lg1", "lna", "XLG1", "n", 3.0, 16.0, 0.05),
+    ("ls1", "lna", "XLS1", "n", 0.3, 5.0, 0.05),
+    ("ld1", "lna", "XLD1", "n", 3.0, 16.0, 0.05),
+    ("ls2", "lna", "XLS2", "n", 0.3, 6.0, 0.05),
+    ("ld2", "lna", "XLD2", "n", 3.0, 16.0, 0.05),
+    ("a_cex1", "lna_stage1", "XCEX1", "", 4.0, 20.0, 0.1),
+    ("a_cin", "lna_stage1", "XCIN", "", 28.0, 36.0, 0.1),
+    ("a_cd1", "lna_stage2", "XCD1", "", 6.0, 40.0, 0.1),
+    ("a_cex2", "lna_stage2", "XCEX2", "", 2.0, 20.0, 0.1),
+    ("a_cd2", "lna_output", "XCD2", "", 4.0, 30.0, 0.1),
+]
+# the bottom-plate line in lna_wires that follows each MIM's side
+WIRE_OF = {"a_cin": "Cb_in", "a_cd1": "Cb_i2", "a_cex1": "Cb_s1", "a_cex2": "Cb_s2",
+           "a_cd2": "Cb_out"}
+
+S21_TARGET = 13.5
+FIGURES = ["s21_db", "s11_band_db", "s22_band_db", "s21_ripple_db", "f_peak_ghz", "bw_ghz",
+           "k_min", "delta_max", "av1", "nf_db"]
+
+# design targets at every corner (the architecture's budgets), for the corner check
+TARGETS = [
+    ("s21_db", ">=", 7.0, "locked limit"), ("nf_db", "<=", 5.5, "locked limit"),
+    ("s11_band_db", "<=", -10.0, "target (-8 locked)"), ("s22_band_db", "<=", -10.0, "own row"),
+    ("s21_ripple_db", "<=", 1.0, "own row"), ("k_min", ">=", 1.05, "target (1.001 locked)"),
+    ("delta_max", "<=", 0.999, "locked limit"), ("av1", "<=", 4.0, "target (DR-7)"),
+]
+
+
+class TuneError(RuntimeError):
+    """The cells cannot be parametrised as the tuning expects."""
+
+
+def read_cells():
+    """The cells' text, each checked to exist."""
+    out = {}
+    for c in CELL_FILES:
+        p = os.path.join(ROOT, "cells", c + ".spice")
+        if not os.path.isfile(p):
+            raise TuneError(f"cell file missing: {p}")
+        with open(p) as f:
+            out[c] = f.read()
+    return out
+
+
+def _inst_re(inst):
+    return re.compile(rf"^({inst}\s.*?)$", re.M)
+
+
+def parametrise(cells):
+    """Return (cells text with {param} in place of each tuned value, the cells' current values)."""
+    cells = dict(cells)
+    x0 = {}
+    for name, cell, inst, unit, lo, hi, step in PARAMS:
+        m = _inst_re(inst).search(cells[cell])
+        if not m:
+            raise TuneError(f"cells/{cell}.spice: no line for {inst}")
+        line = m.group(1)
+        if unit == "n":
+            v = re.search(r"\bl=([0-9.]+)n\b", line)
+            if not v:
+                raise TuneError(f"cells/{cell}.spice: {inst} has no l=...n: '{line}'")
+            x0[name] = float(v.group(1))
+            new = line[:v.start()] + f"l={{{name}*1e-9}}" + line[v.end():]
+        else:
+            v = re.search(r"\bw=([0-9.]+) l=([0-9.]+)\b", line)
+            if not v or v.group(1) != v.group(2):
+                raise TuneError(f"cells/{cell}.spice: {inst} is not a square w=a l=a: '{line}'")
+            x0[name] = float(v.group(1))
+            new = line[:v.start()] + f"w={{{name}}} l={{{name}}}" + line[v.end():]
+            if name in WIRE_OF:
+                wm = _inst_re(WIRE_OF[name]).search(cells["lna_wires"])
+                if not wm:
+                    raise TuneError(f"cells/lna_wires.spice: no line {WIRE_OF[name]}")
+                wl = wm.group(1)
+                side = v.group(1)
+                if wl.count(f"({side}+0.28)") != 2:
+                    raise TuneError(f"cells/lna_wires.spice: {WIRE_OF[name]} does not use side "
+                                    f"{side} of {inst}: '{wl}'")
+                cells["lna_wires"] = cells["lna_wires"].replace(
+                    wl, wl.replace(f"({side}+0.28)", f"({name}+0.28)"))
+        cells[cell] = cells[cell].replace(line, new)
+    return cells, x0
+
+
+FIXTURE_SP = """Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 10u
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+Xdut rfin rfout iref en vdd 0 lna
+"""
+
+FIXTURE_NOISE = """Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 10u
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+Rl rfout 0 50 noisy=0
+Xdut rfin rfout iref en vdd 0 lna
+"""
+
+# one candidate's measurements; $k is its index
+SP_BODY = """echo "@@ c$k"
+sp lin 17 2.40e9 2.48e9
+let g = real(db(S_2_1))
+let s21_db = g[8]
+let s11_band_db = vecmax(real(db(S_1_1)))
+let s22_band_db = vecmax(real(db(S_2_2)))
+let s21_ripple_db = vecmax(g) - vecmin(g)
+print s21_db s11_band_db s22_band_db s21_ripple_db
+sp lin 601 1e9 4e9
+let gw = real(db(S_2_1))
+let fw = real(frequency)
+let gpk = vecmax(gw)
+let ipk = 0
+let n = length(gw)
+let i = 0
+while i < n
+  if gw[i] = gpk
+    let ipk = i
+  end
+  let i = i + 1
+end
+let f_peak_ghz = fw[ipk]/1e9
+let ilo = ipk
+while ilo > 0
+  if gw[ilo] < gpk - 3
+    break
+  end
+  let ilo = ilo - 1
+end
+let ihi = ipk
+while ihi < n - 1
+  if gw[ihi] < gpk - 3
+    break
+  end
+  let ihi = ihi + 1
+end
+let bw_ghz = (fw[ihi] - fw[ilo])/1e9
+if ilo = 0
+  let bw_ghz = -1
+end
+if ihi = n - 1
+  let bw_ghz = -1
+end
+print f_peak_ghz bw_ghz
+sp dec 100 0.1e9 20e9
+let dlt = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
+let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + dlt^2)/(2*mag(S_1_2*S_2_1))
+let k_min = vecmin(kk)
+let delta_max = vecmax(dlt)
+print k_min delta_max
+ac lin 1 2.44e9 2.44e9
+let av1 = mag(v(xdut.d1)/v(xdut.xc.g1))
+print av1
+"""
+
+NOISE_BODY = """noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
+let tkv = $tk
+let n_src = onoise_rs^2
+let f1 = (onoise_spectrum^2 - n_src)/(n_src*290/tkv)
+let nf_db = 10*log10(1 + f1)
+echo "@@ c$k"
+print nf_db
+"""
+
+
+def _deck(cells, fixture, body, cands, corner, noise):
+    proc, vdd, temp = kit.SPEC_CORNERS[corner]
+    names = [p[0] for p in PARAMS]
+    text = [f".param vdd={vdd:g}"]
+    text += [".param " + " ".join(f"{n}={v:.6g}" for n, v in zip(names, cands[0]))]
+    text += [cells[c] for c in CELL_FILES]
+    text.append(fixture)
+    text.append(".control")
+    text.append("set noaskquit")
+    if noise:
+        text.append(f'set tk = "{temp + 273.15:.6g}"')
+    for k, x in enumerate(cands):
+        for n, v in zip(names, x):
+            text.append(f"alterparam {n} = {v:.6g}")
+        text.append("reset")
+        text.append(body.replace("$k", str(k)))
+        text.append("destroy all")
+    text.append(".endc")
+    text.append(".end")
+    return "\n".join(text) + "\n"
+
+
+def evaluate(folder, cells, cands, corner="tt", tag="batch"):
+    """Figures of each candidate (a list of dicts, None where a figure is missing)."""
+    proc, vdd, temp = kit.SPEC_CORNERS[corner]
+    out = [dict() for _ in cands]
+    for kind, fixture, body, noise in (("sp", FIXTURE_SP, SP_BODY, False),
+                                       ("noise", FIXTURE_NOISE, NOISE_BODY, True)):
+        deck = _deck(cells, fixture, body, cands, corner, noise)
+        name = f"{tag}_{kind}"
+        try:
+            res = spice.run_deck(folder, name, deck, timeout=60 + 20 * len(cands), corner=proc,
+                                 temp_c=temp)
+        except spice.SpiceError as e:
+            print(f"tune: {e}", file=sys.stderr)
+            res = {}
+        for k in range(len(cands)):
+            out[k].update(res.get(f"c{k}", {}))
+    return [o if all(f in o for f in FIGURES) else None for o in out]
+
+
+def cost(figs, x):
+    """The objective above; figs maps each corner to its figures (or None)."""
+    if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
+        return 1e3
+    p = dict(zip([q[0] for q in PARAMS], x))
+    tt, sh = figs["tt"], figs["ss_hot"]
+    c = tt["nf_db"]
+    for corner, f in figs.items():
+        g11 = -13.0 if corner == "tt" else -11.0
+        c += 2 * max(0.0, f["s11_band_db"] - g11)
+        c += 2 * max(0.0, f["s22_band_db"] + 11)
+        c += 4 * max(0.0, f["s21_ripple_db"] - 0.8)
+        c += 20 * max(0.0, 1.1 - f["k_min"])
+        c += 4 * max(0.0, f["av1"] - 3.9)
+    c += 2 * max(0.0, 13.0 - tt["s21_db"])
+    c += 2 * max(0.0, 9.5 - sh["s21_db"])
+    c += 0.5 * max(0.0, sh["nf_db"] - 5.0)
+    c += 40 * max(0.0, abs(tt["f_peak_ghz"] - 2.44) - 0.015)
+    c += 2 * max(0.0, p["lg1"] + p["ls1"] - 18.0)
+    return c
+
+
+class Evaluator:
+    """Counts candidates, splits each population into `workers` ngspice runs."""
+
+    def __init__(self, folder, cells, workers):
+        self.folder, self.cells, self.workers = folder, cells, workers
+        self.n = 0
+        self.batches = 0
+        self.best = (math.inf, None, None)
+
+    def many(self, xs):
+        """Cost of each candidate: every corner, the population split into `workers` runs."""
+        xs = [list(map(float, x)) for x in xs]
+        nch = min(self.workers, len(xs))
+        jobs = [(corner, i, xs[i::nch]) for corner in kit.SPEC_CORNERS for i in range(nch)]
+        self.batches += 1
+        b = self.batches % 2
+
+        def job(j):
+            corner, i, part = j
+            return evaluate(os.path.join(self.folder, f"w{i}"), self.cells, part, corner=corner,
+                            tag=f"{corner}_b{b}")
+
+        with ThreadPoolExecutor(max_workers=self.workers) as ex:
+            res = list(ex.map(job, jobs))
+        figs = [dict() for _ in xs]
+        for (corner, i, part), r in zip(jobs, res):
+            for j, f in enumerate(r):
+                figs[i + j * nch][corner] = f
+        costs = []
+        for x, f in zip(xs, figs):
+            c = cost(f, x)
+            costs.append(c)
+            if c < self.best[0]:
+                self.best = (c, x, f)
+        self.n += len(xs)
+        return np.array(costs)
+
+
+def rounded(x):
+    return [round(v / p[6]) * p[6] for v, p in zip(x, PARAMS)]
+
+
+def fmt_values(x):
+    out = []
+    for v, (name, cell, inst, unit, *_rest) in zip(x, PARAMS):
+        if unit == "n":
+            out.append(f"{inst} ({name}) l={v:.2f}n")
+        else:
+            c = 2.0e-15 * v * v   # about 2 fF/um2 (cap_mim_m3_1), for reading only
+            out.append(f"{inst} ({name}) w={v:.1f} l={v:.1f} (about {c * 1e12:.2f} pF)")
+    return out
+
+
+def fmt_figs(f):
+    if f is None:
+        return "no figures: the simulation failed"
+    return ", ".join(f"{k} {f[k]:.4g}" for k in FIGURES)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", default="build/tune", help="parent of the run folder")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--maxiter", type=int, default=60, help="generations of the evolution")
+    ap.add_argument("--popsize", type=int, default=6, help="population per parameter")
+    ap.add_argument("--polish", type=int, default=300, help="Nelder-Mead evaluations")
+    ap.add_argument("--workers", type=int, default=3, help="parallel ngspice runs (<= 3)")
+    ap.add_argument("--check-only", action="store_true",
+                    help="no search: evaluate the cells' present values at the four corners")
+    a = ap.parse_args(argv)
+    if not 1 <= a.workers <= 3:
+        ap.error("--workers must be 1, 2 or 3")
+    now = datetime.datetime.now()
+    run = os.path.join(a.build, "run-" + now.strftime("%Y%m%d-%H%M%S"))
+    os.makedirs(run, exist_ok=True)
+    try:
+        kit.header()
+        cells, x0d = parametrise(read_cells())
+    except (kit.KitError, TuneError) as e:
+        print(f"tune: FAILED: {e}", file=sys.stderr)
+        return 1
+    with open(os.path.join(run, "cells.spice"), "w") as f:
+        f.write("* the cells with the tuned values as parameters, written by sizing/tune.py\n")
+        f.write("\n".join(cells[c] for c in CELL_FILES))
+    x0 = [x0d[p[0]] for p in PARAMS]
+    print(f"tune: run folder {run}")
+    print("tune: present values: " + "; ".join(fmt_values(x0)))
+    ev = Evaluator(run, cells, a.workers)
+    ev.many([x0])
+    c0, _x, f0 = ev.best
+    print(f"tune: present values, cost {c0:.4f}")
+    for corner in kit.SPEC_CORNERS:
+        print(f"tune:   {corner}: {fmt_figs(f0.get(corner) if f0 else None)}")
+    if a.check_only:
+        xr = x0
+    else:
+        bounds = [(p[4], p[5]) for p in PARAMS]
+        x0c = [min(max(v, lo), hi) for v, (lo, hi) in zip(x0, bounds)]
+
+        def vec(xt):
+            return ev.many(np.atleast_2d(xt.T))
+
+        gen = [0]
+
+        def one_gen(xk, convergence=0.0):
+            gen[0] += 1
+            print(f"tune: generation {gen[0]}, {ev.n} candidates, best cost {ev.best[0]:.4f}",
+                  flush=True)
+            if gen[0] % 10 == 0:
+                print("tune:   best so far: " + "; ".join(fmt_values(ev.best[1])), flush=True)
+
+        differential_evolution(vec, bounds, seed=a.seed, maxiter=a.maxiter, popsize=a.popsize,
+                               tol=1e-4, polish=False, init="sobol", x0=x0c, vectorized=True,
+                               updating="deferred", callback=one_gen)
+        print(f"tune: evolution done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
+        xb = ev.best[1]
+        lo = np.array([b[0] for b in bounds])
+        hi = np.array([b[1] for b in bounds])
+
+        def single(x):
+            x = np.clip(x, lo, hi)
+            return float(ev.many([x])[0])
+
+        minimize(single, xb, method="Nelder-Mead",
+                 options={"maxfev": a.polish, "xatol": 1e-3, "fatol": 1e-4})
+        print(f"tune: polish done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
+        xr = rounded(ev.best[1])
+    fin = Evaluator(os.path.join(run, "final"), cells, a.workers)
+    fin.many([xr])
+    cr, _x, fr = fin.best
+    print("tune: result (rounded): " + "; ".join(fmt_values(xr)))
+    print(f"tune: result, cost {cr:.4f}")
+    ok = fr is not None and all(fr.get(c) is not None for c in kit.SPEC_CORNERS)
+    print("tune: corner check against the design targets: "
+          + "; ".join(f"{n} {op} {b:g} ({w})" for n, op, b, w in TARGETS))
+    for corner in kit.SPEC_CORNERS:
+        f = fr.get(corner) if fr else None
+        miss = []
+        if f is not None:
+            for name, op, bound, _why in TARGETS:
+                v = f[name]
+                if (op == ">=" and v < bound) or (op == "<=" and v > bound):
+                    miss.append(name)
+        ok = ok and not miss
+        print(f"tune:   {corner}: {fmt_figs(f)}" + (f"; misses {', '.join(miss)}" if miss else ""))
+    print(f"tune: corner check {'met' if ok else 'NOT met'}; run folder {run}")
+    return 0 if fr is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
