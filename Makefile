@@ -4,16 +4,32 @@ CONFIG  := signoff/nestmatch_lna.toml
 BENCHES := sp noise p1db iip3 tran idle settle off ringdown
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest signoff sizing dr5-grid clean
+.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png clean
 
 all: benches
 
-benches:
+benches: gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/signoff/tt
 	cat build/signoff/tt/spec/table.md
 
 sizing:
 	$(PYTHON) -m sizing.run
+
+# The whole-chain tuning of the RF passives (sizing/tune.py: its objective is in its header),
+# fixed seed; it prints the values for the cells and checks them at the four corners.
+tune: gds
+	signoff extract $(CORE_CONFIG)
+	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
+
+# The drawn core: layout/lna_core.py (klayout.db) writes build/gds/lna_core.gds, which
+# signoff/lna_core.toml checks (DRC, LVS, extraction); layout-png draws docs/layout.png from it.
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/lna_core.py build/gds/lna_core.gds
+
+layout-png: gds
+	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds docs/layout.png 900
 
 # DR-5's grid check: the sp bench at ten times its K and Delta density (2000 points a decade) at tt,
 # from a copy in build/ of the deck and the configuration; compare its k_min with the sp bench's.
@@ -30,16 +46,23 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's last line is the verdict: only SIGNOFF PASS is a sign-off; OPEN means every miss is on
-# signoff/pending. FAIL or ERROR fails the target.
-signoff:
-	@mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	last=$$(tail -n 1 build/signoff.log); \
-	echo "--- signoff/pending ---"; cat signoff/pending; \
+# signoff/pending. FAIL or ERROR of either configuration fails the target: first the drawn core
+# (DRC, LVS, extraction, its own row), then the whole amplifier on the extracted core.
+CORE_CONFIG := signoff/lna_core.toml
+define run_signoff
+	signoff run $(1) 2>&1 | tee build/$(2).log; \
+	last=$$(tail -n 1 build/$(2).log); \
 	case "$$last" in \
-	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \
-	  *) echo "sign-off did not pass: $$last"; exit 1 ;; \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	  *) echo "sign-off of $(1) did not pass: $$last"; exit 1 ;; \
 	esac
+endef
+
+signoff: gds
+	@mkdir -p build
+	@$(call run_signoff,$(CORE_CONFIG),signoff_core)
+	@$(call run_signoff,$(CONFIG),signoff)
+	@echo "--- signoff/pending ---"; cat signoff/pending
 
 test: pytest signoff
 

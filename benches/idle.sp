@@ -21,7 +21,6 @@
 *   i1_dc0_ua, i2_dc0_ua, i1_dev_dc0_pct, i2_dev_dc0_pct, p_dc0_mw
 *   i1_sens_dc0_pct, i2_sens_dc0_pct: dc0 less full, i1_dev_dc0_pct - i1_dev_pct (points of %)
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -40,7 +40,6 @@
 * A tone whose transient or Fourier integral failed voids the run: the deck says so and prints no
 * figure.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 .options reltol=1e-5 vntol=1e-11 abstol=1e-14

@@ -2,13 +2,14 @@
 * the architecture, section Benches and figures; DR-4, DR-8). The load is noiseless (noisy=0), so
 * F counts the amplifier and the source only. The source resistor Rs makes its noise at the circuit
 * temperature T (read from the simulator as temper); its 290 K contribution is that noise times 290/T,
-* so F = 1 + (total - source)/(source * 290/T). Each contribution is printed as its share of F - 1:
-*   f_lg1_ls1  LG1 and LS1 losses (Q = 8)        f_rg1    M1's gate resistance (DR-4)
-*   f_m1       M1                                 f_rbias  the bias resistors R_b1, R_b2 (DR-8)
-*   f_ld1      LD1's loss                         f_stage2 M2, LS2 and LD2 losses
-*   f_other    all else: mirror, replica, switches, clamp (F - 1 less the shares above)
+* so F = 1 + (total - source)/(source * 290/T). Each contribution is printed as its share of F - 1.
+* The core is simulated as its extracted netlist, whose devices are renumbered finger by finger, so
+* the parts inside the core are one share; the parts outside it are named:
+*   f_lg1_ls1  LG1 and LS1 losses (Q = 8)        f_rg1, f_rg2  M1's and M2's gate resistance (DR-4)
+*   f_ld1      LD1's loss                         f_ls2_ld2     LS2 and LD2 losses
+*   f_core     the core: M1, M2, the bias resistors R_b1 and R_b2 (DR-8), the output's damping
+*              resistor, the mirror and replica (F - 1 less the shares above)
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}
@@ -34,20 +35,18 @@ let f1 = (n_tot - n_src)/n_src290
 let nf_db = 10*log10(1 + f1)
 let f_lg1_ls1 = (onoise_r.xdut.xlg1.r1^2 + onoise_r.xdut.xls1.r1^2)/n_src290
 let f_rg1 = onoise_r.xdut.rg1^2/n_src290
-let f_m1 = onoise.m.xdut.xc.xs1.xm1.msky130_fd_pr__nfet_01v8^2/n_src290
-let f_rbias = (onoise_r.xdut.xc.xb.xrb1.rbody^2 + onoise_r.xdut.xc.xb.xrb1.rhead^2 + onoise_r.xdut.xc.xb.xrb2.rbody^2 + onoise_r.xdut.xc.xb.xrb2.rhead^2)/n_src290
+let f_rg2 = onoise_r.xdut.rg2^2/n_src290
 let f_ld1 = onoise_r.xdut.xld1.r1^2/n_src290
-let f_stage2 = (onoise.m.xdut.xc.xs2.xm2.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut.xls2.r1^2 + onoise_r.xdut.xld2.r1^2)/n_src290
-let f_rest0 = f1 - f_lg1_ls1 - f_rg1 - f_m1 - f_rbias - f_ld1 - f_stage2
+let f_ls2_ld2 = (onoise_r.xdut.xls2.r1^2 + onoise_r.xdut.xld2.r1^2)/n_src290
+let f_core = f1 - f_lg1_ls1 - f_rg1 - f_rg2 - f_ld1 - f_ls2_ld2
 echo "t_circuit_k = $&tkv"
 echo "nf_db = $&nf_db"
 echo "f_minus_1 = $&f1"
 echo "f_lg1_ls1 = $&f_lg1_ls1"
 echo "f_rg1 = $&f_rg1"
-echo "f_m1 = $&f_m1"
-echo "f_rbias = $&f_rbias"
+echo "f_rg2 = $&f_rg2"
 echo "f_ld1 = $&f_ld1"
-echo "f_stage2 = $&f_stage2"
-echo "f_other = $&f_rest0"
+echo "f_ls2_ld2 = $&f_ls2_ld2"
+echo "f_core = $&f_core"
 .endc
 .end

@@ -5,7 +5,6 @@
 * i_off_ua = supply current plus reference current, in uA (the project's off-current row, 1 uA);
 * also printed: each part, and the pin levels that show the off state (v_iref at vdd, v_bias at vss).
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -11,11 +11,7 @@
 * (20.1 ns) after 150 ns of settling; the time step is held at a 64th of a period. Settling: under
 * drive the stages rectify and the means of g1 and g2 move, returning through R_b (40 kohm) with a
 * time constant near 100 ns (docs/failures/tran-p1db-settle.md: 30 ns read the first cut 0.14 dB
-* low). On a working-tree state of the cells during the retune after commit bfde081 (g_ss_db 15.1
-* dB at tt), at -19 dBm (the level past the +1 dB crossing), one 500 ns transient of this deck's
-* circuit and time step (scratch run build/benches/p1db_settle, plain ngspice, ngbehavior hsa) read
-* the gain over a 49-period window 0.051 dB below its value at 450 ns when the window started at
-* 30 ns, 0.018 dB at 100 ns, 0.009 dB at 150 ns, 0.004 dB at 200 ns. Each level also measures the
+* low). Each level also measures the
 * gain over the 49 periods before the window: drift_db (per level) is the window's gain less that
 * one, and gain_drift_db the largest |drift_db| of the levels run, so every run shows how far its
 * levels were from settled.
@@ -42,7 +38,6 @@
 * A level whose transient, Fourier integral or averages failed voids the sweep: the deck says so
 * and prints no figure.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -21,7 +21,6 @@
 * no node of the amplifier (a renamed net becomes a new, unconnected node) or its transient failed,
 * as did a last window left unmeasured: the deck then says so and prints no ring_decay.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -8,7 +8,6 @@
 * crossings of the +/-5% band. Also prints each stage's time, its final current, and the drift of
 * the final value (average over 3.5 to 4 us against 4 to 5 us) as a check that 5 us is settled.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -15,7 +15,6 @@
 * - Av1 is stage 1's voltage gain |V(d1)/V(g1)| at 2.44 GHz (DR-7 budget: 4 or less), from an ac
 *   analysis with the same 50 ohm ports.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

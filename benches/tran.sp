@@ -16,7 +16,6 @@
 * and 0.010 dB at a 256th, the integration error of the time step. If the .sp analysis fails,
 * s21_tran_db and gain_err_db print no number, and the row fails as unparsed.
 .include cells/ind_q8.spice
-.include cells/lna_wires.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
-* lna: the IP. lna_core with the five external inductors (cells/ind_q8.spice), M1's estimated
-* gate resistance RG1, and, until the core is drawn, the estimated wire loads (cells/lna_wires.spice).
-* A bench includes cells/ind_q8.spice, cells/lna_wires.spice, cells/lna_core.spice and this file.
+* lna: the IP. lna_core (drawn: layout/lna_core.py; signoff simulates its extracted netlist) with
+* the five external inductors (cells/ind_q8.spice) and the gate resistances RG1 and RG2, which the
+* C-only extraction does not give (DR-4). A bench includes cells/ind_q8.spice, cells/lna_core.spice
+* and this file.
 *
 * RG1 (DR-4): the kit's nfet_01v8 has rgatemod = 0, so M1's poly gate resistance is added here as a
 * noisy resistor: RG1 = Rsh*Wf/(k*nf*L) = 48.2*2/(12*150*0.15) = 0.357 ohm, for 2 um fingers
@@ -23,5 +24,4 @@ XLS2 s2   vss ind_q8 l=3.40n
 XLD2 vdd  d2  ind_q8 l=7.60n
 RG2  d1   i2  0.515
 Xc   in s1 d1 i2 s2 d2 rfout iref en vdd vss lna_core
-Xw   in s1 d1 i2 s2 d2 rfout vss lna_wires
 .ends lna

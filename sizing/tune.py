@@ -1,16 +1,22 @@
 """`make tune`: the whole-chain tuning of the RF passives, then a check at every corner.
 
-The chain is the project's own cells (cells/*.spice) with the amplifier's real bias: the device
-sizes and currents stay as the cells have them, and the tuning sets only the passives of the
-signal path:
+The chain is the amplifier's top cell (cells/lna.spice: the five inductors, RG1, RG2) around the
+core, with its real bias; device sizes and currents stay as they are, and the tuning sets only the
+passives of the signal path:
   LG1, LS1, LD1, LS2, LD2   the five Q = 8 inductors outside the core (cells/lna.spice)
-  CEX1, CIN, CD1, CEX2, CD2 the five cap_mim_m3_1 of the path, as the side of a square (um);
-                            their bottom-plate estimates in cells/lna_wires.spice follow the side.
-Each candidate is the cells with these values substituted (build/tune/RUN/cells.spice keeps the
-parametrised copy), simulated in ngspice with the kit's models:
+  CEX1, CIN, CD1, CEX2, CD2 the five cap_mim_m3_1 of the path, as the side of a square (um)
+The core is the extracted netlist of the drawn core (--core, build/extracted/lna_core.spice from
+`signoff extract signoff/lna_core.toml`; `make tune` makes it), in which each MIM is found by its two
+nets and its side made a parameter; the parasitic capacitance extracted around a MIM stays as
+drawn, so a result that moves a MIM is drawn and extracted again and checked once more. With
+--schematic the core is cells/lna_core.spice and its leaves instead. Each candidate is simulated
+in ngspice with the kit's models (build/tune/RUN/cells.spice keeps the parametrised netlist):
   - .sp 2.40-2.48 GHz at 5 MHz: S21 at 2.44 GHz, worst S11 and S22 over the band, S21's ripple;
-  - .sp 1-4 GHz at 5 MHz: the frequency of S21's peak and the 3 dB band around it;
-  - .sp 0.1-20 GHz at 100 points a decade: least Rollett K and greatest |Delta|;
+  - .sp 1-4 GHz at 20 MHz: the frequency of S21's peak (a parabola through the three points
+    around the largest) and the 3 dB band around it;
+  - .sp 0.1-20 GHz at 40 points a decade: least Rollett K and greatest |Delta|;
+  (coarser than the sp bench's 5 MHz and 200 a decade, for speed on the extracted core's
+  finger-by-finger netlist: the sign-off's sp bench judges the result)
   - .ac at 2.44 GHz: stage 1's voltage gain Av1 = |V(d1)/V(g1)| (DR-7);
   - .noise at 2.44 GHz from a 50 ohm source referred to 290 K, the load noiseless: NF.
 
@@ -36,7 +42,7 @@ polish from the best point. The result is rounded to what is drawn (inductors to
 sides to 0.1 um), evaluated again, and checked at the four corners of the specification against
 the design targets. It prints the values to write into the cells, whose comments cite the run.
 
-Usage: python3 -m sizing.tune [--build DIR] [--seed N] [--maxiter N] [--popsize N] [--polish N]
+Usage: python3 -m sizing.tune [--core NETLIST | --schematic] [--build DIR] [--seed N] [--maxiter N] [--popsize N] [--polish N]
                               [--workers N] [--check-only]
 """
 import argparse
@@ -53,25 +59,23 @@ from scipy.optimize import differential_evolution, minimize
 from . import kit, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELL_FILES = ["ind_q8", "lna_wires", "lna_stage1", "lna_stage2", "lna_output", "lna_bias",
-              "lna_enable", "lna_core", "lna"]
+TOP_FILES = ["ind_q8", "lna"]
+CORE_FILES = ["lna_stage1", "lna_stage2", "lna_output", "lna_bias", "lna_enable", "lna_core"]
 
-# name, cell file, instance, unit, lower, upper, rounding step
+# name, cell file, instance (schematic), nets (extracted: the MIM's top and bottom plate), unit,
+# lower, upper, rounding step
 PARAMS = [
-    ("lg1", "lna", "XLG1", "n", 3.0, 16.0, 0.05),
-    ("ls1", "lna", "XLS1", "n", 0.3, 5.0, 0.05),
-    ("ld1", "lna", "XLD1", "n", 3.0, 16.0, 0.05),
-    ("ls2", "lna", "XLS2", "n", 0.3, 6.0, 0.05),
-    ("ld2", "lna", "XLD2", "n", 3.0, 16.0, 0.05),
-    ("a_cex1", "lna_stage1", "XCEX1", "", 4.0, 20.0, 0.1),
-    ("a_cin", "lna_stage1", "XCIN", "", 28.0, 36.0, 0.1),
-    ("a_cd1", "lna_stage2", "XCD1", "", 6.0, 40.0, 0.1),
-    ("a_cex2", "lna_stage2", "XCEX2", "", 2.0, 20.0, 0.1),
-    ("a_cd2", "lna_output", "XCD2", "", 4.0, 30.0, 0.1),
+    ("lg1", "lna", "XLG1", None, "n", 3.0, 16.0, 0.05),
+    ("ls1", "lna", "XLS1", None, "n", 0.3, 5.0, 0.05),
+    ("ld1", "lna", "XLD1", None, "n", 3.0, 16.0, 0.05),
+    ("ls2", "lna", "XLS2", None, "n", 0.3, 6.0, 0.05),
+    ("ld2", "lna", "XLD2", None, "n", 3.0, 16.0, 0.05),
+    ("a_cex1", "lna_stage1", "XCEX1", ("g1", "s1"), "", 4.0, 20.0, 0.1),
+    ("a_cin", "lna_stage1", "XCIN", ("g1", "in"), "", 28.0, 36.0, 0.1),
+    ("a_cd1", "lna_stage2", "XCD1", ("g2", "i2"), "", 6.0, 40.0, 0.1),
+    ("a_cex2", "lna_stage2", "XCEX2", ("g2", "s2"), "", 2.0, 20.0, 0.1),
+    ("a_cd2", "lna_output", "XCD2", ("d2", "out"), "", 4.0, 30.0, 0.1),
 ]
-# the bottom-plate line in lna_wires that follows each MIM's side
-WIRE_OF = {"a_cin": "Cb_in", "a_cd1": "Cb_i2", "a_cex1": "Cb_s1", "a_cex2": "Cb_s2",
-           "a_cd2": "Cb_out"}
 
 S21_TARGET = 13.5
 FIGURES = ["s21_db", "s11_band_db", "s22_band_db", "s21_ripple_db", "f_peak_ghz", "bw_ghz",
@@ -90,16 +94,30 @@ class TuneError(RuntimeError):
     """The cells cannot be parametrised as the tuning expects."""
 
 
-def read_cells():
-    """The cells' text, each checked to exist."""
+def read_cells(core=None):
+    """The netlists' text: the top cell's files, and the core's (the cells, or an extracted
+    netlist), each checked to exist. Returns (texts by name, the order to write them)."""
+    names = TOP_FILES + (CORE_FILES if core is None else [])
     out = {}
-    for c in CELL_FILES:
+    for c in names:
         p = os.path.join(ROOT, "cells", c + ".spice")
         if not os.path.isfile(p):
             raise TuneError(f"cell file missing: {p}")
         with open(p) as f:
             out[c] = f.read()
-    return out
+    if core is not None:
+        if not os.path.isfile(core):
+            raise TuneError(f"extracted core missing: {core} (make it with `signoff extract "
+                            "signoff/lna_core.toml`)")
+        with open(core) as f:
+            text = f.read()
+        if not re.search(r"^\.subckt lna_core\s", text, re.M):
+            raise TuneError(f"{core}: no .subckt lna_core")
+        out["core"] = text
+        names = ["ind_q8", "core", "lna"]
+    else:
+        names = ["ind_q8"] + CORE_FILES + ["lna"]
+    return out, names
 
 
 def _inst_re(inst):
@@ -107,38 +125,44 @@ def _inst_re(inst):
 
 
 def parametrise(cells):
-    """Return (cells text with {param} in place of each tuned value, the cells' current values)."""
+    """Return (texts with {param} in place of each tuned value, the present values)."""
     cells = dict(cells)
     x0 = {}
-    for name, cell, inst, unit, lo, hi, step in PARAMS:
-        m = _inst_re(inst).search(cells[cell])
-        if not m:
-            raise TuneError(f"cells/{cell}.spice: no line for {inst}")
-        line = m.group(1)
+    for name, cell, inst, nets, unit, lo, hi, step in PARAMS:
         if unit == "n":
+            where = cell
+            m = _inst_re(inst).search(cells[cell])
+            if not m:
+                raise TuneError(f"cells/{cell}.spice: no line for {inst}")
+            line = m.group(1)
             v = re.search(r"\bl=([0-9.]+)n\b", line)
             if not v:
                 raise TuneError(f"cells/{cell}.spice: {inst} has no l=...n: '{line}'")
             x0[name] = float(v.group(1))
             new = line[:v.start()] + f"l={{{name}*1e-9}}" + line[v.end():]
         else:
-            v = re.search(r"\bw=([0-9.]+) l=([0-9.]+)\b", line)
-            if not v or v.group(1) != v.group(2):
-                raise TuneError(f"cells/{cell}.spice: {inst} is not a square w=a l=a: '{line}'")
-            x0[name] = float(v.group(1))
-            new = line[:v.start()] + f"w={{{name}}} l={{{name}}}" + line[v.end():]
-            if name in WIRE_OF:
-                wm = _inst_re(WIRE_OF[name]).search(cells["lna_wires"])
-                if not wm:
-                    raise TuneError(f"cells/lna_wires.spice: no line {WIRE_OF[name]}")
-                wl = wm.group(1)
-                side = v.group(1)
-                if wl.count(f"({side}+0.28)") != 2:
-                    raise TuneError(f"cells/lna_wires.spice: {WIRE_OF[name]} does not use side "
-                                    f"{side} of {inst}: '{wl}'")
-                cells["lna_wires"] = cells["lna_wires"].replace(
-                    wl, wl.replace(f"({side}+0.28)", f"({name}+0.28)"))
-        cells[cell] = cells[cell].replace(line, new)
+            if "core" in cells:
+                where = "core"
+                pat = re.compile(rf"^(X\S+ {nets[0]} {nets[1]} sky130_fd_pr__cap_mim_m3_1 .*)$", re.M)
+                found = pat.findall(cells["core"])
+                if len(found) != 1:
+                    raise TuneError(f"extracted core: {len(found)} MIMs from {nets[0]} to {nets[1]}"
+                                    " (one expected)")
+                line = found[0]
+            else:
+                where = cell
+                m = _inst_re(inst).search(cells[cell])
+                if not m:
+                    raise TuneError(f"cells/{cell}.spice: no line for {inst}")
+                line = m.group(1)
+            w = re.search(r"\bw=([0-9.]+)", line)
+            l_ = re.search(r"\bl=([0-9.]+)", line)
+            if not w or not l_ or w.group(1) != l_.group(1):
+                raise TuneError(f"{where}: {inst} is not a square w=a l=a: '{line}'")
+            x0[name] = float(w.group(1))
+            new = re.sub(r"\bw=[0-9.]+", f"w={{{name}}}", line)
+            new = re.sub(r"\bl=[0-9.]+", f"l={{{name}}}", new)
+        cells[where] = cells[where].replace(line, new)
     return cells, x0
 
 
@@ -168,7 +192,7 @@ let s11_band_db = vecmax(real(db(S_1_1)))
 let s22_band_db = vecmax(real(db(S_2_2)))
 let s21_ripple_db = vecmax(g) - vecmin(g)
 print s21_db s11_band_db s22_band_db s21_ripple_db
-sp lin 601 1e9 4e9
+sp lin 151 1e9 4e9
 let gw = real(db(S_2_1))
 let fw = real(frequency)
 let gpk = vecmax(gw)
@@ -182,6 +206,14 @@ while i < n
   let i = i + 1
 end
 let f_peak_ghz = fw[ipk]/1e9
+if ipk > 0
+  if ipk < n - 1
+    let den = gw[ipk-1] - 2*gw[ipk] + gw[ipk+1]
+    if den < 0
+      let f_peak_ghz = (fw[ipk] + 0.5*(gw[ipk-1] - gw[ipk+1])/den*(fw[1] - fw[0]))/1e9
+    end
+  end
+end
 let ilo = ipk
 while ilo > 0
   if gw[ilo] < gpk - 3
@@ -204,7 +236,7 @@ if ihi = n - 1
   let bw_ghz = -1
 end
 print f_peak_ghz bw_ghz
-sp dec 100 0.1e9 20e9
+sp dec 40 0.1e9 20e9
 let dlt = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
 let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + dlt^2)/(2*mag(S_1_2*S_2_1))
 let k_min = vecmin(kk)
@@ -225,12 +257,12 @@ print nf_db
 """
 
 
-def _deck(cells, fixture, body, cands, corner, noise):
+def _deck(cells, order, fixture, body, cands, corner, noise):
     proc, vdd, temp = kit.SPEC_CORNERS[corner]
     names = [p[0] for p in PARAMS]
     text = [f".param vdd={vdd:g}"]
     text += [".param " + " ".join(f"{n}={v:.6g}" for n, v in zip(names, cands[0]))]
-    text += [cells[c] for c in CELL_FILES]
+    text += [cells[c] for c in order]
     text.append(fixture)
     text.append(".control")
     text.append("set noaskquit")
@@ -247,13 +279,13 @@ def _deck(cells, fixture, body, cands, corner, noise):
     return "\n".join(text) + "\n"
 
 
-def evaluate(folder, cells, cands, corner="tt", tag="batch"):
+def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
     """Figures of each candidate (a list of dicts, None where a figure is missing)."""
     proc, vdd, temp = kit.SPEC_CORNERS[corner]
     out = [dict() for _ in cands]
     for kind, fixture, body, noise in (("sp", FIXTURE_SP, SP_BODY, False),
                                        ("noise", FIXTURE_NOISE, NOISE_BODY, True)):
-        deck = _deck(cells, fixture, body, cands, corner, noise)
+        deck = _deck(cells, order, fixture, body, cands, corner, noise)
         name = f"{tag}_{kind}"
         try:
             res = spice.run_deck(folder, name, deck, timeout=60 + 20 * len(cands), corner=proc,
@@ -291,8 +323,8 @@ def cost(figs, x):
 class Evaluator:
     """Counts candidates, splits each population into `workers` ngspice runs."""
 
-    def __init__(self, folder, cells, workers):
-        self.folder, self.cells, self.workers = folder, cells, workers
+    def __init__(self, folder, cells, order, workers):
+        self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
         self.n = 0
         self.batches = 0
         self.best = (math.inf, None, None)
@@ -307,7 +339,8 @@ class Evaluator:
 
         def job(j):
             corner, i, part = j
-            return evaluate(os.path.join(self.folder, f"w{i}"), self.cells, part, corner=corner,
+            return evaluate(os.path.join(self.folder, f"w{i}"), self.cells, self.order, part,
+                            corner=corner,
                             tag=f"{corner}_b{b}")
 
         with ThreadPoolExecutor(max_workers=self.workers) as ex:
@@ -327,12 +360,12 @@ class Evaluator:
 
 
 def rounded(x):
-    return [round(v / p[6]) * p[6] for v, p in zip(x, PARAMS)]
+    return [round(round(v / p[7]) * p[7], 3) for v, p in zip(x, PARAMS)]
 
 
 def fmt_values(x):
     out = []
-    for v, (name, cell, inst, unit, *_rest) in zip(x, PARAMS):
+    for v, (name, cell, inst, nets, unit, *_rest) in zip(x, PARAMS):
         if unit == "n":
             out.append(f"{inst} ({name}) l={v:.2f}n")
         else:
@@ -351,10 +384,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build/tune", help="parent of the run folder")
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--maxiter", type=int, default=60, help="generations of the evolution")
+    ap.add_argument("--maxiter", type=int, default=60, help="generations of the evolution (0: the polish alone, from the present values)")
     ap.add_argument("--popsize", type=int, default=6, help="population per parameter")
     ap.add_argument("--polish", type=int, default=300, help="Nelder-Mead evaluations")
     ap.add_argument("--workers", type=int, default=3, help="parallel ngspice runs (<= 3)")
+    ap.add_argument("--core", default="build/extracted/lna_core.spice",
+                    help="the extracted core's netlist (signoff extract signoff/lna_core.toml)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="tune on cells/lna_core.spice and its leaves, not the extracted core")
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
     a = ap.parse_args(argv)
@@ -365,17 +402,19 @@ def main(argv=None):
     os.makedirs(run, exist_ok=True)
     try:
         kit.header()
-        cells, x0d = parametrise(read_cells())
+        texts, order = read_cells(None if a.schematic else a.core)
+        cells, x0d = parametrise(texts)
     except (kit.KitError, TuneError) as e:
         print(f"tune: FAILED: {e}", file=sys.stderr)
         return 1
     with open(os.path.join(run, "cells.spice"), "w") as f:
         f.write("* the cells with the tuned values as parameters, written by sizing/tune.py\n")
-        f.write("\n".join(cells[c] for c in CELL_FILES))
+        f.write("\n".join(cells[c] for c in order))
     x0 = [x0d[p[0]] for p in PARAMS]
     print(f"tune: run folder {run}")
     print("tune: present values: " + "; ".join(fmt_values(x0)))
-    ev = Evaluator(run, cells, a.workers)
+    print(f"tune: core: {'cells/lna_core.spice and its leaves' if a.schematic else a.core}")
+    ev = Evaluator(run, cells, order, a.workers)
     ev.many([x0])
     c0, _x, f0 = ev.best
     print(f"tune: present values, cost {c0:.4f}")
@@ -384,7 +423,7 @@ def main(argv=None):
     if a.check_only:
         xr = x0
     else:
-        bounds = [(p[4], p[5]) for p in PARAMS]
+        bounds = [(p[5], p[6]) for p in PARAMS]
         x0c = [min(max(v, lo), hi) for v, (lo, hi) in zip(x0, bounds)]
 
         def vec(xt):
@@ -399,23 +438,28 @@ def main(argv=None):
             if gen[0] % 10 == 0:
                 print("tune:   best so far: " + "; ".join(fmt_values(ev.best[1])), flush=True)
 
-        differential_evolution(vec, bounds, seed=a.seed, maxiter=a.maxiter, popsize=a.popsize,
-                               tol=1e-4, polish=False, init="sobol", x0=x0c, vectorized=True,
-                               updating="deferred", callback=one_gen)
-        print(f"tune: evolution done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
+        if a.maxiter > 0:
+            differential_evolution(vec, bounds, seed=a.seed, maxiter=a.maxiter,
+                                   popsize=a.popsize, tol=1e-4, polish=False, init="sobol",
+                                   x0=x0c, vectorized=True, updating="deferred",
+                                   callback=one_gen)
+            print(f"tune: evolution done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
         xb = ev.best[1]
         lo = np.array([b[0] for b in bounds])
         hi = np.array([b[1] for b in bounds])
 
         def single(x):
             x = np.clip(x, lo, hi)
-            return float(ev.many([x])[0])
+            c = float(ev.many([x])[0])
+            if ev.n % 25 == 0:
+                print(f"tune: polish, {ev.n} candidates, best cost {ev.best[0]:.4f}", flush=True)
+            return c
 
         minimize(single, xb, method="Nelder-Mead",
                  options={"maxfev": a.polish, "xatol": 1e-3, "fatol": 1e-4})
         print(f"tune: polish done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
         xr = rounded(ev.best[1])
-    fin = Evaluator(os.path.join(run, "final"), cells, a.workers)
+    fin = Evaluator(os.path.join(run, "final"), cells, order, a.workers)
     fin.many([xr])
     cr, _x, fr = fin.best
     print("tune: result (rounded): " + "; ".join(fmt_values(xr)))

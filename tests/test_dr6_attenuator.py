@@ -38,7 +38,6 @@ Z0 = 50.0
 XDUT_LINE = "Xdut rfin rfout iref en vdd 0 lna"
 INCLUDES = [
     ".include cells/ind_q8.spice",
-    ".include cells/lna_wires.spice",
     ".include cells/lna_core.spice",
     ".include cells/lna.spice",
 ]

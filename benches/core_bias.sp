@@ -1,0 +1,33 @@
+* core_bias: the two stage currents of lna_core by itself (the row of signoff/lna_core.toml, whose
+* point is DRC, LVS and extraction of the drawn core). The core is fed from {vdd}, en high, the ideal
+* 10 uA reference drawn out of iref; the drains reach vdd and the sources vss through small ideal
+* inductors (the DC paths of LD1, LD2, LS1, LS2), i2 joins d1 through RG2 (0.515 ohm, the value in
+* cells/lna.spice), the RF ports sit on 50 ohm. The core's ports are those of cells/lna_core.spice
+* (the damping network RO-CO is inside it, on out). A transient of 3 us from the operating point;
+* currents averaged over 2 to 3 us.
+* Prints i1_ua, i2_ua (the currents of the d1 and d2 inductors), v_iref.
+.include cells/lna_core.spice
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iref iref 0 10u
+LD1 vdd d1 10n
+LD2 vdd d2 10n
+LS1 s1 0 2n
+LS2 s2 0 2n
+RG2 d1 i2 0.515
+Rin in 0 50
+Rout out 0 50
+Xc in s1 d1 i2 s2 d2 out iref en vdd 0 lna_core
+.save i(LD1) i(LD2) v(iref)
+.control
+tran 5n 3u
+meas tran i1 avg i(LD1) from=2u to=3u
+meas tran i2 avg i(LD2) from=2u to=3u
+meas tran vi avg v(iref) from=2u to=3u
+let i1_ua = i1*1e6
+let i2_ua = i2*1e6
+echo "i1_ua = $&i1_ua"
+echo "i2_ua = $&i2_ua"
+echo "v_iref = $&vi"
+.endc
+.end

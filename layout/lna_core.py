@@ -1,0 +1,729 @@
+"""lna_core: the drawn core of nestmatch_lna (cells/lna_core.spice and its five leaves), klayout.db.
+
+Usage: $PYTHON_EXE layout/lna_core.py [out.gds]      (default build/gds/lna_core.gds; `make gds`)
+
+Every size is in the table DEVICES below; blocks are placed by their computed extents, so the
+table can change (finger counts, MIM sides, R_b's length) without touching the placement.
+
+Floorplan, bottom to top:
+  decoupling row   CVB (vbias) and CVD (vdd), one met3 bottom plate on vss
+  bias lines       mirror rows (MP0/MP1, MN1/MN2/MN4, MP2/MP3), MA in its own n-well, switches,
+                   inverter and clamp, in lines as wide as the decoupling row; each row's nets rise
+                   on met3 stubs to the channel over its line
+  channels         one met2 track a net; risers at the left edge join the channels; vdd vss iref en
+                   are labelled at the left end of the top channel
+  RF row           in | CIN | R_b1 | M1 (CEX1 under it) | s1 | MR | CD1 | R_b2 | M2 (CEX2) | s2 | CD2 |
+                   RO over CO | out
+                   s1 d1 i2 s2 d2 on the top edge, in on the left edge, out on the right edge.
+Layers: li and met1 inside devices, met2 buses and tracks, met3 stubs, combs and MIM bottom plates,
+met4 MIM top plates and the links g1, g2, d2, xo.
+"""
+import math
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------------------------
+# Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
+# nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
+DEVICES = [
+    # name   kind    w      l      nf
+    ("M1",   "nfet", 300,   0.15,  150),   # lna_stage1
+    ("M2",   "nfet", 208,   0.15,  104),   # lna_stage2
+    ("MR",   "nfet", 160,   0.15,  80),    # lna_bias: replica of M1's finger
+    ("MP0",  "pfet", 50,    2.5,   5),    # lna_bias: reference diode
+    ("MP1",  "pfet", 50,    2.5,   5),
+    ("MN1",  "nfet", 8,     8,     2),
+    ("MN2",  "nfet", 20,    8,     5),
+    ("MN4",  "nfet", 8,     8,     2),
+    ("MP2",  "pfet", 50,    2,     5),
+    ("MP3",  "pfet", 380,   2,     38),
+    ("MA",   "pfet", 160,   0.35,  16),   # drain loop, own n-well (body = source = dr)
+    ("MSI",  "pfet", 1,     0.15,  1),    # switches
+    ("MSN",  "nfet", 1,     0.15,  1),
+    ("MSP",  "pfet", 1,     0.15,  1),
+    ("MIP",  "pfet", 1,     0.15,  1),    # lna_enable
+    ("MIN",  "nfet", 0.5,   0.15,  1),
+    ("MCL",  "nfet", 2,     0.15,  1),
+    ("CIN",  "mim",  34.0,  34.0,  1),    # top plate g1, bottom in
+    ("CEX1", "mim",  4.7,   4.7,   1),    # top g1, bottom s1
+    ("CD1",  "mim",  38.9,  38.9,  1),    # top g2, bottom i2
+    ("CEX2", "mim",  4.4,   4.4,   1),    # top g2, bottom s2
+    ("CD2",  "mim",  14.0,  14.0,  1),    # top d2, bottom out
+    ("CVB",  "mim",  89.4,  89.4,  1),    # top vbias, bottom vss
+    ("CVD",  "mim",  70.6,  70.6,  1),    # top vdd, bottom vss
+    ("XRB1", "res",  0.35,  43,    1),    # vbias - g1, res_high_po
+    ("XRB2", "res",  0.35,  43,    1),    # vbias - g2
+    ("CO",   "mim",  7,     7,     1),    # lna_output: top xo, bottom vss
+    ("XRO",  "res",  5.73,  1,     1),    # lna_output: out - xo, body vss
+]
+DEV = {d[0]: d[1:] for d in DEVICES}
+MAX_FINGERS_PER_ROW = 28    # M1, M2, MR: rows of equal length, each within 15 um of its tap (LU.2)
+
+# ---------------------------------------------------------------------------------------------
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+          "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+          "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+          "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13)}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+# cut between METALS[i] and METALS[i+1]: (layer, size, space, enclosure kept on every side)
+CUTS = [("mcon", 170, 190, 60), ("via", 150, 170, 85), ("via2", 200, 200, 85), ("via3", 200, 200, 90)]
+
+ly = db.Layout()
+ly.dbu = 0.001                      # all coordinates below are integer nm on the 5 nm grid
+LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
+
+
+def nm(um):
+    v = int(round(um * 1000))
+    assert v % 5 == 0, f"{um} um is off the 5 nm grid"
+    return v
+
+
+def g5(v):                          # snap a computed nm value down to the grid
+    return int(math.floor(v / 5.0)) * 5
+
+
+class Block:
+    """A cell with named terminals: pins[net] = [(layer, Box)] in the cell's coordinates."""
+
+    def __init__(self, name):
+        self.cell = ly.create_cell(name)
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        b = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(LI[layer]).insert(b)
+        if net:
+            self.pins.setdefault(net, []).append((layer, b))
+        return b
+
+    def cuts(self, layer, box, size, space, enc):
+        """An array of square cuts centred in box, kept enc inside it."""
+        nx = max(1, (box.width() - 2 * enc + space) // (size + space))
+        ny = max(1, (box.height() - 2 * enc + space) // (size + space))
+        sx = g5(box.left + (box.width() - (nx * size + (nx - 1) * space)) / 2)
+        sy = g5(box.bottom + (box.height() - (ny * size + (ny - 1) * space)) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = sx + i * (size + space), sy + j * (size + space)
+                self.cell.shapes(LI[layer]).insert(db.Box(x, y, x + size, y + size))
+
+    def stack(self, box, lo, hi, net=None):
+        """Pads on every metal from lo to hi over box, and the cuts between them."""
+        i0, i1 = METALS.index(lo), METALS.index(hi)
+        for i in range(i0, i1 + 1):
+            self.rect(METALS[i], box.left, box.bottom, box.right, box.top, net if i == i1 else None)
+        for i in range(i0, i1):
+            self.cuts(*CUTS[i][:1], box, *CUTS[i][1:])
+
+
+# ---------------------------------------------------------------------------------------------
+# MOS rows. A row is one diffusion strip of fingers; regions[i] is the net of the diffusion
+# between finger i-1 and finger i. Regions are 0.29 um long (licon 0.17, 0.06 to the gate).
+SD, BAND = 290, 1000            # contacted diffusion length; gate band height between rows
+
+
+def licon_column(n_len, start_pad=60):
+    """Centres (from 0) of a column of 0.17 um contacts along n_len nm, kept start_pad inside."""
+    n = max(1, (n_len - 2 * start_pad - 170) // 340 + 1)
+    span = 170 + (n - 1) * 340
+    s = g5((n_len - span) / 2)
+    return [s + 85 + k * 340 for k in range(n)]
+
+
+def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
+    """Rows of fingers stacked upwards with a gate band under each row (and one over the top row when
+    both ends are contacted). Every gate is one net; dummies (gate, drain and source on the row's
+    end net) close each row. Returns the block and per-row geometry for the caller's buses."""
+    b = Block(name)
+    pitch = SD + l
+    nreg = len(rows[0])
+    assert all(len(r) == nreg for r in rows), "rows of one array have equal finger counts"
+    if dummies:
+        rows = [[r[0]] + list(r) + [r[-1]] for r in rows]
+        nreg += 2
+    nfin = nreg - 1
+    ldiff = nreg * SD + nfin * l
+    imp = "nsdm" if typ == "nfet" else "psdm"
+    geo = []
+    cy = licon_column(wf)
+    for ri, regs in enumerate(rows):
+        y0 = ri * (wf + BAND)
+        b.rect("diff", 0, y0, ldiff, y0 + wf)
+        b.rect(imp, -125, y0 - 125, ldiff + 125, y0 + wf + 125)
+        li0, li1 = y0 + cy[0] - 85 - 80, y0 + cy[-1] + 85 + 80
+        if li1 - li0 < 500:
+            li0, li1 = g5((li0 + li1) / 2 - 250), g5((li0 + li1) / 2 + 250)
+        strips = []
+        for i, net in enumerate(regs):
+            xc = i * pitch + SD // 2
+            for c in cy:
+                b.rect("licon", xc - 85, y0 + c - 85, xc + 85, y0 + c + 85)
+            b.rect("li", xc - 85, li0, xc + 85, li1)
+            strips.append((xc, net))
+        # gate fingers
+        top_row = ri == len(rows) - 1
+        for j in range(nfin):
+            x = SD + j * pitch
+            dummy = dummies and (j == 0 or j == nfin - 1)
+            ybot = y0 - 640 if dummy else y0 - 485
+            if dummy or (top_row and not both):
+                ytop = y0 + wf + 130
+            elif top_row:
+                ytop = y0 + wf + 485
+            else:
+                ytop = y0 + wf + BAND - 485
+            b.rect("poly", x, ybot, x + l, ytop)
+            if dummy:   # tie the dummy's gate to its outer region (li), in the band under the row
+                xc = x + l // 2
+                b.rect("poly", xc - max(135, l // 2), y0 - 640, xc + max(135, l // 2), y0 - 310)
+                b.rect("licon", xc - 85, y0 - 560, xc + 85, y0 - 390)
+                xo = strips[0][0] if j == 0 else strips[-1][0]
+                b.rect("li", min(xo, xc) - 85, y0 - 640, max(xo, xc) + 85, y0 - 310)
+                b.rect("li", xo - 85, y0 - 640, xo + 85, li0 + 10)
+        # gate bar in the band under the row, and over the top row if both ends are contacted
+        first = SD + (pitch if dummies else 0)
+        last = SD + (nfin - (2 if dummies else 1)) * pitch + l
+        bars = [y0 - 320]
+        if top_row and both:
+            bars.append(y0 + wf + 320)
+        if last - first < 330:                  # a short bar still holds one contact
+            first, last = (first + last) // 2 - 165, (first + last) // 2 + 165
+        for yc in bars:
+            b.rect("poly", first, yc - 165, last, yc + 165)
+            n = (last - first - 160 - 170) // 340 + 1
+            s = g5(first + (last - first - (170 + (n - 1) * 340)) / 2)
+            for k in range(n):
+                b.rect("licon", s + k * 340, yc - 85, s + k * 340 + 170, yc + 85)
+            b.rect("li", s - 80, yc - 85, s + (n - 1) * 340 + 170 + 80, yc + 85)
+            b.cuts("mcon", db.Box(s - 80, yc - 85, s + (n - 1) * 340 + 250, yc + 85), 170, 190, 0)
+            b.rect("met1", s - 140, yc - 115, s + (n - 1) * 340 + 310, yc + 115)
+            bar_m1 = (s - 140, s + (n - 1) * 340 + 310)
+        # npc over the poly contacts of the band under the row (and over the top)
+        nx0 = (SD + l // 2 - 235) if dummies else first - 100
+        nx1 = (ldiff - SD - l // 2 + 235) if dummies else last + 100
+        b.rect("npc", nx0, y0 - 660, nx1, y0 - 135)
+        if top_row and both:
+            b.rect("npc", first - 100, y0 + wf + 135, last + 100, y0 + wf + 505)
+        geo.append(dict(y0=y0, li=(li0, li1), strips=strips, bars=bars, bar_m1=bar_m1))
+    return b, dict(pitch=pitch, ldiff=ldiff, wf=wf, rows=geo, imp=imp)
+
+
+def sd_strip(b, xc, y0, y1):
+    """met1 over a region's li strip from y0 to y1, with mcons where the li is."""
+    b.rect("met1", xc - 130, y0, xc + 130, y1)
+
+
+def tap_strip(b, typ, x0, y0, x1, y1, net):
+    """A substrate (ptap, for nfet) or well (ntap, for pfet) tap with li, mcon and met1 over it."""
+    b.rect("tap", x0, y0, x1, y1)
+    b.rect("psdm" if typ == "nfet" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    horiz = (x1 - x0) > (y1 - y0)
+    if horiz:
+        yc = (y0 + y1) // 2
+        for c in licon_column(x1 - x0, 120):
+            b.rect("licon", x0 + c - 85, yc - 85, x0 + c + 85, yc + 85)
+        b.rect("li", x0 + 40, yc - 85, x1 - 40, yc + 85)
+        b.cuts("mcon", db.Box(x0 + 40, yc - 85, x1 - 40, yc + 85), 170, 190, 60)
+        return b.rect("met1", x0 + 40, yc - 130, x1 - 40, yc + 130, net)
+    xc = (x0 + x1) // 2
+    for c in licon_column(y1 - y0, 120):
+        b.rect("licon", xc - 85, y0 + c - 85, xc + 85, y0 + c + 85)
+    b.rect("li", xc - 85, y0 + 40, xc + 85, y1 - 40)
+    b.cuts("mcon", db.Box(xc - 85, y0 + 40, xc + 85, y1 - 40), 170, 190, 60)
+    return b.rect("met1", xc - 130, y0 + 40, xc + 130, y1 - 40, net)
+
+
+def mcons_on_strips(b, g, y0, y1):
+    for (xc, net) in g["strips"]:
+        b.cuts("mcon", db.Box(xc - 85, max(y0, g["li"][0]), xc + 85, min(y1, g["li"][1])), 170, 190, 60)
+
+
+# ---------------------------------------------------------------------------------------------
+def interdigitate(devs, source):
+    """Drain regions of several devices sharing a source net and a gate, spread along one row.
+    devs: [(drain net, fingers)]. Returns the region list (len = total fingers + 1).
+    An inner drain region serves two fingers, an end drain region one: all-even counts give
+    S D S ... S; two odd counts take the two ends (D S ... S D); one odd count takes one end.
+    The inner regions are then dealt out, and swapped while that brings every device's centroid
+    nearer the row's centre."""
+    odd = [d for d, n in devs if n % 2]
+    assert len(odd) <= 2, "at most two devices of an interdigitated row may have odd finger counts"
+    seq = []
+    for d, n in devs:
+        seq += [d] * ((n - (1 if d in odd else 0)) // 2)
+
+    def regions(seq):
+        r = ([odd[0], source] if odd else [source])
+        for d in seq:
+            r += [d, source]
+        return r + [odd[1]] if len(odd) == 2 else r
+
+    def cost(seq):
+        r = regions(seq)
+        nf = len(r) - 1
+        c = 0.0
+        for d, n in devs:                               # fingers of d: those beside its regions
+            f = [j for j in range(nf) if r[j] == d or r[j + 1] == d]
+            c += abs(sum(f) / len(f) - (nf - 1) / 2) * n
+        return c + 0.5 * sum(seq[k] == seq[k + 1] for k in range(len(seq) - 1))   # and spread
+    seq.sort(key=lambda d: seq.count(d))
+    seq = [seq[k] for k in sorted(range(len(seq)), key=lambda k: ((k * 0.618) % 1))]
+    best = cost(seq)
+    improved = True
+    while improved:
+        improved = False
+        for a in range(len(seq)):
+            for b_ in range(a + 1, len(seq)):
+                if seq[a] != seq[b_]:
+                    seq[a], seq[b_] = seq[b_], seq[a]
+                    c = cost(seq)
+                    if c < best - 1e-9:
+                        best, improved = c, True
+                    else:
+                        seq[a], seq[b_] = seq[b_], seq[a]
+    r = regions(seq)
+    assert len(r) == sum(n for _, n in devs) + 1
+    return r
+
+
+def bias_row(name, typ, wf, l, regs, gate, tapnet, dummies=True, well=True):
+    """One row contacted at one end: gate band and tap under the diffusion, met2 buses over it,
+    one met3 stub a net rising from its bus (pins 'up:<net>' mark each stub's foot)."""
+    b, g = mos_rows(name, typ, wf, l, [regs], dummies=dummies, both=False)
+    r = g["rows"][0]
+    nets = []
+    for _, n in r["strips"]:
+        if n not in nets:
+            nets.append(n)
+    nstub = len(nets)
+    xb1 = max(g["ldiff"], nstub * 1000 + 200)
+    upper_tap = wf + BAND + 910 > 14000          # a tall row gets a second tap over it (LU.2: 15 um)
+    yb0 = wf + (1300 if upper_tap else 600)
+    ybus = {n: yb0 + k * 800 for k, n in enumerate(nets)}
+    for n in nets:
+        b.rect("met2", 0, ybus[n], xb1, ybus[n] + 500)
+    for (xc, n) in r["strips"]:
+        sd_strip(b, xc, r["li"][0], ybus[n] + 500)
+        b.cuts("via", db.Box(xc - 130, ybus[n], xc + 130, ybus[n] + 500), 150, 170, 55)
+    mcons_on_strips(b, r, r["li"][0], r["li"][1])
+    ytop = yb0 + nstub * 800
+    for k, n in enumerate(nets):                     # stubs: one per net, spread over the buses
+        xs = g5(xb1 * (k + 0.5) / nstub)
+        bx = db.Box(xs - 300, ybus[n], xs + 300, ybus[n] + 500)
+        b.cuts("via2", bx, 200, 200, 85)
+        b.rect("met3", xs - 300, ybus[n], xs + 300, ytop, "up:" + n)
+    # gate: bar to the left, up on met3
+    yc = r["bars"][0]
+    b.rect("met1", -1300, yc - 115, r["bar_m1"][0] + 10, yc + 115)
+    b.stack(db.Box(-1300, yc - 300, -700, yc + 300), "met1", "met3")
+    b.rect("met3", -1300, yc - 300, -700, ytop, "up:" + gate)
+    # tap strip under the band, up on met3 at the right
+    t = tap_strip(b, typ, 0, -BAND - 910, g["ldiff"], -BAND - 500, None)
+    b.rect("met1", t.left, t.bottom, xb1 + 1300, t.top)
+    b.stack(db.Box(xb1 + 700, t.bottom - 170, xb1 + 1300, t.top + 170), "met1", "met3")
+    b.rect("met3", xb1 + 700, t.bottom - 170, xb1 + 1300, ytop, "up:" + tapnet)
+    ywell = wf + 400
+    if upper_tap:       # tap strip over the diffusion, its li run out to the tap's stub
+        ty0 = wf + 300
+        b.rect("tap", 0, ty0, g["ldiff"], ty0 + 410)
+        b.rect("psdm" if typ == "nfet" else "nsdm", -125, ty0 - 125, g["ldiff"] + 125, ty0 + 535)
+        for c in licon_column(g["ldiff"], 120):
+            b.rect("licon", c - 85, ty0 + 120, c + 85, ty0 + 290)
+        b.rect("li", 40, ty0 + 120, xb1 + 1300, ty0 + 290)
+        b.stack(db.Box(xb1 + 700, ty0 - 95, xb1 + 1300, ty0 + 505), "li", "met3")
+        ywell = ty0 + 410 + 200
+    if typ == "pfet" and well:
+        b.rect("nwell", -400, -BAND - 1100, g["ldiff"] + 400, ywell)
+    return b
+
+
+def rf_array(name, wf, l, nf):
+    """M1, M2 or the replica: rows of equal finger counts, every gate finger contacted at both ends
+    (a poly bar in every band, joined in met1 at both sides): a finger fed from both ends has a
+    quarter of the gate resistance of one fed from one end (RG = Rsh*W/(12*nf*L) against /3).
+    Source and drain buses on met2 over each row, 0.4 um wide and 0.8 um apart at 2 um fingers
+    (0.8 um buses 0.3 um apart gave 5.2 fF more drain-source capacitance in M2 and 7.5 fF in M1,
+    `signoff extract`); a substrate tap column on the right."""
+    nrows = next((r for r in range(math.ceil(nf / MAX_FINGERS_PER_ROW), nf + 1) if nf % r == 0))
+    per = nf // nrows
+    assert per >= 4, f"{name}: {nf} fingers leave rows of {per}; choose a finger count with a divisor"
+    regs = [("S" if i % 2 == 0 else "D") for i in range(per + 1)]
+    b, g = mos_rows(name, "nfet", wf, l, [regs] * nrows, dummies=True, both=True)
+    ld = g["ldiff"]
+    assert wf >= 1200, "two buses over the diffusion need fingers of 1.2 um or more"
+    h = 400                                          # bus width
+    for r in g["rows"]:
+        y0 = r["y0"]
+        bus = {"S": (y0 + 50, y0 + 50 + h), "D": (y0 + wf - 50 - h, y0 + wf - 50)}
+        for n, (a, c) in bus.items():
+            b.rect("met2", 15, a, ld - 15, c, n)
+        for (xc, n) in r["strips"]:       # met1 only from the li to its own bus: the S and D
+            if n == "S":                    # strips side by side would add drain-source coupling
+                y0s, y1s = r["li"][0], bus["S"][1] + 60
+            else:
+                y0s, y1s = bus["D"][0] - 60, r["li"][1]
+            sd_strip(b, xc, y0s, y1s)
+            b.cuts("mcon", db.Box(xc - 85, y0s, xc + 85, y1s), 170, 190, 60)
+            b.cuts("via", db.Box(xc - 130, bus[n][0], xc + 130, bus[n][1]), 150, 170, 55)
+    ytop = g["rows"][-1]["y0"] + wf
+    yb0, yb1 = -435, ytop + 435                      # met1 bars and spines
+    bars = [r["y0"] - 320 for r in g["rows"]] + [ytop + 320]
+    for yc in bars:
+        b.rect("met1", -1300, yc - 115, ld + 800, yc + 115)
+    b.rect("met1", -1300, yb0, -300, yb1, "gate")
+    b.rect("met1", ld + 300, yb0, ld + 800, yb1)
+    t = tap_strip(b, "nfet", ld + 1000, -BAND, ld + 1410, ytop + BAND, None)
+    b.pins["tap"] = [("met1", t)]
+    return b, dict(g, ytop=ytop, h=h, nrows=nrows, per=per)
+
+
+def mim(name, w, l, via_pitch):
+    """cap_mim_m3_1: capm w x l in met3 (0.14 around, the bottom plate, pin 'bot'), via3 in capm
+    0.2 inside its edge, met4 over them (the top plate, pin 'top')."""
+    b = Block(name)
+    W, L = nm(w), nm(l)
+    b.rect("capm", 0, 0, W, L)
+    b.rect("met3", -140, -140, W + 140, L + 140, "bot")
+    b.rect("met4", 100, 100, W - 100, L - 100, "top")
+    b.cuts("via3", db.Box(200, 200, W - 200, L - 200), 200, via_pitch - 200, 0)
+    return b
+
+
+def res_high_po(name, w, l):
+    """res_high_po of body w x l (66/13 marks the body; heads of 2.08 um), drawn vertical; pins 'a'
+    (top head) and 'b' (bottom head) on met1. Each head holds a row of 0.19 x 2.0 um licon slots
+    across its width, 0.08 um in from its sides and 0.52 um apart (the slots Magic's sky130A.tech
+    cuts from a resistor contact): one slot at 0.35 um, eight at 5.73 um."""
+    b = Block(name)
+    W, L = nm(w), nm(l)
+    hw = W // 2
+    n = max(1, (W - 160 + 520) // 710)
+    span = 190 + (n - 1) * 710
+    xs = [g5(-span / 2) + k * 710 for k in range(n)]
+    mh = span // 2 + 30                                   # met1 half width: 0.125 um for one slot
+    b.rect("poly", -hw, -2080, hw, L + 2080)
+    b.rect("polyres", -hw, 0, hw, L)
+    b.rect("rpm", -hw - 460, -2280, hw + 460, L + 2280)
+    b.rect("psdm", -hw - 110, -2190, hw + 110, L + 2190)
+    b.rect("npc", -hw - 95, -2175, hw + 95, L + 2175)
+    for y0, pin in ((L, "a"), (-2000, "b")):
+        for x in xs:
+            b.rect("licon", x, y0, x + 190, y0 + 2000)
+            b.cuts("mcon", db.Box(x + 10, y0, x + 180, y0 + 2000), 170, 190, 0)
+        b.rect("li", -hw, y0 - 80, hw, y0 + 2080)
+        b.rect("met1", -mh, y0 - 55, mh, y0 + 2055, pin)
+    return b
+
+
+# ---------------------------------------------------------------------------------------------
+def place(parent, blk, x, y):
+    """Instance blk in parent with its cell origin at (x, y); returns blk's pins moved there."""
+    t = db.Trans(x, y)
+    parent.cell.insert(db.CellInstArray(blk.cell.cell_index(), t))
+    return {n: [(l, b.transformed(t)) for (l, b) in v] for n, v in blk.pins.items()}
+
+
+def bb(blk):
+    return blk.cell.bbox()
+
+
+def fu(name):                                      # finger width and length in nm
+    kind, w, l, nf = DEV[name]
+    wf = nm(w) // nf
+    assert wf * nf == nm(w) and wf % 5 == 0, f"{name}: finger width off the grid"
+    return wf, nm(l)
+
+
+GAP_MIM = 1340 + 140 + 300          # unrelated met3 stays 1.34 um from any capm (capm.11)
+
+# ---- the blocks ------------------------------------------------------------------------------
+assert fu("MR") == fu("M1"), "the replica is M1's finger"
+assert fu("MSI") == fu("MSP") and fu("MP0") == fu("MP1") and fu("MP2") == fu("MP3")
+assert fu("MN1") == fu("MN2") == fu("MN4")
+M1, g1i = rf_array("m1", *fu("M1"), DEV["M1"][3])
+M2, g2i = rf_array("m2", *fu("M2"), DEV["M2"][3])
+MR, gri = rf_array("mr", *fu("MR"), DEV["MR"][3])
+caps = {n: mim(n.lower(), DEV[n][1], DEV[n][2], 400 if DEV[n][1] < 30 else 800)
+        for n in ("CIN", "CEX1", "CD1", "CEX2", "CD2", "CVB", "CVD", "CO")}
+RB1 = res_high_po("xrb1", DEV["XRB1"][1], DEV["XRB1"][2])
+RB2 = res_high_po("xrb2", DEV["XRB2"][1], DEV["XRB2"][2])
+RO = res_high_po("xro", DEV["XRO"][1], DEV["XRO"][2])
+n_ = lambda d: DEV[d][3]
+BIAS_ROWS = [     # placed in this order, in lines as wide as the decoupling row
+    bias_row("mp23", "pfet", *fu("MP2"), interdigitate([("p2", n_("MP2")), ("dr", n_("MP3"))], "vdd"),
+             "p2", "vdd"),
+    bias_row("mp01", "pfet", *fu("MP0"), interdigitate([("iref", n_("MP0")), ("n1", n_("MP1"))], "vdd"),
+             "iref", "vdd"),
+    bias_row("ma", "pfet", *fu("MA"), interdigitate([("vbias", n_("MA"))], "dr"), "iref", "dr"),
+    bias_row("mn", "nfet", *fu("MN1"),
+             interdigitate([("n1", n_("MN1")), ("p2", n_("MN2")), ("vbias", n_("MN4"))], "vss"), "n1", "vss"),
+    bias_row("msi_msp", "pfet", *fu("MSI"), ["iref", "vdd", "p2"], "en", "vdd", dummies=False),
+    bias_row("mip", "pfet", *fu("MIP"), ["enb", "vdd"], "en", "vdd", dummies=False),
+    bias_row("msn", "nfet", *fu("MSN"), ["n1", "vss"], "enb", "vss", dummies=False),
+    bias_row("min", "nfet", *fu("MIN"), ["enb", "vss"], "en", "vss", dummies=False),
+    bias_row("mcl", "nfet", *fu("MCL"), ["vbias", "vss"], "enb", "vss", dummies=False),
+]
+
+
+# ---- RF row (its own cell, placed over the channel by its extent) ------------------------------
+def stage(rf, arr, info, x_left, ytop, cex, rb):
+    """An RF stage in the RF row: gate spine on the left (met1 up to met4), S comb and spine under
+    the array with CEX's bottom plate joined to it, D comb and spine over it up to the top edge
+    ytop, the source strip up the right side to the top edge, R_b left of the gate spine.
+    Returns the parts' boxes; the tap and R_b's foot are added to rf.pins as 'up:' feet."""
+    ab = bb(arr)
+    ox = x_left - ab.left
+    wf, ld, h = info["wf"], info["ldiff"], info["h"]
+    yD = ytop - 5000                                      # D spine: 5 um under the top edge
+    oy = yD - 300 - BAND - info["ytop"]
+    p = place(rf, arr, ox, oy)
+    rows_y = [oy + k * (wf + BAND) for k in range(info["nrows"])]
+    yS = oy - BAND - 300                                  # S spine's top
+    bus = lambda y0, n: (y0 + 50, y0 + 50 + h) if n == "S" else (y0 + wf - 50 - h, y0 + wf - 50)
+    # comb: 1.0 um met3 straps joining the rows, one S at each end and two D in the middle, a few
+    # um apart (eight straps S and D in turn, 0.57 um apart, gave 7 to 12 fF more drain-source
+    # capacitance, `signoff extract`)
+    xs0, xs1 = ox + 300, ox + ld - 300
+    xm = (xs0 + xs1) // 2
+    straps = [(xs0, "S"), (xs1 - 1000, "S"), (xm - 1250, "D"), (xm + 250, "D")]
+    if xs1 - xs0 < 6000:                                  # a short row: one of each
+        straps = [(xs0, "S"), (xs1 - 1000, "D")]
+        assert xs1 - xs0 >= 2300, "a row too short for its two straps"
+    for x0, n in straps:
+        x0 = g5(x0)
+        if n == "S":
+            rf.rect("met3", x0, yS - 10, x0 + 1000, bus(rows_y[-1], "S")[1])
+        else:
+            rf.rect("met3", x0, bus(rows_y[0], "D")[0], x0 + 1000, yD + 10)
+        for y0 in rows_y:
+            a, c = bus(y0, n)
+            rf.cuts("via2", db.Box(x0, a, x0 + 1000, c), 200, 200, 85)
+    tp = p["tap"][0][1]
+    xs_strip = tp.right + 600                             # source strip right of the tap column
+    SPW = 3200                                            # a wide spine: met3.3c sees one large plate
+    s_spine = rf.rect("met3", ox, yS - SPW, xs_strip + 2000, yS)
+    s_strip = rf.rect("met3", xs_strip, yS - SPW, xs_strip + 2000, ytop)
+    d_spine = rf.rect("met3", ox, yD, xs_strip - 1500, ytop)   # 1.5 um from the S strip
+    gsp = p["gate"][0][1]
+    rf.stack(gsp, "met1", "met4")                         # gate spine: vias all along it
+    cb = nm(DEV[cex][1]), nm(DEV[cex][2])
+    pc = place(rf, caps[cex], ox + 140, yS - SPW - cb[1] - 140)
+    cbot, ctop = pc["bot"][0][1], pc["top"][0][1]
+    rf.rect("met4", gsp.left, ctop.bottom, gsp.right, gsp.top)
+    rf.rect("met4", gsp.left, ctop.bottom, ctop.left + 1000, ctop.bottom + 2000)
+    # substrate tap: met1 column -> met2 down past the S spine and CEX -> met3 foot (vss)
+    ytap = min(cbot.bottom, s_spine.bottom) - 1500
+    rf.stack(db.Box(tp.left, tp.bottom, tp.right + 300, tp.bottom + 600), "met1", "met2")
+    rf.rect("met2", tp.left, ytap, tp.right + 300, tp.bottom + 600)
+    foot = db.Box(tp.left, ytap, tp.right + 300, ytap + 600)
+    rf.stack(foot, "met2", "met3")
+    rf.pins.setdefault("up:vss", []).append(("met3", foot))
+    # R_b: left of the gate spine; its top head joins the spine in met1, its foot goes to vbias
+    rbb = bb(rb)
+    xr = gsp.left - 1500 - rbb.right
+    pr = place(rf, rb, xr, (gsp.bottom + gsp.top) // 2 + 300 - rbb.top)
+    ha, hb = pr["a"][0][1], pr["b"][0][1]
+    rf.rect("met1", ha.left, ha.top - 600, gsp.left + 10, ha.top - 370)
+    foot = db.Box(hb.left - 175, hb.bottom, hb.right + 175, hb.bottom + 600)
+    rf.stack(foot, "met1", "met3")
+    rf.pins.setdefault("up:vbias", []).append(("met3", foot))
+    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=xr + rbb.left)
+
+
+def port(blk, net, layer, box):
+    blk.pins.setdefault("port:" + net, []).append((layer, box))
+
+
+rf = Block("rf_row")
+YT = 0                                                    # the RF row's top edge is y = 0 in its cell
+cin = caps["CIN"]
+p_cin = place(rf, cin, 140, YT - 3000 - 140 - nm(DEV["CIN"][2]))
+cinb, cint = p_cin["bot"][0][1], p_cin["top"][0][1]
+x = cinb.right + GAP_MIM + bb(RB1).width() + 1500 + 1300
+st1 = stage(rf, M1, g1i, x, YT, "CEX1", RB1)
+assert st1["left"] > cinb.right + 1000
+rf.rect("met4", cint.right - 2000, st1["gate"].top - 6000, st1["gate"].right, st1["gate"].top)
+port(rf, "in", "met3", db.Box(cinb.left, cinb.top - 6000, cinb.left + 1000, cinb.top - 2000))
+port(rf, "s1", "met3", db.Box(st1["s_strip"].left, YT - 1000, st1["s_strip"].right, YT))
+port(rf, "d1", "met3", db.Box(st1["d_spine"].left, YT - 1000, st1["d_spine"].right, YT))
+
+# replica beside M1: rows level with M1's, same finger and orientation
+mrb = bb(MR)
+ox_mr = st1["right"] + 1000 - mrb.left
+oy_m1 = YT - 5000 - 300 - BAND - g1i["ytop"]
+p_mr = place(rf, MR, ox_mr, oy_m1)
+wf, ld, h = gri["wf"], gri["ldiff"], gri["h"]
+rows_y = [oy_m1 + k * (wf + BAND) for k in range(gri["nrows"])]
+for k, n in enumerate(("S", "D")):              # S = vss, D = dr: one strap each, down to the channel
+    x0 = ox_mr + 300 if k == 0 else ox_mr + ld - 1300
+    rf.rect("met3", x0, rows_y[0] - BAND, x0 + 1000, rows_y[-1] + wf)
+    for y0 in rows_y:
+        a, c = (y0 + 50, y0 + 50 + h) if n == "S" else (y0 + wf - 50 - h, y0 + wf - 50)
+        rf.cuts("via2", db.Box(x0, a, x0 + 1000, c), 200, 200, 85)
+    rf.pins.setdefault("up:" + ("vss" if n == "S" else "dr"), []).append(
+        ("met3", db.Box(x0, rows_y[0] - BAND, x0 + 1000, rows_y[0] - BAND + 600)))
+gsp = p_mr["gate"][0][1]
+foot = db.Box(gsp.left, gsp.bottom, gsp.right, gsp.bottom + 1200)
+rf.stack(foot, "met1", "met3")
+rf.pins.setdefault("up:vbias", []).append(("met3", foot))
+tp = p_mr["tap"][0][1]                          # the tap column meets the S buses (vss) on met2
+for (_, b_) in p_mr["S"]:
+    rf.rect("met2", b_.right - 10, b_.bottom, tp.right + 170, b_.top)
+    rf.cuts("via", db.Box(tp.left, b_.bottom, tp.right, b_.top), 150, 170, 55)
+
+# CD1: bottom plate i2 up to the top edge; top plate g2 to M2's gate on met4
+p_cd1 = place(rf, caps["CD1"], tp.right + GAP_MIM + 140, YT - 3000 - 140 - nm(DEV["CD1"][2]))
+cd1b, cd1t = p_cd1["bot"][0][1], p_cd1["top"][0][1]
+rf.rect("met3", cd1b.left, cd1b.top - 10, cd1b.left + 3000, YT)
+port(rf, "i2", "met3", db.Box(cd1b.left, YT - 1000, cd1b.left + 3000, YT))
+x = cd1b.right + GAP_MIM + bb(RB2).width() + 1500 + 1300
+st2 = stage(rf, M2, g2i, x, YT, "CEX2", RB2)
+assert st2["left"] > cd1b.right + 1000
+rf.rect("met4", cd1t.right - 2000, st2["gate"].top - 6000, st2["gate"].right, st2["gate"].top)
+port(rf, "s2", "met3", db.Box(st2["s_strip"].left, YT - 1000, st2["s_strip"].right, YT))
+port(rf, "d2", "met3", db.Box(st2["d_spine"].left, YT - 1000, st2["d_spine"].right, YT))
+
+# CD2: top plate d2 from M2's D spine on met4 over the s2 strip; bottom plate 'out' to the right
+p_cd2 = place(rf, caps["CD2"], st2["right"] + GAP_MIM + 140, YT - 3000 - 140 - nm(DEV["CD2"][2]))
+cd2b, cd2t = p_cd2["bot"][0][1], p_cd2["top"][0][1]
+d2s = st2["d_spine"]
+rf.stack(db.Box(d2s.right - 1500, d2s.bottom, d2s.right, d2s.top - 1000), "met3", "met4")
+rf.rect("met4", d2s.right - 1500, cd2t.top - 1500, cd2t.left + 1000, cd2t.top)   # 1.5 um over s2
+rf.rect("met3", cd2b.right - 10, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
+out_box = db.Box(cd2b.right + 500, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
+port(rf, "out", "met3", out_box)
+
+# RO, CO: the output's damping network, in a column right of CD2. RO upright, its top head
+# under the out strip (met1 up to met3, on out), its bottom head up to met4 (xo), which drops to
+# CO's top plate; CO's bottom plate (vss) goes on down as a 4 um met3 strip over a substrate tap
+# to the channel's vss track. The column keeps GAP_MIM from CD2's plate.
+rob = bb(RO)
+co = caps["CO"]
+wco, lco = nm(DEV["CO"][1]), nm(DEV["CO"][2])
+ro_a = RO.pins["a"][0][1]
+xc_ro = cd2b.right + GAP_MIM + max(wco // 2 + 140, ro_a.right, rob.right)
+p_ro = place(rf, RO, xc_ro, out_box.bottom - 400 - RO.pins["b"][0][1].top)
+ra, rb_ = p_ro["a"][0][1], p_ro["b"][0][1]
+rf.stack(ra, "met1", "met3")
+rf.rect("met3", cd2b.right - 10, ra.bottom, ra.right, ra.top)          # out strip to RO's head
+rf.stack(rb_, "met1", "met4")                                          # xo
+p_co = place(rf, co, xc_ro - wco // 2, rb_.bottom - GAP_MIM - 140 - lco)
+cob, cot = p_co["bot"][0][1], p_co["top"][0][1]
+rf.rect("met4", xc_ro - 1500, cot.top - 1500, xc_ro + 1500, rb_.bottom + 10)
+tail = rf.rect("met3", xc_ro - 2000, cob.bottom - 3000, xc_ro + 2000, cob.bottom + 10)
+t = tap_strip(rf, "nfet", xc_ro - 1800, tail.bottom + 1000, xc_ro + 1800, tail.bottom + 1410, None)
+rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1", "met3")
+rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
+
+# ---- the core: decoupling row, bias lines each under its channel, RF row -----------------------
+TRACKS = ["vss", "vbias", "dr", "iref", "en", "enb", "n1", "p2", "vdd"]     # a channel, top to bottom
+TW = {"vss": 1500, "vdd": 1500, "vbias": 1000}
+X0 = 1000 * len(TRACKS) + 1500      # left margin: risers joining the channels, vss, port labels
+top = Block("lna_core")
+cvb, cvd = caps["CVB"], caps["CVD"]
+p_cvb = place(top, cvb, X0 + 140, 140)
+x_cvd = X0 + 140 + nm(DEV["CVB"][1]) + 1000
+p_cvd = place(top, cvd, x_cvd, 140)
+plate = top.rect("met3", X0, 0, x_cvd + nm(DEV["CVD"][1]) + 140,
+                 140 + max(nm(DEV["CVB"][2]), nm(DEV["CVD"][2])) + 140)      # one vss bottom plate
+width = max(plate.width(), bb(rf).width() - X0)
+
+ups = []                            # (net, met3 foot, channel) to join to a track
+channels = []                       # track boxes (y0, y1) by net, from the lowest channel up
+
+
+def channel(y, nets):
+    """Tracks for nets (in TRACKS order, the first on top) from y upwards; returns them and the top."""
+    track = {}
+    for n in reversed([n for n in TRACKS if n in nets]):
+        track[n] = (y, y + TW.get(n, 600))
+        y += TW.get(n, 600) + 400
+    channels.append(track)
+    return track, y
+
+
+# Each line of bias rows gets a channel over it, with a track for each net its stubs carry; the
+# RF row gets its own channel under it. A stub thus never crosses another line's or the RF row's
+# stubs, whatever the sizes; risers at the left edge join each net's tracks.
+y = plate.top + 4000
+x_end = 0
+rows_left = list(BIAS_ROWS)
+while rows_left:                    # fill a line of bias rows up to the core's width
+    x, line_top, line = X0 + 3000, 0, []
+    while rows_left and (not line or x + bb(rows_left[0]).width() <= X0 + width):
+        blk = rows_left.pop(0)
+        bx = bb(blk)
+        p = place(top, blk, x - bx.left, y - bx.bottom)
+        line += [(n[3:], b_) for n, v in p.items() if n.startswith("up:") for (_, b_) in v]
+        line_top = max(line_top, y - bx.bottom + bx.top)
+        x += bx.width() + 3000
+    x_end = max(x_end, x)
+    nets = {n for n, _ in line}
+    if not channels:
+        nets |= {"vbias", "vdd"}                          # the decoupling plates land here
+        x_line0_end = x
+    if not rows_left:
+        nets |= {"vss", "vdd", "iref", "en"}              # the ports are labelled here
+    track, yt = channel(line_top + 1500, nets)
+    ups += [(n, f, track) for (n, f) in line]
+    y = yt + 4000
+port_track = channels[-1]
+rf_ups = [(n[3:], b_) for n, v in rf.pins.items() if n.startswith("up:") for (_, b_) in v]
+rf_track, yt = channel(yt + 1500, {n for n, _ in rf_ups})
+rfb = bb(rf)
+p_rf = place(top, rf, -rfb.left, yt + 1500 - rfb.bottom)
+ups += [(n[3:], b_, rf_track) for n, v in p_rf.items() if n.startswith("up:") for (_, b_) in v]
+x_right = max(bb(top).right, x_end) + 1500
+
+# decoupling top plates rise on met4 to the lowest channel: CVB left of the first line, CVD at
+# the first line's right end
+for (p, net, xr) in ((p_cvb, "vbias", X0 + 500), (p_cvd, "vdd", x_line0_end - 1500)):
+    t = p["top"][0][1]
+    a, c = channels[0][net]
+    if xr + 1500 > t.right:
+        top.rect("met4", t.right - 1000, t.top - 1500, xr + 1500, t.top)
+    top.rect("met4", xr, t.top - 1500, xr + 1500, c)
+    top.stack(db.Box(xr, a, xr + 1500, c), "met2", "met4")
+for track in channels:
+    for n, (a, c) in track.items():
+        top.rect("met2", 0, a, x_right, c)
+for (n, f, track) in ups:
+    a, c = track[n]
+    if f.bottom > c:
+        top.rect("met3", f.left, a, f.right, f.bottom + 10)
+    else:
+        top.rect("met3", f.left, f.top - 10, f.right, c)
+    top.cuts("via2", db.Box(f.left, a, f.right, c), 200, 200, 85)
+for k, n in enumerate(TRACKS):      # risers at the left edge join each net's tracks
+    xr = 300 + k * 1000
+    ys = [t[n] for t in channels if n in t]
+    if len(ys) + (n == "vss") < 2:
+        continue
+    top.rect("met3", xr, 0 if n == "vss" else ys[0][0], xr + 600, ys[-1][1])
+    for (a, c) in ys:
+        top.cuts("via2", db.Box(xr, a, xr + 600, c), 200, 200, 85)
+top.rect("met3", 300, 0, X0 + 10, 1500)     # the decoupling bottom plate to the vss riser
+
+
+def label(net, layer, box):
+    top.cell.shapes(ly.layer(LAYERS[layer][0], 5)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
+    top.cell.shapes(ly.layer(LAYERS[layer][0], 16)).insert(box)
+
+
+for n in ("vss", "vdd", "iref", "en"):
+    a, c = port_track[n]
+    label(n, "met2", db.Box(0, a, 1000, c))
+for n, v in p_rf.items():
+    if n == "port:out":             # out runs on to the core's right edge
+        o = v[0][1]
+        top.rect("met3", o.left, o.bottom, x_right, o.top)
+        label("out", "met3", db.Box(x_right - 1000, o.bottom, x_right, o.top))
+    elif n.startswith("port:"):
+        label(n[5:], v[0][0], v[0][1])
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
+ly.write(out)
+b_ = top.cell.bbox()
+print(f"lna_core: {b_.width() / 1000:.2f} x {b_.height() / 1000:.2f} um = {b_.area() / 1e6:.0f} um2 -> {out}")
