@@ -1,7 +1,7 @@
 * core_bias: the two stage currents of lna_core by itself (the row of signoff/lna_core.toml, whose
 * point is DRC, LVS and extraction of the drawn core). The core is fed from {vdd}, en high, the ideal
 * 10 uA reference drawn out of iref; the drains reach vdd and the sources vss through small ideal
-* inductors (the DC paths of LD1, LD2, LS1, LS2), i2 joins d1 through RG2 (0.515 ohm, the value in
+* inductors (the DC paths of LD1, LD2, LS1, LS2), i2 joins d1 through RG2 (0.446 ohm, the value in
 * cells/lna.spice), the RF ports sit on 50 ohm. The core's ports are those of cells/lna_core.spice
 * (the damping network RO-CO is inside it, on out). A transient of 3 us from the operating point;
 * currents averaged over 2 to 3 us.
@@ -14,7 +14,7 @@ LD1 vdd d1 10n
 LD2 vdd d2 10n
 LS1 s1 0 2n
 LS2 s2 0 2n
-RG2 d1 i2 0.515
+RG2 d1 i2 0.446
 Rin in 0 50
 Rout out 0 50
 Xc in s1 d1 i2 s2 d2 out iref en vdd 0 lna_core

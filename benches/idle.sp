@@ -35,7 +35,7 @@ Xdut rfin rfout iref en vdd 0 lna
 * designed ("nominal") stage currents: from the header of cells/lna_bias.spice ("Designed stage
 * currents at tt, 1.8 V, 27 C"); change these two lines with that header
 let i1_nom = 372e-6
-let i2_nom = 260e-6
+let i2_nom = 300e-6
 * --- the design's inductors
 tran 5n 3u
 meas tran vdd_avg avg v(vdd) from=2u to=3u

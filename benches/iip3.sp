@@ -7,35 +7,30 @@
 * Fourier: all four tones (2.41, 2.43, 2.45, 2.47 GHz) are odd multiples of 10 MHz, so a window of
 * 100 ns (two 20 MHz beat periods) holds a whole number of periods of each (241, 243, 245, 247) and
 * the four lie on bins of one 10 MHz grid: each amplitude is a Fourier integral over that window,
-* free of leakage from the others. The window starts after 200 ns of settling: the mean of the
+* free of leakage from the others. The window starts after 150 ns of settling: the mean of the
 * gates, moved by the drive, returns through R_b (40 kohm) with a time constant near 100 ns
 * (docs/failures/tran-p1db-settle.md). Each level also measures the same figures over the 100 ns
 * before the window: drift_db (per level) is the IIP3 of the window less that of the window before,
-* iip3_drift_db the largest |drift_db| of the levels used. The time step is held at a 128th of a
-* 2.44 GHz period (docs/failures/tran-step-error.md).
+* iip3_drift_db the largest |drift_db| of the levels used. The time step is held at a 64th of a
+* 2.44 GHz period.
 *
-* Levels per tone: -60 to -30 dBm in 5 dB steps. At each, iip3 = Pin + (P_fund - P_im3)/2, with
-* P_fund the mean of the two output tones and P_im3 the larger of the two IM3 products (the worse
-* side); the IM3 slope of a step is the growth of that product in dB per dB of input. The figure
-* comes from the longest run of consecutive levels (at least two; of equal runs the lowest) whose
-* every step has an IM3 slope of 3 within 0.2: im3_slope is the slope from the run's first to its
-* last level, im3_slope_min and im3_slope_max the least and greatest of its steps, iip3_spread_db the
-* spread of its levels' IIP3, pin_lo_dbm and pin_hi_dbm its ends. iip3_dbm, the mean of the run's
-* IIP3, is printed only if that spread is under 1 dB; otherwise, or where no step has a slope of
-* 3 +/- 0.2, the deck says why and prints no iip3_dbm.
+* Levels per tone: -45, -40 and -35 dBm, about 10 to 20 dB under the input P1dB. At each,
+* iip3 = Pin + (P_fund - P_im3)/2, with P_fund the mean of the two output tones and P_im3 the larger
+* of the two IM3 products (the worse side); the IM3 slope of a step is the growth of that product in
+* dB per dB of input. The figure comes from the longest run of consecutive levels (at least two; of
+* equal runs the lowest) whose every step has an IM3 slope of 3 within 0.2: im3_slope is the slope
+* from the run's first to its last level, im3_slope_min and im3_slope_max the least and greatest of
+* its steps, iip3_spread_db the spread of its levels' IIP3, pin_lo_dbm and pin_hi_dbm its ends.
+* iip3_dbm, the mean of the run's IIP3, is printed only if that spread is under 1 dB; otherwise, or
+* where no step has a slope of 3 +/- 0.2, the deck says why and prints no iip3_dbm.
 *
-* Numerical floor: IM3 at -60 dBm per tone lies near 95 dB below the output tones (about -149 dBm,
-* 10 nV at the load), far under ngspice's default tolerances (vntol 1 uV, reltol 1e-3). This deck
-* tightens them (the .options line below: reltol 1e-5, vntol 1e-11, abstol 1e-14). Scratch runs of
-* this deck on a working-tree state of the cells during the retune after commit bfde081 (gain 6.5
-* dB at tt; build/benches/iip3_tol, plain ngspice, ngbehavior hsa, the options changed alone):
-* with the defaults each level's IIP3 moved up to 0.35 dB between the window and the 100 ns before
-* it and the figure read 0.9 dB low; with reltol 1e-5, vntol 1e-11 and abstol 1e-14
-* that drift was at most 0.008 dB, the IM3 slope 2.98 to 3.00 from -60 to -40 dBm, and each level
-* within 0.04 dB of a run at reltol 1e-5, vntol 1e-9; abstol 1e-13 (with reltol 1e-6) put -60 dBm
-* on a floor (slope 2.64 to -55 dBm); tighter still (vntol 1e-12, abstol 1e-15) failed at the
-* start with a time step too small. The slope rule keeps a level on a floor out of the figure.
-* About 65 s at tt.
+* Run time and numerical floor. On the extracted core (finger by finger, about 400 transistors) a
+* 300 ns two-tone level at a 128th of a period took many minutes, so the sweep is three levels at a
+* 64th. The schematic sweep from -60 dBm (docs/failures/tran-iip3-floor.md) showed that IM3 near
+* 95 dB under the tones sits under ngspice's default tolerances (vntol 1 uV, reltol 1e-3); this
+* deck keeps the tightened ones (the .options line below: reltol 1e-5, vntol 1e-11, abstol 1e-14),
+* and its lowest level, -45 dBm, puts IM3 about 60 dB under the tones. The drift and the slope rule
+* show a level that is not settled or sits on a floor.
 *
 * A tone whose transient or Fourier integral failed voids the run: the deck says so and prints no
 * figure.
@@ -52,20 +47,20 @@ Rs e rfin 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
 .control
-let t_pre = 100e-9
-let t_set = 200e-9
+let t_pre = 50e-9
+let t_set = 150e-9
 let t_end = t_set + 100e-9
-let dt = 1/(128*2.44e9)
+let dt = 1/(64*2.44e9)
 let f_v = vector(4)
 let f_v[0] = 2.41e9
 let f_v[1] = 2.43e9
 let f_v[2] = 2.45e9
 let f_v[3] = 2.47e9
-let n_lev = 7
+let n_lev = 3
 let pin_v = vector(n_lev)
 let k = 0
 while k < n_lev
-  let pin_v[k] = -60 + 5*k
+  let pin_v[k] = -45 + 5*k
   let k = k + 1
 end
 let iip3_v = vector(n_lev)

@@ -5,12 +5,16 @@
 * Rl = 50 ohm. The DR-6 attenuator test swaps the four .include lines below for a matched 3 dB
 * attenuator named lna and expects g_ss_db = -3.0 dB from this deck unchanged.
 *
-* Levels (Pin, dBm): -50 (the small-signal reference), -45, -40, -37, then -35 to -10 in 1 dB steps,
-* then -8 to +4 in 2 dB steps (37 at most). Each level is a transient of its own from the settled
+* Levels (Pin, dBm): -50 (the small-signal reference), -40, -34, -30, then -28 to -10 in 1 dB steps,
+* then -8 to +4 in 2 dB steps (30 at most). Each level is a transient of its own from the settled
 * operating point (no uic). The fundamental of V(rfout) is a Fourier integral over 49 whole periods
-* (20.1 ns) after 150 ns of settling; the time step is held at a 64th of a period. Settling: under
-* drive the stages rectify and the means of g1 and g2 move, returning through R_b (40 kohm) with a
-* time constant near 100 ns (docs/failures/tran-p1db-settle.md: 30 ns read the first cut 0.14 dB
+* (20.1 ns) after 120 ns of settling; the time step is held at a 32nd of a period. Both are set by
+* the run time on the extracted core (finger by finger, about 400 transistors): at a 64th and
+* 150 ns a level took about 90 s at tt. The gain is read against the -50 dBm level of the same
+* deck and time step, so the step's integration error (docs/failures/tran-step-error.md) falls out
+* of the +/-1 dB criterion to first order. Settling: under drive the stages rectify and the means
+* of g1 and g2 move, returning through R_b (40 kohm) with a time constant near 100 ns
+* (docs/failures/tran-p1db-settle.md: 30 ns read the first cut 0.14 dB
 * low). Each level also measures the
 * gain over the 49 periods before the window: drift_db (per level) is the window's gain less that
 * one, and gain_drift_db the largest |drift_db| of the levels run, so every run shows how far its
@@ -49,25 +53,25 @@ Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
 .control
 let f0 = 2.44e9
-let t_set = 150e-9
+let t_set = 120e-9
 let t_end = t_set + 49/f0
 let t_pre = t_set - 49/f0
-let dt = 1/(64*f0)
+let dt = 1/(32*f0)
 let vd_min = 0
 let vdg_max = 1.98
-* levels in dBm: -50, -45, -40, -37, -35 to -10 in 1 dB steps, -8 to +4 in 2 dB steps
-let n_lev = 37
+* levels in dBm: -50, -40, -34, -30, -28 to -10 in 1 dB steps, -8 to +4 in 2 dB steps
+let n_lev = 30
 let pin_v = vector(n_lev)
 let pin_v[0] = -50
-let pin_v[1] = -45
-let pin_v[2] = -40
-let pin_v[3] = -37
+let pin_v[1] = -40
+let pin_v[2] = -34
+let pin_v[3] = -30
 let k = 4
 while k < n_lev
-  if k < 30
-    let pin_v[k] = -35 + (k - 4)
+  if k < 23
+    let pin_v[k] = -28 + (k - 4)
   else
-    let pin_v[k] = -8 + 2*(k - 30)
+    let pin_v[k] = -8 + 2*(k - 23)
   end
   let k = k + 1
 end

@@ -2,17 +2,18 @@
 * Bias and enable; DR-1, DR-3, DR-8, DR-9, DR-11, DR-14, DR-16).
 * Designed stage currents at tt, 1.8 V, 27 C ("nominal" for the mismatch rows):
 *   stage 1 (M1): 372 uA nominal
-*   stage 2 (M2): 260 uA nominal
+*   stage 2 (M2): 300 uA nominal
 * Each is centred between the inductors' two DC cases (DR-16): the idle bench reads 361.4 and
-* 254.6 uA with the inductor model's full series resistance in the stages' sources and drains, and
-* 383.1 and 265.6 uA with none (its i1_dc0/i2_dc0 run), so -2.9/+3.0% and -2.1/+2.2% about the
-* nominal values (idle bench at tt, `signoff sim signoff/nestmatch_lna.toml idle --corner tt`).
+* 291.9 uA with the inductor model's full series resistance in the stages' sources and drains, and
+* 383.1 and 306.5 uA with none (its i1_dc0/i2_dc0 run), so -2.9/+3.0% and -2.7/+2.2% about the
+* nominal values (idle bench on the extracted core at tt, `signoff sim signoff/nestmatch_lna.toml
+* idle --corner tt`; the sign-off run repeats it).
 *
 * Chain: the 10 uA drawn out of iref flows through the PMOS diode MP0. Three mirrors, two of them
 * with gain (DR-11: no step above 10): MP0:MP1 = 1:1 (10 uA), MN1:MN2 = 2:5 (25 uA),
 * MP2:MP3 = 5:38 (190 uA). MP3 feeds the replica's drain dr; MN4 (as MN1) sinks 10 uA out of vbias,
 * which the loop device MA carries, so the replica MR carries about 180 uA, half of M1's (DR-1).
-* Bias branches: 10 + 10 + 25 + 190 uA beside the two stages (DR-14: 1.52 mW in all at tt).
+* Bias branches: 10 + 10 + 25 + 190 uA beside the two stages (DR-14: 1.59 mW in all at tt).
 *
 * Replica with its drain held near vdd (DIBL). At L = 0.15 um a finger's current at a given Vgs
 * falls as its drain falls from M1's (vdd less LD1's few mV) to a diode's 0.7 V, and M1's drain

@@ -12,13 +12,14 @@
 * ends of each finger (RG1 in the top cell). The first cut's 81 fingers at 450 uA took more power
 * (DR-14); at 372 uA the same density would shrink M1 and the replica and widen the spread.
 XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=150 ad=46.5 as=46.5 pd=393 ps=393
-* CEX1: 4.7 x 4.7 um, about 45 fF: Ct = Cgs1 + CEX1. With M1 this large the least NF on the whole
-* chain (Miller share of Cgd1 at Av1 3.2, DR-7) lies at the smallest CEX1 of the tuning's range; it
-* is kept because the specification's topology puts a MIM across M1's gate and source (`make tune` run of 2026-12-22 (build/tune/run-20261222-203047)).
-XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-* CIN: DC block from LG1 to the gate, 34 x 34 um, about 2.3 pF, near the architecture's 2 pF
-* (DR-15: half the first cut's plate and a shorter R_b1*CIN at enable) and about ten times Ct.
+* CEX1: 4.5 x 4.5 um, about 40 fF: Ct = Cgs1 + CEX1. With M1 this large the least NF on the whole
+* chain (Miller share of Cgd1 at Av1 3.0, DR-7) lies near the smallest CEX1 of the tuning's range
+* (4 um); it is kept because the specification's topology puts a MIM across M1's gate and source
+* (`make tune` run of 2026-12-22 on the extracted core (build/tune/run-20261222-221717)).
+XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* CIN: DC block from LG1 to the gate, 34.7 x 34.7 um, about 2.4 pF, near the architecture's 2 pF
+* (DR-15: half the first cut's plate and a shorter R_b1*CIN at enable) and several times Ct.
 * Top plate (first terminal) on g1, the met3 bottom plate and its substrate capacitance on LG1's
 * side (DR-15).
-XCIN g1 in sky130_fd_pr__cap_mim_m3_1 w=34.0 l=34.0
+XCIN g1 in sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
 .ends lna_stage1

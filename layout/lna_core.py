@@ -29,7 +29,7 @@ import klayout.db as db
 DEVICES = [
     # name   kind    w      l      nf
     ("M1",   "nfet", 300,   0.15,  150),   # lna_stage1
-    ("M2",   "nfet", 208,   0.15,  104),   # lna_stage2
+    ("M2",   "nfet", 240,   0.15,  120),   # lna_stage2
     ("MR",   "nfet", 160,   0.15,  80),    # lna_bias: replica of M1's finger
     ("MP0",  "pfet", 50,    2.5,   5),    # lna_bias: reference diode
     ("MP1",  "pfet", 50,    2.5,   5),
@@ -45,11 +45,11 @@ DEVICES = [
     ("MIP",  "pfet", 1,     0.15,  1),    # lna_enable
     ("MIN",  "nfet", 0.5,   0.15,  1),
     ("MCL",  "nfet", 2,     0.15,  1),
-    ("CIN",  "mim",  34.0,  34.0,  1),    # top plate g1, bottom in
-    ("CEX1", "mim",  4.7,   4.7,   1),    # top g1, bottom s1
-    ("CD1",  "mim",  38.9,  38.9,  1),    # top g2, bottom i2
-    ("CEX2", "mim",  4.4,   4.4,   1),    # top g2, bottom s2
-    ("CD2",  "mim",  14.0,  14.0,  1),    # top d2, bottom out
+    ("CIN",  "mim",  34.7,  34.7,  1),    # top plate g1, bottom in
+    ("CEX1", "mim",  4.5,   4.5,   1),    # top g1, bottom s1
+    ("CD1",  "mim",  40.0,  40.0,  1),    # top g2, bottom i2
+    ("CEX2", "mim",  4.8,   4.8,   1),    # top g2, bottom s2
+    ("CD2",  "mim",  13.7,  13.7,  1),    # top d2, bottom out
     ("CVB",  "mim",  89.4,  89.4,  1),    # top vbias, bottom vss
     ("CVD",  "mim",  70.6,  70.6,  1),    # top vdd, bottom vss
     ("XRB1", "res",  0.35,  43,    1),    # vbias - g1, res_high_po

@@ -387,7 +387,7 @@ def main(argv=None):
     ap.add_argument("--maxiter", type=int, default=60, help="generations of the evolution (0: the polish alone, from the present values)")
     ap.add_argument("--popsize", type=int, default=6, help="population per parameter")
     ap.add_argument("--polish", type=int, default=300, help="Nelder-Mead evaluations")
-    ap.add_argument("--workers", type=int, default=3, help="parallel ngspice runs (<= 3)")
+    ap.add_argument("--workers", type=int, default=4, help="parallel ngspice runs (<= 4)")
     ap.add_argument("--core", default="build/extracted/lna_core.spice",
                     help="the extracted core's netlist (signoff extract signoff/lna_core.toml)")
     ap.add_argument("--schematic", action="store_true",
@@ -395,8 +395,8 @@ def main(argv=None):
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
     a = ap.parse_args(argv)
-    if not 1 <= a.workers <= 3:
-        ap.error("--workers must be 1, 2 or 3")
+    if not 1 <= a.workers <= 4:
+        ap.error("--workers must be 1 to 4")
     now = datetime.datetime.now()
     run = os.path.join(a.build, "run-" + now.strftime("%Y%m%d-%H%M%S"))
     os.makedirs(run, exist_ok=True)
