@@ -49,8 +49,8 @@ XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8  l=8 nf=2 ad=1.16 as=1.16 pd=9.16
 XMN2 p2 n1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=5 ad=2.9  as=2.9  pd=22.9 ps=22.9
 XMN4 vbias n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * --- step C, PMOS 5:38 from 25 uA to 190 uA; unit finger 10 um x 2 um at 5 uA: long for matching
-* (the first try at L = 1 um gave the mirror's output a sigma of 1.75% in 30 samples, this one
-* 1.2%), and MP3 keeps saturation with dr about 0.3 V below vdd. 43 fingers of gate, about 7 pF,
+* (30 samples of the idle bench at tt on the schematic during the design, with device probes since
+* removed: L = 1 um gave MP3's current a sigma of 1.75%, L = 2 um 1.2%), and MP3 keeps saturation with dr about 0.3 V below vdd. 43 fingers of gate, about 7 pF,
 * slew in about 0.3 us on 25 uA.
 XMP2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5  ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMP3 dr p2 vdd vdd sky130_fd_pr__pfet_01v8 w=380 l=2 nf=38 ad=55.1 as=55.1 pd=402.04 ps=402.04

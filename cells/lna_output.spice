@@ -5,7 +5,7 @@
 * CD2: 13.7 x 13.7 um, about 0.38 pF, with LD2 7.05n: the L-section (DR-18; `make tune` run of 2026-12-22 on the extracted core (build/tune/run-20261222-221717)).
 XCD2 d2 out sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 * RO, CO: about 130 ohm in series with about 0.1 pF from out to vss. On the extracted core the drawn
-* drain-source capacitance of M2 (about 37 fF) with LS2 and the inductive gate feed through CD1
+* drain-source capacitance of M2 (about 37 fF in the first drawing, 28 fF now) with LS2 and the inductive gate feed through CD1
 * and LD1 gives the output a negative resistance near 6 to 9 GHz (|S22| 1.002, K 0.05 at
 * ss_cold; docs/failures/layout-extracted-core-unstable.md). At 2.44 GHz CO's 650 ohm keeps the
 * network a light load (S21 -0.1 dB); at 7 GHz and above its 130 ohm damps the output, whatever

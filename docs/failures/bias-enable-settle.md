@@ -1,16 +1,17 @@
-# Bias: enable settling misses its 0.5 us design target (the 2 us limit holds)
+# Bias: enable settling misses its design target (the 2 us limit holds)
 
-**What failed.** The settle bench (en and the reference stepped on at 0.5 us from the clamped off
-state) gives t95_us 1.33 (tt), 1.56 (ss_hot), 1.59 (ss_cold), 1.11 (ff_cold): under the 2 us
-limit at ss_cold, over the architecture's 0.5 us design target at every corner. Stage 2 alone
-settles in 0.56 to 0.70 us; stage 1 sets the figure.
+**What failed.** The first cut's settle bench gave t95_us 1.59 at ss_cold against the
+architecture's 0.5 us target (now 1 us). On the present circuit, the sign-off run of commit 5ed3e2f
+(.ci/run on a clean clone, extracted core) gives 1.63 us at ss_cold: stage 1 settles in 1.38 us,
+stage 2 in 1.63 us (the bench's t1_us and t2_us). The 2 us limit holds.
 
-**Cause.** Not the mirror: vbias is within 2 mV of final 0.35 us after the step (tt). M1's gate g1
-charges through R_b1 (43.8 kohm, DR-8: at least 40 kohm) into CIN (4 pF, to the input, which
-the source holds) and Cgs1 + CEX1: tau about 0.19 us, read from the gate's waveform. M1's current
-is exponential in its gate voltage (gm/Id about 17), so 5% of current is 3 mV of gate: the
-gate must close 0.65 V to 3 mV, about 5.4 tau.
+**Cause.** Not the mirror. Each stage's current is exponential in its gate voltage (gm/Id about
+20), so 5% of current is about 2.5 mV of gate, and each gate charges through its R_b (43.8 kohm;
+DR-8 wants at least 40 kohm) into the capacitance on it: g1 into CIN (2.4 pF, to the input that the
+source holds) and Cgs1 + CEX1, g2 into CD1 (3.2 pF, to d1 and through LD1 to vdd) and Cgs2 + CEX2.
+Closing 0.6 V to 2.5 mV takes about 5.5 time constants of 0.12 to 0.16 us.
 
-**Fix.** Open. Within lna_bias, R_b cannot drop below 40 kohm (DR-8). The remedies are outside
-this block: a smaller CIN (it is sized at ten times Ct), or a timed bypass of R_b1 at enable,
-which would need a delay element the IP does not yet have. Reported to the lead.
+**Fix.** Partly. CIN went from 4 to 2.4 pF (DR-15), which moved stage 1 from about 1.6 to 1.4 us.
+CD1 rose to 3.2 pF in the retune on the extracted core, so stage 2 now sets the figure. Left open:
+a smaller CD1 (the tuning's range would need a bound against the enable time), or a timed bypass of
+R_b at enable, which would need a delay element that the IP does not have.
