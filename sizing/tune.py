@@ -124,6 +124,14 @@ def _inst_re(inst):
     return re.compile(rf"^({inst}\s.*?)$", re.M)
 
 
+def _cell_line(cells, cell, inst):
+    """The line of instance `inst` in cells/`cell`.spice, or TuneError naming both."""
+    m = _inst_re(inst).search(cells[cell])
+    if not m:
+        raise TuneError(f"cells/{cell}.spice: no line for {inst}")
+    return m.group(1)
+
+
 def parametrise(cells):
     """Return (texts with {param} in place of each tuned value, the present values)."""
     cells = dict(cells)
@@ -131,10 +139,7 @@ def parametrise(cells):
     for name, cell, inst, nets, unit, lo, hi, step in PARAMS:
         if unit == "n":
             where = cell
-            m = _inst_re(inst).search(cells[cell])
-            if not m:
-                raise TuneError(f"cells/{cell}.spice: no line for {inst}")
-            line = m.group(1)
+            line = _cell_line(cells, cell, inst)
             v = re.search(r"\bl=([0-9.]+)n\b", line)
             if not v:
                 raise TuneError(f"cells/{cell}.spice: {inst} has no l=...n: '{line}'")
@@ -151,10 +156,7 @@ def parametrise(cells):
                 line = found[0]
             else:
                 where = cell
-                m = _inst_re(inst).search(cells[cell])
-                if not m:
-                    raise TuneError(f"cells/{cell}.spice: no line for {inst}")
-                line = m.group(1)
+                line = _cell_line(cells, cell, inst)
             w = re.search(r"\bw=([0-9.]+)", line)
             l_ = re.search(r"\bl=([0-9.]+)", line)
             if not w or not l_ or w.group(1) != l_.group(1):
