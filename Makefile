@@ -1,10 +1,10 @@
 # nestmatch_lna. `make` runs every bench at the typical corner through signoff and prints the table;
 # `make test` is CI: the project's tests, then the sign-off, then the pending list.
 CONFIG  := signoff/nestmatch_lna.toml
-BENCHES := sp noise p1db iip3 tran idle settle off ringdown
+BENCHES := sp noise p1db iip3 tran idle settle off ringdown model
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png clean
+.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model clean
 
 all: benches
 
@@ -31,6 +31,20 @@ gds:
 layout-png: gds
 	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds docs/layout.png 900
 
+# The datasheet's plots (docs/plots.py) from a run folder of the sign-off, or of
+# `signoff sim ... --out RUN`; LABEL names that run in each plot's footer and in docs/plots/README.md.
+RUN ?= build/signoff/nestmatch_lna
+plots:
+	@test -n "$(LABEL)" || { echo 'make plots: LABEL is required, the run the plots read (make plots LABEL="...")'; exit 1; }
+	$(PYTHON) docs/plots.py --run $(RUN) --label "$(LABEL)" --out docs/plots
+
+# The datasheet's tables (docs/datasheet_tables.py) from the sign-off run folders (the whole
+# amplifier's and the core's), written between the results markers of docs/datasheet.md.
+CORE_RUN ?= build/signoff/lna_core
+datasheet-tables:
+	@test -n "$(LABEL)" || { echo 'make datasheet-tables: LABEL is required, the run the tables read'; exit 1; }
+	$(PYTHON) docs/datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) --label "$(LABEL)"
+
 # DR-5's grid check: the sp bench at ten times its K and Delta density (2000 points a decade) at tt,
 # from a copy in build/ of the deck and the configuration; compare its k_min with the sp bench's.
 dr5-grid:
@@ -41,6 +55,12 @@ dr5-grid:
 	grep -q 'build/dr5/sp10.sp' build/dr5/dr5.toml
 	signoff sim build/dr5/dr5.toml sp --corner tt --samples 0 --out build/dr5/out
 	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/dr5/base
+
+# The model alone on a parameter file (default: the tt case of the tests), in both simulators.
+PARAMS ?= tests/cases/model_tt.params
+model:
+	rm -rf build/model
+	$(PYTHON) -m model.run $(PARAMS) --out build/model
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,9 @@
 *   f_ld1      LD1's loss                         f_ls2_ld2     LS2 and LD2 losses
 *   f_core     the core: M1, M2, the bias resistors R_b1 and R_b2 (DR-8), the output's damping
 *              resistor, the mirror and replica (F - 1 less the shares above)
+* Then the band: a second .noise, 2.30-2.60 GHz at 10 MHz (31 points, 2.44 GHz on the grid), with
+* the same F. It writes nf_band.txt in its run folder (for docs/plots.py; columns frequency in Hz and
+* nf_db) and prints nf_band_max_db, the largest NF on the grid's nine points over 2.40-2.48 GHz.
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -48,5 +51,18 @@ echo "f_rg2 = $&f_rg2"
 echo "f_ld1 = $&f_ld1"
 echo "f_ls2_ld2 = $&f_ls2_ld2"
 echo "f_core = $&f_core"
+* --- the band, 2.30-2.60 GHz. A .noise leaves its integrated-noise plot current, made just after
+* its spectra: `setplot previous` selects the spectra (plot names depend on what ran before).
+noise v(rfout) Vs lin 31 2.30e9 2.60e9 1
+setplot previous
+let tkb = $tk
+let nb_src = onoise_rs^2
+let nf_db = 10*log10(1 + (onoise_spectrum^2 - nb_src)/(nb_src*290/tkb))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_band.txt nf_db
+let inb = (frequency ge 2.3995e9)*(frequency le 2.4805e9)
+let nf_band_max_db = vecmax(nf_db*inb - 1e3*(1 - inb))
+echo "nf_band_max_db = $&nf_band_max_db"
 .endc
 .end

@@ -7,6 +7,8 @@
 * currents have reached, and stay within, 5% of their final values: the later of the two last
 * crossings of the +/-5% band. Also prints each stage's time, its final current, and the drift of
 * the final value (average over 3.5 to 4 us against 4 to 5 us) as a check that 5 us is settled.
+* Writes settle.txt in its run folder (for docs/plots.py): columns time (s), t_en (s, time after the
+* en step at 0.5 us), i_ld1 and i_ld2 (A, the two stage currents), one row a time point.
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -39,5 +41,11 @@ echo "t2_us = $&t2_us"
 echo "i1_final_ua = $&i1_final_ua"
 echo "i2_final_ua = $&i2_final_ua"
 echo "drift_pct = $&drift_pct"
+let t_en = time - 0.5e-6
+let i_ld1 = i(l.xdut.xld1.l1)
+let i_ld2 = i(l.xdut.xld2.l1)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt t_en i_ld1 i_ld2
 .endc
 .end

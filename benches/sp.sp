@@ -14,6 +14,8 @@
 *   f_deltamax_ghz, the grid frequencies where they occur (DR-13: K least at the gain peak).
 * - Av1 is stage 1's voltage gain |V(d1)/V(g1)| at 2.44 GHz (DR-7 budget: 4 or less), from an ac
 *   analysis with the same 50 ohm ports.
+* Writes sp_1_4ghz.txt in its run folder (for docs/plots.py): the wide sweep as a table, columns
+* frequency (Hz), s21db, s11db, s22db (dB), one row a grid point (writing it prints nothing).
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -49,6 +51,12 @@ echo "s21_ripple_db = $&s21_ripple_db"
 sp lin 601 1e9 4e9
 let g = real(db(S_2_1))
 let fw = real(frequency)
+let s21db = g
+let s11db = real(db(S_1_1))
+let s22db = real(db(S_2_2))
+set wr_singlescale
+set wr_vecnames
+wrdata sp_1_4ghz.txt s21db s11db s22db
 let nw = length(g)
 let ip = 0
 let i = 1

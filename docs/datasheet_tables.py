@@ -1,0 +1,239 @@
+"""The datasheet's tables of results, written from one sign-off run into docs/datasheet.md.
+
+    python3 docs/datasheet_tables.py --run RUNDIR --core-run CORERUN --label "TEXT"
+                                     [--doc docs/datasheet.md]
+
+RUNDIR is the folder that `signoff run signoff/nestmatch_lna.toml` leaves (build/signoff/
+nestmatch_lna): each bench's run at a corner is RUNDIR/spec/<bench>/<corner>/ with its run.log
+(a deck) or command.log (the model bench), and RUNDIR/spec/values.csv holds the rows' figures
+(the mismatch samples are read from there). CORERUN is the drawn core's run
+(build/signoff/lna_core): its report.json gives the core's area. The limits come from
+signoff/nestmatch_lna.limits.toml and signoff/nestmatch_lna.toml.
+
+The script replaces what stands between the lines "<!-- results: begin -->" and
+"<!-- results: end -->" of the datasheet with the tables, headed by LABEL (the run it read); the
+rest of the datasheet is written by hand. Every figure of the tables is the bench's printed
+"name = number" at that corner, or arithmetic on such figures that the table states (the FoM,
+the mismatch statistics). A corner at which signoff ran no bench for a figure (a row limited to
+fewer corners) is marked "not run"; a bench that ran at a corner but printed no such figure, a
+missing folder or file, or an unparsed figure line stops the script with a message naming it,
+and the datasheet is left as it was.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+# (label, bench.figure, unit, digits, spec row or None, tag)
+ROWS = [
+    ("S21 at 2.44 GHz", "sp.s21_db", "dB", 2, "s21", "extracted"),
+    ("S21 peak frequency (1-4 GHz sweep)", "sp.f_s21_peak_ghz", "GHz", 3, "f_s21_peak", "extracted"),
+    ("3 dB band, low edge", "sp.bw_lo_ghz", "GHz", 3, None, "extracted"),
+    ("3 dB band, high edge", "sp.bw_hi_ghz", "GHz", 3, None, "extracted"),
+    ("3 dB bandwidth BW", "sp.bw_ghz", "GHz", 3, None, "extracted"),
+    ("S21 ripple, 2.40-2.48 GHz", "sp.s21_ripple_db", "dB", 2, "s21_ripple", "extracted"),
+    ("S11, worst over 2.40-2.48 GHz", "sp.s11_band_db", "dB", 2, "s11", "extracted"),
+    ("S22, worst over 2.40-2.48 GHz", "sp.s22_band_db", "dB", 2, "s22", "extracted"),
+    ("Rollett K, least over 0.1-20 GHz", "sp.k_min", "", 3, "k_min", "extracted"),
+    ("|Delta|, greatest over 0.1-20 GHz", "sp.delta_max", "", 4, "delta_max", "extracted"),
+    ("Stage 1 voltage gain Av1", "sp.av1", "", 2, None, "extracted"),
+    ("NF at 2.44 GHz", "noise.nf_db", "dB", 2, "nf", "extracted"),
+    ("NF, worst over 2.40-2.48 GHz", "noise.nf_band_max_db", "dB", 2, None, "extracted"),
+    ("Input P1dB (first +/-1 dB level)", "p1db.ip1db_dbm", "dBm", 2, "ip1db", "extracted"),
+    ("  its kind (1 compression, -1 expansion)", "p1db.p1db_kind", "", 0, None, "extracted"),
+    ("  largest gain of the sweep", "p1db.g_max_db", "dB", 2, None, "extracted"),
+    ("  at input level", "p1db.pin_gmax_dbm", "dBm", 0, None, "extracted"),
+    ("IIP3 (tones 2.43, 2.45 GHz)", "iip3.iip3_dbm", "dBm", 2, "iip3", "extracted"),
+    ("  IM3 slope of the levels used", "iip3.im3_slope", "", 2, None, "extracted"),
+    ("Transient gain - S21", "tran.gain_err_db", "dB", 4, "tran_gain", "extracted"),
+    ("Total power (supply and reference)", "idle.p_mw", "mW", 3, "power", "extracted"),
+    ("  stage 1 current", "idle.i1_ua", "uA", 1, None, "extracted"),
+    ("  stage 2 current", "idle.i2_ua", "uA", 1, None, "extracted"),
+    ("  bias branches", "idle.i_bias_ua", "uA", 1, None, "extracted"),
+    ("Reference pin voltage (en = 1)", "idle.v_iref", "V", 3, "v_iref", "extracted"),
+    ("Enable to 95% of the stage currents", "settle.t95_us", "us", 2, "enable_settle", "extracted"),
+    ("Power-down current (en = 0)", "off.i_off_ua", "uA", 5, "off_current", "extracted"),
+    ("Ring-down decay (DR-10)", "ringdown.ring_decay", "", 6, "ringdown", "extracted"),
+    ("Model gain (composed from the blocks)", "model.model_s21_db", "dB", 3, None, "model"),
+    ("Model S21 - transistors' S21, Icarus", "model.s21_err_icarus_db", "dB", 4, None, "model"),
+    ("Model S21 - transistors' S21, Verilator", "model.s21_err_verilator_db", "dB", 4, None, "model"),
+    ("Model S21 - transistors' S21 (row)", "model.s21_err_db", "dB", 4, "model_s21", "model"),
+    ("Model NF from output SNR - its NF", "model.nf_err_db", "dB", 3, "model_nf", "model"),
+    ("Model input P1dB - the p1db bench's", "model.p1db_err_db", "dB", 3, "model_p1db", "model"),
+    ("Model enable time - the settle bench's", "model.t95_err_pct", "%", 2, "model_enable", "model"),
+]
+
+
+class TableError(Exception):
+    """A missing or garbled input: the message names it."""
+
+
+def limits():
+    """{row: (min, max, corners)} from the locked limits and the project's own rows."""
+    out = {}
+    for name in ("signoff/nestmatch_lna.limits.toml", "signoff/nestmatch_lna.toml"):
+        path = ROOT / name
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise TableError(f"{path}: cannot read ({err})") from err
+        for spec in data.get("spec", []):
+            out[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("corners"),
+                                 spec.get("stretch", False))
+    return out
+
+
+def limit_text(row, lim):
+    if row is None:
+        return ""
+    if row not in lim:
+        raise TableError(f"row {row} is in neither signoff/nestmatch_lna.limits.toml nor "
+                         "signoff/nestmatch_lna.toml")
+    lo, hi, corners, stretch = lim[row]
+    parts = []
+    if lo is not None:
+        parts.append(f">= {lo:g}")
+    if hi is not None:
+        parts.append(f"<= {hi:g}")
+    text = " and ".join(parts) or "reported"
+    if corners:
+        text += f" ({', '.join(corners)})"
+    if stretch:
+        text += ", stretch"
+    return f"{text} [{row}]"
+
+
+def bench_figures(run, bench, corner):
+    """The figures of one bench's run at one corner, or None if signoff ran none there."""
+    folder = run / "spec" / bench / corner
+    if not folder.is_dir():
+        return None
+    log = folder / ("command.log" if bench == "model" else "run.log")
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as err:
+        raise TableError(f"{log}: cannot read ({err.strerror})") from err
+    figs = {}
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if not m:
+            continue
+        if not NUM.match(m.group(2)):
+            raise TableError(f"{log}: unparsed figure line {line.strip()!r}")
+        figs[m.group(1).lower()] = float(m.group(2))
+    return figs
+
+
+def fmt(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def results(run, core_run, label):
+    if not (run / "spec").is_dir():
+        raise TableError(f"{run}/spec: missing (not a sign-off run folder)")
+    lim = limits()
+    cache = {}
+
+    def fig(key, corner):
+        bench, name = key.split(".")
+        if (bench, corner) not in cache:
+            cache[(bench, corner)] = bench_figures(run, bench, corner)
+        figs = cache[(bench, corner)]
+        if figs is None:
+            return None
+        if name not in figs:
+            raise TableError(f"{run}/spec/{bench}/{corner}: no line '{name} = number'")
+        return figs[name]
+
+    out = [f"Generated by docs/datasheet_tables.py from {label} ({run}). \"not run\": signoff "
+           "runs a bench only at the corners that its rows name.", ""]
+    out.append("| Figure | Limit [row] | " + " | ".join(CORNERS) + " | Unit | Tag | Bench figure |")
+    out.append("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
+    for text, key, unit, digits, row, tag in ROWS:
+        cells = []
+        for c in CORNERS:
+            v = fig(key, c)
+            cells.append("not run" if v is None else fmt(v, digits))
+        out.append(f"| {text} | {limit_text(row, lim)} | " + " | ".join(cells)
+                   + f" | {unit} | {tag} | {key} |")
+
+    # FoM
+    out += ["", "FoM = G * BW / ((F - 1) * PDC), with G = |S21|^2 = 10^(S21/10) (linear power gain), "
+            "F = 10^(NF/10), BW the sp bench's 3 dB band in GHz and PDC the idle bench's total power "
+            "in mW, each at its corner (extracted):", ""]
+    out.append("| Corner | S21 (dB) | G | NF (dB) | F - 1 | BW (GHz) | PDC (mW) | FoM |")
+    out.append("|---|---|---|---|---|---|---|---|")
+    for c in CORNERS:
+        s21, nf, bw, p = (fig(k, c) for k in ("sp.s21_db", "noise.nf_db", "sp.bw_ghz", "idle.p_mw"))
+        if None in (s21, nf, bw, p):
+            out.append(f"| {c} | not run | | | | | | |")
+            continue
+        g, f1 = 10 ** (s21 / 10), 10 ** (nf / 10) - 1
+        out.append(f"| {c} | {s21:.2f} | {g:.2f} | {nf:.2f} | {f1:.3f} | {bw:.3f} | {p:.3f} | "
+                   f"{g * bw / (f1 * p):.2f} |")
+
+    # mismatch samples from values.csv
+    vals = run / "spec" / "values.csv"
+    try:
+        rows = list(csv.DictReader(vals.open()))
+    except OSError as err:
+        raise TableError(f"{vals}: cannot read ({err.strerror})") from err
+    out += ["", "Stage currents against their designed values (372 and 300 uA), fixed-seed "
+            "mismatch samples at tt (extracted; the idle bench, spec/values.csv):", ""]
+    out.append("| Row | Samples | Least (%) | Greatest (%) | Mean (%) | Sigma (%) | Limit |")
+    out.append("|---|---|---|---|---|---|---|")
+    for row in ("stage1_current_mismatch", "stage2_current_mismatch"):
+        xs = [float(r["value"]) for r in rows if r["row"] == row and "sample" in r["where"]]
+        if len(xs) < 2:
+            raise TableError(f"{vals}: fewer than two samples of {row}")
+        mean = sum(xs) / len(xs)
+        sd = math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
+        out.append(f"| {row} | {len(xs)} | {min(xs):.2f} | {max(xs):.2f} | {mean:.2f} | "
+                   f"{sd:.2f} | {limit_text(row, lim)} |")
+
+    # area
+    rep = core_run / "report.json"
+    try:
+        area = json.loads(rep.read_text())["figures"]["lna_core.area_um2"]
+    except (OSError, KeyError, json.JSONDecodeError) as err:
+        raise TableError(f"{rep}: no figure lna_core.area_um2 ({err})") from err
+    out += ["", f"Core area (drawn, layout/lna_core.py; the core's sign-off run {core_run}): "
+            f"{area:.0f} um2 = {area * 1e-6:.4f} mm2."]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", required=True, type=Path)
+    ap.add_argument("--core-run", required=True, type=Path)
+    ap.add_argument("--label", required=True)
+    ap.add_argument("--doc", type=Path, default=ROOT / "docs" / "datasheet.md")
+    args = ap.parse_args(argv)
+    try:
+        text = args.doc.read_text()
+        if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+            raise TableError(f"{args.doc}: needs one '{BEGIN}' line before one '{END}' line")
+        table = results(args.run, args.core_run, args.label)
+    except (TableError, OSError) as err:
+        print(f"datasheet_tables: {err}", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    args.doc.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+    print(f"datasheet_tables: wrote the tables of {args.run} into {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

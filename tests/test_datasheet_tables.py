@@ -1,0 +1,45 @@
+"""docs/datasheet_tables.py stops, naming what is missing, and leaves the datasheet as it was.
+
+The tables themselves are written from a whole sign-off run (make datasheet-tables); these tests
+cover the refusals: a run folder that is not one, a bench folder that ran but printed no figure
+the tables need, and a datasheet without its markers.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "docs" / "datasheet_tables.py"
+DOC = "# doc\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\ntail\n"
+
+
+def run(tmp_path, run_dir, doc_text=DOC):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text(doc_text)
+    proc = subprocess.run([sys.executable, str(SCRIPT), "--run", str(run_dir), "--core-run",
+                           str(tmp_path / "core"), "--label", "test", "--doc", str(doc)],
+                          capture_output=True, text=True, timeout=120)
+    return proc, doc.read_text()
+
+
+def test_missing_run_folder(tmp_path):
+    proc, text = run(tmp_path, tmp_path / "nokit_run")
+    assert proc.returncode == 1 and "nokit_run/spec" in proc.stderr
+    assert text == DOC
+
+
+def test_bench_without_its_figure(tmp_path):
+    folder = tmp_path / "r" / "spec" / "sp" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("s11_db = -18\n")
+    proc, text = run(tmp_path, tmp_path / "r")
+    assert proc.returncode == 1 and "spec/sp/tt: no line 's21_db = number'" in proc.stderr
+    assert text == DOC
+
+
+def test_datasheet_without_markers(tmp_path):
+    (tmp_path / "r" / "spec").mkdir(parents=True)
+    proc, text = run(tmp_path, tmp_path / "r", doc_text="# doc\n")
+    assert proc.returncode == 1 and "results: begin" in proc.stderr
+    assert text == "# doc\n"

@@ -6,9 +6,10 @@ common-source nfet_01v8 stages, the input matched by power-constrained simultane
 matching (PCSNIM), a replica bias from a 10 uA reference, and an enable clamp. The core is drawn
 (layout/lna_core.py, klayout.db) and passes Magic DRC, netgen LVS and Magic extraction; every row
 below is measured on its extracted netlist (capacitance only). The five inductors (Q = 8 at
-2.44 GHz) are lumped models outside the core. The SystemVerilog model and the datasheet are not
-built yet (signoff/pending). The IP has no clocked logic: the enable inverter is two transistors
-drawn in the core, so there is no digital flow.
+2.44 GHz) are lumped models outside the core. A real-number SystemVerilog model (model/lna.sv)
+takes its parameters from block runs at each corner and runs in Icarus Verilog and Verilator; the
+datasheet is docs/datasheet.md. The IP has no clocked logic: the enable inverter is two
+transistors drawn in the core, so there is no digital flow (no OpenROAD run).
 
 ## Block diagram
 
@@ -119,6 +120,9 @@ noise. The layout is docs/layout.png (drawn by layout/png.py from build/gds/lna_
     make tune     # the passives tuned on the extracted core over the four corners (sizing/tune.py)
     make sizing   # the noise-measure sweep: writes docs/sizing.md and docs/sizing_contour.png
     make dr5-grid # DR-5: the sp bench at ten times its K density against the bench itself, at tt
+    make model    # the model's four testbenches in Icarus and Verilator on PARAMS (default: the tt case)
+    make plots LABEL="..."            # docs/plots/*.png from a sign-off run folder (RUN)
+    make datasheet-tables LABEL="..." # the datasheet's tables from the same run
 
 The project needs `signoff`, the machine's sign-off command. `signoff run signoff/lna_core.toml`
 checks the drawn core (DRC in KLayout and Magic, netgen LVS, Magic extraction, and one row on the
@@ -126,12 +130,14 @@ core alone); `signoff run signoff/nestmatch_lna.toml` from the project's root ju
 the specification at its corners on the extracted core, and runs the planted faults. Only the
 last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that all that fails is listed in
 signoff/pending, which `make test` prints. It also needs ngspice, Magic, netgen, KLayout's Python
-module, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs the Python
+module, Icarus Verilog (iverilog, vvp) and Verilator for the model, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs the Python
 packages), and the SKY130 kit under $PDK_ROOT.
 
 ## Layout of the project
 
-cells/ (one block a file), benches/ (one deck a measurement), layout/ (the core's klayout.db
-script and its picture), sizing/ (the noise-measure script and the tuning), tests/ (pytest, and
-faults/ for planted bugs), signoff/ (configurations, locked limits' copy, pending), docs/ (sizing
-report, review table, layout picture, failures/), .ci/run. Build products go to build/.
+cells/ (one block a file), benches/ (one deck a measurement), model/ (the SystemVerilog model,
+its testbenches, its driver run.py, and the model bench bench.py with its block decks in
+model/decks/), layout/ (the core's klayout.db script and its picture), sizing/ (the noise-measure script and the tuning), tests/ (pytest, and
+faults/ for planted bugs), signoff/ (configurations, locked limits' copy, pending), docs/
+(datasheet and its plots with their scripts, sizing report, review table, layout picture,
+failures/), .ci/run. Build products go to build/.
