@@ -46,7 +46,7 @@ ROWS = [
     ("S11, worst over 2.40-2.48 GHz", "sp.s11_band_db", "dB", 2, "s11", "extracted"),
     ("S22, worst over 2.40-2.48 GHz", "sp.s22_band_db", "dB", 2, "s22", "extracted"),
     ("Rollett K, least over 0.1-20 GHz", "sp.k_min", "", 3, "k_min", "extracted"),
-    ("|Delta|, greatest over 0.1-20 GHz", "sp.delta_max", "", 4, "delta_max", "extracted"),
+    ("\\|Delta\\|, greatest over 0.1-20 GHz", "sp.delta_max", "", 4, "delta_max", "extracted"),
     ("Stage 1 voltage gain Av1", "sp.av1", "", 2, None, "extracted"),
     ("NF at 2.44 GHz", "noise.nf_db", "dB", 2, "nf", "extracted"),
     ("NF, worst over 2.40-2.48 GHz", "noise.nf_band_max_db", "dB", 2, None, "extracted"),
@@ -63,8 +63,10 @@ ROWS = [
     ("  bias branches", "idle.i_bias_ua", "uA", 1, None, "extracted"),
     ("Reference pin voltage (en = 1)", "idle.v_iref", "V", 3, "v_iref", "extracted"),
     ("Enable to 95% of the stage currents", "settle.t95_us", "us", 2, "enable_settle", "extracted"),
+    ("  the same, from the settle deck's run inside the model bench", "model.t95_us", "us", 2, None,
+     "extracted"),
     ("Power-down current (en = 0)", "off.i_off_ua", "uA", 5, "off_current", "extracted"),
-    ("Ring-down decay (DR-10)", "ringdown.ring_decay", "", 6, "ringdown", "extracted"),
+    ("Ring-down decay (DR-10)", "ringdown.ring_decay", "", "e", "ringdown", "extracted"),
     ("Model gain (composed from the blocks)", "model.model_s21_db", "dB", 3, None, "model"),
     ("Model S21 - transistors' S21, Icarus", "model.s21_err_icarus_db", "dB", 4, None, "model"),
     ("Model S21 - transistors' S21, Verilator", "model.s21_err_verilator_db", "dB", 4, None, "model"),
@@ -136,7 +138,8 @@ def bench_figures(run, bench, corner):
 
 
 def fmt(value, digits):
-    return f"{value:.{digits}f}"
+    """digits after the point, or "e" for three significant digits in exponent form."""
+    return f"{value:.2e}" if digits == "e" else f"{value:.{digits}f}"
 
 
 def results(run, core_run, label):

@@ -14,7 +14,9 @@ ss_cold, ff_cold; mismatch samples are not read):
                                                          lines, with +/-1 dB about the -50 dBm gain
     enable.png       spec/settle/<corner>/settle.txt     the stage currents over their final values
                      and run.log (i1_final_ua,           against time after the en step, with the
-                     i2_final_ua, t95_us)                95% line
+                     i2_final_ua, t95_us)                95% line; at a corner where signoff ran no
+                                                         settle bench, the same deck's run inside the
+                                                         model bench (spec/model/<corner>/settle/)
 
 The tables are the decks' own (benches/sp.sp, noise.sp, settle.sp write them with wrdata): a
 header line of column names, then one row of numbers a point. Each PNG carries LABEL (the run it
@@ -211,10 +213,21 @@ def load(run):
         gpc[c] = read_levels(p)
         read.setdefault("gain_vs_pin", []).append(rel(p))
 
+    # The settle bench runs where its row is judged (ss_cold); the model bench runs the same deck
+    # at every corner in its own folder (spec/model/<corner>/settle/), which fills the others.
     enc = data["enable"] = {}
-    for c in corners_of(run, "settle"):
-        p = run / "spec" / "settle" / c / "settle.txt"
-        q = run / "spec" / "settle" / c / "run.log"
+    own = corners_of(run, "settle")
+    model = run / "spec" / "model"
+    extra = [c for c in CORNERS if c not in own and (model / c / "settle").is_dir()]
+    for c in CORNERS:
+        if c in own:
+            folder = run / "spec" / "settle" / c
+        elif c in extra:
+            folder = model / c / "settle"
+        else:
+            continue
+        p = folder / "settle.txt"
+        q = folder / "run.log"
         tab = read_table(p, ["time", "t_en", "i_ld1", "i_ld2"])
         fig = read_figures(q, ["i1_final_ua", "i2_final_ua", "t95_us"])
         for name in ("i1_final_ua", "i2_final_ua"):
@@ -337,7 +350,9 @@ def main(argv=None):
         print(f"plots: wrote {a.out / name} ({', '.join(data[key])})")
     lines += ["", "Corners not in the run folder are not drawn. The tables are written by "
               "benches/sp.sp, noise.sp and settle.sp in their run folders; gain_vs_pin.png is "
-              "read from the p1db deck's per-level lines.", ""]
+              "read from the p1db deck's per-level lines. enable.png reads the settle bench's "
+              "run where signoff ran it and, at the other corners, the run of the same deck "
+              "(benches/settle.sp) inside the model bench (spec/model/<corner>/settle/).", ""]
     (a.out / "README.md").write_text("\n".join(lines))
     print(f"plots: wrote {a.out / 'README.md'}")
     return 0

@@ -45,12 +45,14 @@ model M1's and M2's poly gate resistance, which the kit's model and a C-only ext
 
 ## Results
 
-All figures: sign-off run `signoff run signoff/nestmatch_lna.toml` of 2026-12-22, made by .ci/run
-on a clean clone of commit 5ed3e2f (build/signoff/nestmatch_lna/spec/values.csv and each bench's
-run.log of that run), on the extracted core at every corner. tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V,
+All figures: sign-off run `signoff run signoff/nestmatch_lna.toml` of 2026-12-23, made by .ci/run
+on a clean clone of commit 44d342a (build/signoff/nestmatch_lna/spec/values.csv and each bench's
+run.log or command.log of that run), on the extracted core at every corner; the model rows are the
+real-number model's, in Icarus Verilog and Verilator. tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V,
 85 C, res and cap high; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_cold: ff, 1.98 V, -40 C,
-res and cap low. The run ended SIGNOFF OPEN: only model_s21 is open, because the model is not
-built.
+res and cap low. The run ended SIGNOFF PASS, with signoff/pending empty. The datasheet
+(docs/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
+plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -61,7 +63,7 @@ built.
 | delta_max, 0.1-20 GHz | <= 0.999 | 0.9980 | 0.9981 | 0.9980 | 0.9979 | met (extracted) |
 | ip1db (dBm) | >= -30 | -22.35 | -19.87 | -18.86 | -25.96 | met (extracted); the first +/-1 dB crossing is expansion at every corner |
 | power (mW) | <= 3 at tt | 1.60 | | | | met (extracted) |
-| model_s21 (dB) | <= 1 | | | | | pending: the model is not built |
+| model_s21 (dB) | <= 1 | 0.0002 | 0.0014 | 0.0019 | 0.0009 | met (model against extracted) |
 | enable_settle (us) | <= 2 at ss_cold | | | 1.63 | | met (extracted) |
 | stage1_current_mismatch (%), 30 samples | -10 to 10 | -7.35 to +7.01 (sigma 3.39) | | | | met (extracted) |
 | stage2_current_mismatch (%), 30 samples | -10 to 10 | -6.54 to +7.69 (sigma 3.29) | | | | met (extracted) |
@@ -76,6 +78,9 @@ built.
 | off_current (uA, own row) | <= 1 | 0.0009 | 0.0026 | 0.0005 | 0.0007 | met (extracted) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
 | ringdown (own row) | <= 0.1 | 8.7e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
+| model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |
+| model_p1db (dB, own row) | <= 1 | 0.004 | 0.005 | 0.005 | 0.006 | met (model): its input P1dB against the p1db bench's |
+| model_enable (%, own row) | <= 10 | 0.04 | 0.06 | 0.03 | 0.04 | met (model): its enable time against the settle deck's |
 
 The sigmas of the mismatch rows are computed from that run's 30 samples (values.csv).
 
@@ -106,6 +111,14 @@ Design targets of the architecture that this run does not reach (no limit is mis
 - input P1dB -25 dBm at every corner: -25.96 dBm at ff_cold.
 - mismatch sigma 3.3%: 3.39% for stage 1 on the extracted core (2.35% on the schematic), worst
   sample 7.7%, inside the 8% target (docs/failures/bias-mismatch-extracted.md).
+
+The model (model/lna.sv) is the amplifier's complex envelope at 2.44 GHz: a gain composed from
+three block runs on the extracted core at the corner (stage 1 with its input network, stage 2 with
+the interstage, the output section: model/decks/, composed as two-ports in model/bench.py), noise
+from the noise bench's NF, AM-AM compression with the transistors' expansion from the p1db bench's
+levels, enable settling from the settle deck (a dead time and a first-order rise a stage), and a
+power-down state. The command bench `model` writes its parameter file at each corner, runs the
+model's four testbenches in both simulators and prints the model rows above.
 
 The noise figure comes from ngspice .noise with the kit's BSIM model, which omits induced gate
 noise. The layout is docs/layout.png (drawn by layout/png.py from build/gds/lna_core.gds).
