@@ -34,7 +34,8 @@ def test_bench_without_its_figure(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("s11_db = -18\n")
     proc, text = run(tmp_path, tmp_path / "r")
-    assert proc.returncode == 1 and "spec/sp/tt: no line 's21_db = number'" in proc.stderr
+    assert proc.returncode == 1 and "spec/sp/tt/run.log" in proc.stderr
+    assert "s21_db" in proc.stderr and "not printed" in proc.stderr
     assert text == DOC
 
 
