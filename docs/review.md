@@ -19,10 +19,10 @@ signoff/lna_core.toml` of the same .ci/run.
 | DR-9 gain spread against P1dB | rows s21 and ip1db at all four corners (sign-off run) | S21 8.87 dB (ss_hot) to 12.34 dB (ff_cold); input P1dB -25.96 dBm at worst (ff_cold), by expansion |
 | DR-10 stability beyond the ports | ringdown bench, own row ringdown, every corner (sign-off run) | met: ring_decay 1.5e-5 at most (ff_cold); k_min 1.638 at ff_cold |
 | DR-11 mirror ratio against enable time | settle bench, row enable_settle at ss_cold | met: 1.63 us (limit 2 us); over the 1 us target, set by stage 2's gate (docs/failures/bias-enable-settle.md) |
-| DR-12 P1dB read past the supply | p1db bench: ip1db is the first level at which the gain leaves +/-1 dB of small-signal, either way; every level prints the drains' peaks, the gates' DC and the supply current, and a level with a drain below 0 V or more than 1.98 V above its gate voids the figure; tests/test_dr12_p1db_range.py (closed-form networks that compress, expand or leave the range) | expansion first at every corner: -22.35 (tt), -19.87, -18.86, -25.96 dBm (ff_cold). At the level past the crossing d2 swings 1.45-2.13 V at tt and 1.65-2.32 V at ff_cold, inside the range (sign-off run); the test passes |
+| DR-12 P1dB read past the supply | p1db bench: ip1db is the first level at which the gain leaves +/-1 dB of small-signal, either way; every level prints the drains' peaks, the gates' DC and the supply current, and a level with a drain below 0 V or more than 1.98 V above its gate voids the figure; tests/test_dr12_p1db_range.py (closed-form networks that compress, expand or leave the range) | expansion first at every corner: -22.35 (tt), -19.87, -18.86, -25.96 dBm (ff_cold). At the level past the crossing d2 swings 1.45-2.13 V at tt and 1.65-2.32 V at ff_cold, inside the range (sign-off run); the test passes. The model's AM-AM table (model/bench.py) takes the p1db deck's levels only up to the first one out of range, so the model's P1dB rests on in-range levels: model_p1db 0.004 to 0.006 dB from the bench's at the four corners (sign-off run of 44d342a); tests/test_model_bench.py checks that the table stops there |
 | DR-13 gain peak below the band | sp bench prints f_s21_peak_ghz, bw_ghz, s21_ripple_db, f_kmin_ghz; own rows f_s21_peak (tt) and s21_ripple (every corner) | met: peak at 2.420 GHz at tt (2.355 to 2.445 GHz over the corners), 3 dB band 2.243-2.740 GHz at tt, ripple 0.21 to 0.64 dB; k_min lies at 2.37 to 2.43 GHz with values 1.64 to 2.47 |
 | DR-14 power held by M2 | idle bench, rows power and power_target (own row, <= 1.65 mW at tt) | met: 1.60 mW at tt; M2 at 300 uA (first cut 500), M1 362 uA, bias branches 230 uA. M2 went from 260 to 300 uA for gain on the extracted core (docs/failures/rf-gain-extracted-core.md) |
 | DR-15 MIM bottom plates on the gates | cells: CIN and CD1 with the top plate (first terminal) on g1 and g2; the core run's LVS matches each MIM's plates in the schematic's order; s11 and nf rows on the extracted core | LVS passed (core run); the bottom plates' substrate capacitance lands on in and i2 (`signoff extract signoff/lna_core.toml` of the same layout: in to vss 20 fF, i2 to vss 26 fF); S11 -10.33 dB at worst (ff_cold); CIN 2.4 pF |
 | DR-16 bias calibrated to the inductors' DC resistance | idle bench: a second transient with the inductors' series resistance removed prints i1_dev_dc0_pct, i2_dev_dc0_pct; the nominal currents in lna_bias's header are centred between the two | at tt -2.57 / +2.99 % (stage 1) and -0.77 / +2.17 % (stage 2) with full and no DC resistance (sign-off run) |
-| DR-17 figures that no committed run makes | this table, the README and the cells cite the sign-off run or the `make tune` run by folder; the iip3 bench prints its slope and spread and no figure off the 3:1 slope | iip3 -15.60 dBm from -45 to -35 dBm, IM3 slope 2.93 (steps 2.85 and 3.00), spread 0.49 dB (sign-off run) |
+| DR-17 figures that no committed run makes | this table, the README and the cells cite the sign-off run or the `make tune` run by folder; the iip3 bench prints its slope and spread and no figure off the 3:1 slope | iip3 -15.60 dBm from -45 to -35 dBm, IM3 slope 2.93 (steps 2.85 and 3.00), spread 0.49 dB (sign-off run). The datasheet's tables and plots are written by committed scripts (docs/datasheet_tables.py, docs/plots.py) from the sign-off run of 44d342a, which each names; a figure the run did not print stops the script |
 | DR-18 output not matched | sp bench prints s22_band_db; own row s22 (every corner); fault dr18_output_unmatched (LD2 back to the first cut's 9.4 nH) | met: S22 -17.56 (tt), -12.17, -11.57, -12.00 dB; the fault turns s22 from met to missed (faults check of the sign-off run) |
