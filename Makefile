@@ -22,28 +22,28 @@ tune: gds
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
 
 # The drawn core: layout/lna_core.py (klayout.db) writes build/gds/lna_core.gds, which
-# signoff/lna_core.toml checks (DRC, LVS, extraction); layout-png draws docs/layout.png from it.
+# signoff/lna_core.toml checks (DRC, LVS, extraction); layout-png draws doc/layout.png from it.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 gds:
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/lna_core.py build/gds/lna_core.gds
 
 layout-png: gds
-	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds docs/layout.png 900
+	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds doc/layout.png 900
 
-# The datasheet's plots (docs/plots.py) from a run folder of the sign-off, or of
-# `signoff sim ... --out RUN`; LABEL names that run in each plot's footer and in docs/plots/README.md.
+# The datasheet's plots (doc/plots.py) from a run folder of the sign-off, or of
+# `signoff sim ... --out RUN`; LABEL names that run in each plot's footer and in doc/plots/README.md.
 RUN ?= build/signoff/nestmatch_lna
 plots:
 	@test -n "$(LABEL)" || { echo 'make plots: LABEL is required, the run the plots read (make plots LABEL="...")'; exit 1; }
-	$(PYTHON) docs/plots.py --run $(RUN) --label "$(LABEL)" --out docs/plots
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --out doc/plots
 
-# The datasheet's tables (docs/datasheet_tables.py) from the sign-off run folders (the whole
-# amplifier's and the core's), written between the results markers of docs/datasheet.md.
+# The datasheet's tables (doc/datasheet_tables.py) from the sign-off run folders (the whole
+# amplifier's and the core's), written between the results markers of doc/datasheet.md.
 CORE_RUN ?= build/signoff/lna_core
 datasheet-tables:
 	@test -n "$(LABEL)" || { echo 'make datasheet-tables: LABEL is required, the run the tables read'; exit 1; }
-	$(PYTHON) docs/datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) --label "$(LABEL)"
+	$(PYTHON) doc/datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) --label "$(LABEL)"
 
 # DR-5's grid check: the sp bench at ten times its K and Delta density (2000 points a decade) at tt,
 # from a copy in build/ of the deck and the configuration; compare its k_min with the sp bench's.

@@ -9,7 +9,7 @@
 * the four lie on bins of one 10 MHz grid: each amplitude is a Fourier integral over that window,
 * free of leakage from the others. The window starts after 150 ns of settling: the mean of the
 * gates, moved by the drive, returns through R_b (40 kohm) with a time constant near 100 ns
-* (docs/failures/tran-p1db-settle.md). Each level also measures the same figures over the 100 ns
+* (doc/failures/tran-p1db-settle.md). Each level also measures the same figures over the 100 ns
 * before the window: drift_db (per level) is the IIP3 of the window less that of the window before,
 * iip3_drift_db the largest |drift_db| of the levels used. The time step is held at a 64th of a
 * 2.44 GHz period.
@@ -26,7 +26,7 @@
 *
 * Run time and numerical floor. On the extracted core (finger by finger, about 400 transistors) a
 * 300 ns two-tone level at a 128th of a period took many minutes, so the sweep is three levels at a
-* 64th. The schematic sweep from -60 dBm (docs/failures/tran-iip3-floor.md) showed that IM3 near
+* 64th. The schematic sweep from -60 dBm (doc/failures/tran-iip3-floor.md) showed that IM3 near
 * 95 dB under the tones sits under ngspice's default tolerances (vntol 1 uV, reltol 1e-3); this
 * deck keeps the tightened ones (the .options line below: reltol 1e-5, vntol 1e-11, abstol 1e-14),
 * and its lowest level, -45 dBm, puts IM3 about 60 dB under the tones. The drift and the slope rule

@@ -10,7 +10,7 @@
 *   f_core     the core: M1, M2, the bias resistors R_b1 and R_b2 (DR-8), the output's damping
 *              resistor, the mirror and replica (F - 1 less the shares above)
 * Then the band: a second .noise, 2.30-2.60 GHz at 10 MHz (31 points, 2.44 GHz on the grid), with
-* the same F. It writes nf_band.txt in its run folder (for docs/plots.py; columns frequency in Hz and
+* the same F. It writes nf_band.txt in its run folder (for doc/plots.py; columns frequency in Hz and
 * nf_db) and prints nf_band_max_db, the largest NF on the grid's nine points over 2.40-2.48 GHz.
 .include cells/ind_q8.spice
 .include cells/lna_core.spice

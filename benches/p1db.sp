@@ -11,10 +11,10 @@
 * (20.1 ns) after 120 ns of settling; the time step is held at a 32nd of a period. Both are set by
 * the run time on the extracted core (finger by finger, about 400 transistors): at a 64th and
 * 150 ns a level took about 90 s at tt. The gain is read against the -50 dBm level of the same
-* deck and time step, so the step's integration error (docs/failures/tran-step-error.md) falls out
+* deck and time step, so the step's integration error (doc/failures/tran-step-error.md) falls out
 * of the +/-1 dB criterion to first order. Settling: under drive the stages rectify and the means
 * of g1 and g2 move, returning through R_b (40 kohm) with a time constant near 100 ns
-* (docs/failures/tran-p1db-settle.md: 30 ns read the first cut 0.14 dB
+* (doc/failures/tran-p1db-settle.md: 30 ns read the first cut 0.14 dB
 * low). Each level also measures the
 * gain over the 49 periods before the window: drift_db (per level) is the window's gain less that
 * one, and gain_drift_db the largest |drift_db| of the levels run, so every run shows how far its

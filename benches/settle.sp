@@ -7,7 +7,7 @@
 * currents have reached, and stay within, 5% of their final values: the later of the two last
 * crossings of the +/-5% band. Also prints each stage's time, its final current, and the drift of
 * the final value (average over 3.5 to 4 us against 4 to 5 us) as a check that 5 us is settled.
-* Writes settle.txt in its run folder (for docs/plots.py): columns time (s), t_en (s, time after the
+* Writes settle.txt in its run folder (for doc/plots.py): columns time (s), t_en (s, time after the
 * en step at 0.5 us), i_ld1 and i_ld2 (A, the two stage currents), one row a time point.
 .include cells/ind_q8.spice
 .include cells/lna_core.spice

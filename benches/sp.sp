@@ -14,7 +14,7 @@
 *   f_deltamax_ghz, the grid frequencies where they occur (DR-13: K least at the gain peak).
 * - Av1 is stage 1's voltage gain |V(d1)/V(g1)| at 2.44 GHz (DR-7 budget: 4 or less), from an ac
 *   analysis with the same 50 ohm ports.
-* Writes sp_1_4ghz.txt in its run folder (for docs/plots.py): the wide sweep as a table, columns
+* Writes sp_1_4ghz.txt in its run folder (for doc/plots.py): the wide sweep as a table, columns
 * frequency (Hz), s21db, s11db, s22db (dB), one row a grid point (writing it prints nothing).
 .include cells/ind_q8.spice
 .include cells/lna_core.spice

@@ -17,7 +17,7 @@
 *
 * Replica with its drain held near vdd (DIBL). At L = 0.15 um a finger's current at a given Vgs
 * falls as its drain falls from M1's (vdd less LD1's few mV) to a diode's 0.7 V, and M1's drain
-* moves with vdd (1.62 to 1.98 V), a diode's does not (docs/failures/bias-dibl-replica.md). Here
+* moves with vdd (1.62 to 1.98 V), a diode's does not (doc/failures/bias-dibl-replica.md). Here
 * MR's drain dr is held a PMOS source-gate voltage difference below vdd: MA, a wide short PMOS in
 * its own n-well (body = source = dr), has its gate on iref (vdd less MP0's |Vgs|) and carries
 * 10 uA from dr to vbias, so dr = vdd - (|Vgs(MP0)| - |Vgs(MA)|), about 0.3 V below vdd, whatever

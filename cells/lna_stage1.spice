@@ -9,7 +9,7 @@
 * M1: 150 fingers of 2 um x 0.15 um (W = 300 um) at 372 uA, 1.24 uA/um: moderate inversion
 * (gm/Id about 20), large so that its threshold mismatch against the replica keeps the stage
 * current's spread small (DR-1: sigma 3.4% in the sign-off run's 30 samples on the extracted core,
-* docs/failures/bias-mismatch-extracted.md); its Cgs is nearly all of Ct (DR-8). Gate contacted at both
+* doc/failures/bias-mismatch-extracted.md); its Cgs is nearly all of Ct (DR-8). Gate contacted at both
 * ends of each finger (RG1 in the top cell). The first cut's 81 fingers at 450 uA took more power
 * (DR-14); at 372 uA the same density would shrink M1 and the replica and widen the spread.
 XM1  d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=150 ad=46.5 as=46.5 pd=393 ps=393

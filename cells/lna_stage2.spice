@@ -11,7 +11,7 @@ XCD1 g2 i2 sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0
 * so one replica serves both stages (DR-9). 300 uA rather than the first cut's 500 holds the
 * specification's "about 1.5 mW" (DR-14); 104 fingers (260 uA) gave 9.7 dB of S21 at tt and 8.1 dB
 * at ss_hot on the extracted core, too little margin over the 7 dB limit
-* (docs/failures/rf-gain-extracted-core.md). Gate contacted at both ends of each finger.
+* (doc/failures/rf-gain-extracted-core.md). Gate contacted at both ends of each finger.
 XM2  d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=37.2 as=37.2 pd=314.4 ps=314.4
 * CEX2: 4.8 x 4.8 um, about 46 fF: with LS2 it sets the real part of stage 2's input, the load
 * that keeps Av1 <= 4 at every corner (`make tune` run of 2026-12-22 on the extracted core (build/tune/run-20261222-221717)).

@@ -1,4 +1,4 @@
-"""Draws docs/layout.png from build/gds/lna_core.gds with klayout.lay.LayoutView (`make layout-png`).
+"""Draws doc/layout.png from build/gds/lna_core.gds with klayout.lay.LayoutView (`make layout-png`).
 Usage: $PYTHON_EXE layout/png.py [in.gds] [out.png] [width_px]"""
 import sys
 
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "docs/layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 # layer, colour, dither pattern (0 solid, 1 hollow, others hatched): the few that show the plan
 STYLE = [((64, 20), 0x80c080, 5), ((65, 20), 0x40a040, 0), ((65, 44), 0xa0a000, 0),

@@ -6,6 +6,6 @@ Modules:
   spice    running ngspice in a run folder and reading what it prints
   sweep    the noise-measure sweep of nfet_01v8 at 2.44 GHz
   stage1   the input stage's NF at a 50 ohm source against CEX1 (DR-8)
-  report   docs/sizing.md and docs/sizing_contour.png
+  report   doc/sizing.md and doc/sizing_contour.png
   run      the command behind `make sizing`
 """

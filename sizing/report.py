@@ -1,4 +1,4 @@
-"""docs/sizing.md and docs/sizing_contour.png from the sweep's rows and the CEX1 curve."""
+"""doc/sizing.md and doc/sizing_contour.png from the sweep's rows and the CEX1 curve."""
 import csv
 import math
 import os
@@ -293,7 +293,7 @@ def markdown(path, rows, stage1_runs, command, build, stamp, currents, design_po
     a("")
     a("![M over finger width and current density](sizing_contour.png)")
     a("")
-    a(f"Figure: docs/sizing_contour.png, M over finger width and current density at "
+    a(f"Figure: doc/sizing_contour.png, M over finger width and current density at "
       f"{currents[0] * 1e6:g} uA, from the run above.")
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")

@@ -1,6 +1,6 @@
-"""`make sizing`: the noise-measure sweep, the CEX1 curve, docs/sizing.md and its contour plot.
+"""`make sizing`: the noise-measure sweep, the CEX1 curve, doc/sizing.md and its contour plot.
 
-Usage: python3 -m sizing.run [--build DIR] [--docs DIR] [--workers N]
+Usage: python3 -m sizing.run [--build DIR] [--doc DIR] [--workers N]
 """
 import argparse
 import datetime
@@ -20,7 +20,7 @@ DESIGN = {"M1 (first cut)": (2, 81, 450e-6), "M2 (first cut)": (2, 90, 500e-6)}
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build/sizing", help="parent of the run folder")
-    ap.add_argument("--docs", default="docs", help="where sizing.md and the PNG go")
+    ap.add_argument("--doc", default="doc", help="where sizing.md and the PNG go")
     ap.add_argument("--workers", type=int, default=3, help="parallel ngspice runs (<= 3)")
     a = ap.parse_args(argv)
     if not 1 <= a.workers <= 3:
@@ -49,11 +49,11 @@ def main(argv=None):
                                             wf=wf, nf=nf)
             report.write_csv(os.path.join(build, f"stage1_{k}.csv"), srows)
             runs.append((label, info, srows))
-        os.makedirs(a.docs, exist_ok=True)
-        bests, bests_c, b1 = report.markdown(os.path.join(a.docs, "sizing.md"), rows, runs,
+        os.makedirs(a.doc, exist_ok=True)
+        bests, bests_c, b1 = report.markdown(os.path.join(a.doc, "sizing.md"), rows, runs,
                                              COMMAND, build, now.strftime("%Y-%m-%d %H:%M"),
                                              CURRENTS, DESIGN)
-        report.contour_png(os.path.join(a.docs, "sizing_contour.png"), rows, CURRENTS[0],
+        report.contour_png(os.path.join(a.doc, "sizing_contour.png"), rows, CURRENTS[0],
                            f"{COMMAND}, {build}")
     except (kit.KitError, spice.SpiceError, ValueError) as e:
         print(f"sizing: FAILED: {e}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""docs/datasheet_tables.py stops, naming what is missing, and leaves the datasheet as it was.
+"""doc/datasheet_tables.py stops, naming what is missing, and leaves the datasheet as it was.
 
 The tables themselves are written from a whole sign-off run (make datasheet-tables); these tests
 cover the refusals: a run folder that is not one, a bench folder that ran but printed no figure
@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "docs" / "datasheet_tables.py"
+SCRIPT = ROOT / "doc" / "datasheet_tables.py"
 DOC = "# doc\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\ntail\n"
 
 

@@ -1,4 +1,4 @@
-"""docs/plots.py on a hand-written run folder (tests/cases/plots_run/, corners tt and ss_hot).
+"""doc/plots.py on a hand-written run folder (tests/cases/plots_run/, corners tt and ss_hot).
 
 - The whole case: the four PNGs (640 x 400 px, under 100 kB) and README.md are written, and the
   README names the label, the corners drawn and every file read.
@@ -16,7 +16,7 @@ import matplotlib.image
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "docs" / "plots.py"
+SCRIPT = ROOT / "doc" / "plots.py"
 CASE = ROOT / "tests" / "cases" / "plots_run"
 PNGS = ("sparams.png", "nf.png", "gain_vs_pin.png", "enable.png")
 LABEL = "hand-written case tests/cases/plots_run"

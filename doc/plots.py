@@ -1,6 +1,6 @@
 """The datasheet's plots, drawn from one sign-off run.
 
-    python3 docs/plots.py --run RUNDIR --label "TEXT" --out docs/plots
+    python3 doc/plots.py --run RUNDIR --label "TEXT" --out doc/plots
 
 RUNDIR is the folder that `signoff run signoff/nestmatch_lna.toml` (build/signoff/nestmatch_lna)
 or `signoff sim ... --out RUNDIR` leaves: each run of a bench at a corner is in
@@ -338,7 +338,7 @@ def main(argv=None):
     lines = [
         "# The datasheet's plots",
         "",
-        f"Drawn by docs/plots.py from the run folder `{a.run.as_posix()}`, labelled: {a.label}",
+        f"Drawn by doc/plots.py from the run folder `{a.run.as_posix()}`, labelled: {a.label}",
         "",
         "| PNG | shows | corners drawn | files read (under the run folder) |",
         "|---|---|---|---|",

@@ -8,7 +8,7 @@ matching (PCSNIM), a replica bias from a 10 uA reference, and an enable clamp. T
 below is measured on its extracted netlist (capacitance only). The five inductors (Q = 8 at
 2.44 GHz) are lumped models outside the core. A real-number SystemVerilog model (model/lna.sv)
 takes its parameters from block runs at each corner and runs in Icarus Verilog and Verilator; the
-datasheet is docs/datasheet.md. The IP has no clocked logic: the enable inverter is two
+datasheet is doc/datasheet.md. The IP has no clocked logic: the enable inverter is two
 transistors drawn in the core, so there is no digital flow (no OpenROAD run).
 
 ## Block diagram
@@ -32,7 +32,7 @@ transistors drawn in the core, so there is no digital flow (no OpenROAD run).
 
 [L..], RG1 and RG2 are outside the drawn core: the inductors are external parts; RG1 and RG2
 model M1's and M2's poly gate resistance, which the kit's model and a C-only extraction lack
-(DR-4). RO-CO damps the output above the band (docs/failures/layout-extracted-core-unstable.md).
+(DR-4). RO-CO damps the output above the band (doc/failures/layout-extracted-core-unstable.md).
 
 | block | file | holds |
 |---|---|---|
@@ -51,7 +51,7 @@ run.log or command.log of that run), on the extracted core at every corner; the 
 real-number model's, in Icarus Verilog and Verilator. tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V,
 85 C, res and cap high; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_cold: ff, 1.98 V, -40 C,
 res and cap low. The run ended SIGNOFF PASS, with signoff/pending empty. The datasheet
-(docs/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
+(doc/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
 plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
@@ -105,12 +105,12 @@ and none at DC (DR-16): -2.6/+3.0% and -0.8/+2.2% at tt.
 
 Design targets of the architecture that this run does not reach (no limit is missed):
 - S21 13 dB at tt and 9 dB at ss_hot: 10.57 and 8.87 dB. The extracted core's capacitance cost
-  about 2.5 dB, and stage 1's gain is held by Av1 <= 4 at ff_cold (docs/failures/rf-gain-extracted-core.md).
+  about 2.5 dB, and stage 1's gain is held by Av1 <= 4 at ff_cold (doc/failures/rf-gain-extracted-core.md).
 - enable settling 1 us: 1.63 us at ss_cold; stage 2's gate, R_b2 (43.8 kohm, DR-8) into CD1
-  (3.2 pF), is the slower of the two (docs/failures/bias-enable-settle.md).
+  (3.2 pF), is the slower of the two (doc/failures/bias-enable-settle.md).
 - input P1dB -25 dBm at every corner: -25.96 dBm at ff_cold.
 - mismatch sigma 3.3%: 3.39% for stage 1 on the extracted core (2.35% on the schematic), worst
-  sample 7.7%, inside the 8% target (docs/failures/bias-mismatch-extracted.md).
+  sample 7.7%, inside the 8% target (doc/failures/bias-mismatch-extracted.md).
 
 The model (model/lna.sv) is the amplifier's complex envelope at 2.44 GHz: a gain composed from
 three block runs on the extracted core at the corner (stage 1 with its input network, stage 2 with
@@ -121,7 +121,7 @@ power-down state. The command bench `model` writes its parameter file at each co
 model's four testbenches in both simulators and prints the model rows above.
 
 The noise figure comes from ngspice .noise with the kit's BSIM model, which omits induced gate
-noise. The layout is docs/layout.png (drawn by layout/png.py from build/gds/lna_core.gds).
+noise. The layout is doc/layout.png (drawn by layout/png.py from build/gds/lna_core.gds).
 
 ## Commands
 
@@ -129,12 +129,12 @@ noise. The layout is docs/layout.png (drawn by layout/png.py from build/gds/lna_
     make test     # CI: pytest (tests/), make gds, `signoff run signoff/lna_core.toml`, then
                   # `signoff run signoff/nestmatch_lna.toml`, then signoff/pending
     make gds      # layout/lna_core.py writes build/gds/lna_core.gds
-    make layout-png  # docs/layout.png from that GDS
+    make layout-png  # doc/layout.png from that GDS
     make tune     # the passives tuned on the extracted core over the four corners (sizing/tune.py)
-    make sizing   # the noise-measure sweep: writes docs/sizing.md and docs/sizing_contour.png
+    make sizing   # the noise-measure sweep: writes doc/sizing.md and doc/sizing_contour.png
     make dr5-grid # DR-5: the sp bench at ten times its K density against the bench itself, at tt
     make model    # the model's four testbenches in Icarus and Verilator on PARAMS (default: the tt case)
-    make plots LABEL="..."            # docs/plots/*.png from a sign-off run folder (RUN)
+    make plots LABEL="..."            # doc/plots/*.png from a sign-off run folder (RUN)
     make datasheet-tables LABEL="..." # the datasheet's tables from the same run
 
 The project needs `signoff`, the machine's sign-off command. `signoff run signoff/lna_core.toml`
@@ -151,6 +151,6 @@ packages), and the SKY130 kit under $PDK_ROOT.
 cells/ (one block a file), benches/ (one deck a measurement), model/ (the SystemVerilog model,
 its testbenches, its driver run.py, and the model bench bench.py with its block decks in
 model/decks/), layout/ (the core's klayout.db script and its picture), sizing/ (the noise-measure script and the tuning), tests/ (pytest, and
-faults/ for planted bugs), signoff/ (configurations, locked limits' copy, pending), docs/
+faults/ for planted bugs), signoff/ (configurations, locked limits' copy, pending), doc/
 (datasheet and its plots with their scripts, sizing report, review table, layout picture,
 failures/), .ci/run. Build products go to build/.

@@ -1,6 +1,6 @@
 # The datasheet's plots
 
-Drawn by docs/plots.py from the run folder `build/signoff/nestmatch_lna`, labelled: the sign-off run of commit 44d342a, made by .ci/run on a clean clone on 2026-12-23
+Drawn by doc/plots.py from the run folder `build/signoff/nestmatch_lna`, labelled: the sign-off run of commit 44d342a, made by .ci/run on a clean clone on 2026-12-23
 
 | PNG | shows | corners drawn | files read (under the run folder) |
 |---|---|---|---|

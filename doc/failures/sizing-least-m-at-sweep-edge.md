@@ -18,4 +18,4 @@ smallest size that stays matchable and stable.
 among sizes whose DR-1 sigma estimate is within 3.3 % at moderate inversion (gm/Id >= 10 1/V),
 then runs the input-stage CEX1 curve on the first-cut M1, on that constrained pick, and on the
 unconstrained pick, printing the last as unmatched. The recommendation is the constrained pick;
-no limit or budget was changed. Run: `python3 -m sizing.run` (docs/sizing.md names its folder).
+no limit or budget was changed. Run: `python3 -m sizing.run` (doc/sizing.md names its folder).

@@ -362,4 +362,4 @@ Vgs 1.3009 V, gm 1.03 mS, Cgs1 2.2 fF, Cgd1 0.5 fF, RG1 53.6 ohm, drain load 388
 
 ![M over finger width and current density](sizing_contour.png)
 
-Figure: docs/sizing_contour.png, M over finger width and current density at 450 uA, from the run above.
+Figure: doc/sizing_contour.png, M over finger width and current density at 450 uA, from the run above.
