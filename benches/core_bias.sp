@@ -1,11 +1,4 @@
-* core_bias: the two stage currents of lna_core by itself (the row of signoff/lna_core.toml, whose
-* point is DRC, LVS and extraction of the drawn core). The core is fed from {vdd}, en high, the ideal
-* 10 uA reference drawn out of iref; the drains reach vdd and the sources vss through small ideal
-* inductors (the DC paths of LD1, LD2, LS1, LS2), i2 joins d1 through RG2 (0.446 ohm, the value in
-* cells/lna.spice), the RF ports sit on 50 ohm. The core's ports are those of cells/lna_core.spice
-* (the damping network RO-CO is inside it, on out). A transient of 3 us from the operating point;
-* currents averaged over 2 to 3 us.
-* Prints i1_ua, i2_ua (the currents of the d1 and d2 inductors), v_iref.
+* core_bias: stage currents of the extracted core alone
 .include cells/lna_core.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -1,25 +1,4 @@
-* idle: bias currents and power at steady state, from a transient (never an operating point alone)
-* The architecture, sections Bias and enable and Budgets; DR-1, DR-2, DR-3, DR-14, DR-16. The
-* amplifier is fed from {vdd}, en high, the ideal 10 uA reference drawn out of iref (no shunt), both
-* RF ports on 50 ohm with no signal. Each transient starts from ngspice's operating point and runs
-* 3 us, so a bias that fell into a wrong state would move; every figure is the average over 2 to
-* 3 us.
-* Stage currents are the currents of LD1 and LD2 (the only DC paths of M1 and M2's drains: CD1 and
-* CD2 block DC). Only nets and parts that stay on the extracted core are probed: the inductors
-* (outside the core), the supply, the reference pin and the core's net vbias; no device inside the
-* core is probed (extraction renumbers the devices).
-* Prints, with the inductors as in the design (ind_q8: series R for a Q of 8 at 2.44 GHz):
-*   p_mw        vdd times the supply current, in mW (the 10 uA reference flows from vdd through
-*               the bias, so it is counted); i_dd_ua, the supply current
-*   i1_ua, i2_ua, i1_dev_pct, i2_dev_pct: stage currents and their deviation from the designed
-*               ("nominal") currents i1_nom and i2_nom below
-*   i_bias_ua   supply current less the two stages: every bias branch, the reference included
-*   v_iref      the reference pin above vss (DR-3: >= 0.3 V); v_bias, the core's net vbias
-* Then DR-16: a second transient with the series resistance R1 of all five inductors (LG1, LS1, LD1,
-* LS2, LD2) altered to 1 uohm, as if the inductors had no loss at DC, against the same nominal
-* currents:
-*   i1_dc0_ua, i2_dc0_ua, i1_dev_dc0_pct, i2_dev_dc0_pct, p_dc0_mw
-*   i1_sens_dc0_pct, i2_sens_dc0_pct: dc0 less full, i1_dev_dc0_pct - i1_dev_pct (points of %)
+* idle: bias currents and power at steady state, from a transient
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -32,11 +11,10 @@ Xdut rfin rfout iref en vdd 0 lna
 .save v(vdd) i(Vdd) v(iref) v(xdut.xc.vbias)
 .save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1)
 .control
-* designed ("nominal") stage currents: from the header of cells/lna_bias.spice ("Designed stage
-* currents at tt, 1.8 V, 27 C"); change these two lines with that header
+* designed stage currents, as in cells/lna_bias.spice
 let i1_nom = 372e-6
 let i2_nom = 300e-6
-* --- the design's inductors
+* inductors as designed
 tran 5n 3u
 meas tran vdd_avg avg v(vdd) from=2u to=3u
 meas tran idd avg i(Vdd) from=2u to=3u
@@ -62,7 +40,7 @@ echo "v_iref = $&vi"
 echo "v_bias = $&vb"
 set s_i1 = "$&i1_dev_pct"
 set s_i2 = "$&i2_dev_pct"
-* --- DR-16: the inductors' series resistance removed at DC (and at RF: no signal here)
+* inductors without series resistance (DR-16)
 alter r.xdut.xlg1.r1 = 1e-6
 alter r.xdut.xls1.r1 = 1e-6
 alter r.xdut.xld1.r1 = 1e-6

@@ -1,39 +1,4 @@
-* iip3: input third-order intercept from a two-tone transient, tones at 2.43 and 2.45 GHz (DR-6, DR-17)
-*
-* Gain reference (the architecture, section Benches and figures; DR-6): two sine EMFs in series, equal
-* amplitude E each, behind Rs = 50 ohm; the available input power per tone is E^2/(8*50 ohm); the load
-* is Rl = 50 ohm and an output tone of amplitude A carries A^2/(2*50 ohm).
-*
-* Fourier: all four tones (2.41, 2.43, 2.45, 2.47 GHz) are odd multiples of 10 MHz, so a window of
-* 100 ns (two 20 MHz beat periods) holds a whole number of periods of each (241, 243, 245, 247) and
-* the four lie on bins of one 10 MHz grid: each amplitude is a Fourier integral over that window,
-* free of leakage from the others. The window starts after 150 ns of settling: the mean of the
-* gates, moved by the drive, returns through R_b (40 kohm) with a time constant near 100 ns
-* (doc/failures/tran-p1db-settle.md). Each level also measures the same figures over the 100 ns
-* before the window: drift_db (per level) is the IIP3 of the window less that of the window before,
-* iip3_drift_db the largest |drift_db| of the levels used. The time step is held at a 64th of a
-* 2.44 GHz period.
-*
-* Levels per tone: -45, -40 and -35 dBm, about 10 to 20 dB under the input P1dB. At each,
-* iip3 = Pin + (P_fund - P_im3)/2, with P_fund the mean of the two output tones and P_im3 the larger
-* of the two IM3 products (the worse side); the IM3 slope of a step is the growth of that product in
-* dB per dB of input. The figure comes from the longest run of consecutive levels (at least two; of
-* equal runs the lowest) whose every step has an IM3 slope of 3 within 0.2: im3_slope is the slope
-* from the run's first to its last level, im3_slope_min and im3_slope_max the least and greatest of
-* its steps, iip3_spread_db the spread of its levels' IIP3, pin_lo_dbm and pin_hi_dbm its ends.
-* iip3_dbm, the mean of the run's IIP3, is printed only if that spread is under 1 dB; otherwise, or
-* where no step has a slope of 3 +/- 0.2, the deck says why and prints no iip3_dbm.
-*
-* Run time and numerical floor. On the extracted core (finger by finger, about 400 transistors) a
-* 300 ns two-tone level at a 128th of a period took many minutes, so the sweep is three levels at a
-* 64th. The schematic sweep from -60 dBm (doc/failures/tran-iip3-floor.md) showed that IM3 near
-* 95 dB under the tones sits under ngspice's default tolerances (vntol 1 uV, reltol 1e-3); this
-* deck keeps the tightened ones (the .options line below: reltol 1e-5, vntol 1e-11, abstol 1e-14),
-* and its lowest level, -45 dBm, puts IM3 about 60 dB under the tones. The drift and the slope rule
-* show a level that is not settled or sits on a floor.
-*
-* A tone whose transient or Fourier integral failed voids the run: the deck says so and prints no
-* figure.
+* iip3: input intercept from a two-tone transient at 2.43 and 2.45 ghz
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -76,7 +41,7 @@ while k < n_lev
   alter @vt1[sin] = [ 0 $&e_amp 2.43e9 ]
   alter @vt2[sin] = [ 0 $&e_amp 2.45e9 ]
   tran $&dt $&t_end 0 $&dt
-* p_v: output tones over the window; q_v: over the window before
+* output tones, this window and the one before
   let p_v = vector(4)
   let q_v = vector(4)
   let j = 0
@@ -147,7 +112,7 @@ end
 if void = 1
   echo "iip3: a level was not measured (see above): no figure printed"
 else
-* slope of every step, and whether it is 3 within 0.2
+* im3 slope of each step
   let n_st = n_lev - 1
   let sl_v = vector(n_st)
   let sok_v = vector(n_st)
@@ -166,7 +131,7 @@ else
     echo "step $&pa to $&pb dBm: im3 slope $&sl, fundamental slope $&fs, slope 3 +/- 0.2: $&ok"
     let k = k + 1
   end
-* longest run of consecutive steps with slope 3 +/- 0.2 (of equal runs, the lowest)
+* longest run on the 3:1 slope, lowest first
   let best_a = -1
   let best_n = 0
   let run_a = -1

@@ -1,9 +1,4 @@
-* off: current drawn with the amplifier disabled (the architecture, section Bias and enable; DR-3)
-* en = 0. The ideal 10 uA reference sink is off too, as a bias generator's branch is disabled with
-* its block; iref keeps its DC path through MSI (tied to vdd). ngspice's operating point is the
-* clamped off state; the transient runs 2 us and every current is averaged over 1 to 2 us.
-* i_off_ua = supply current plus reference current, in uA (the project's off-current row, 1 uA);
-* also printed: each part, and the pin levels that show the off state (v_iref at vdd, v_bias at vss).
+* off: current drawn with the amplifier disabled
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice

@@ -1,25 +1,4 @@
-* ringdown: the ringing after a current pulse into g1, d1, g2 and d2 decays (DR-10)
-*
-* No input: source and load are 50 ohm resistors. From the settled operating point (no uic), a 1 ns,
-* 100 uA current pulse (20 ps edges) goes into each inner node in turn, 25 ns apart: g1 at 5 ns, d1
-* at 30 ns, g2 at 55 ns, d2 at 80 ns. For each pulse, with t_e its end, two windows are compared:
-* the first 2 ns after the pulse [t_e, t_e + 2 ns] and the last 2 ns of a 20 ns observation
-* [t_e + 18 ns, t_e + 20 ns]; the next pulse comes 4 ns after that.
-*
-* Envelope: peak-to-peak in each window, which no settled (DC) value enters.
-* - At rfout (AC coupled by CD2) the peak-to-peak of V(rfout) itself.
-* - At the pulsed node, the peak-to-peak of its time derivative: the pulse's charge (100 fC) moves
-*   the mean of g1 and g2 by tens of mV, which returns through R_b (40 kohm) with a time constant
-*   near 100 ns, a tail that is no ringing but whose own peak-to-peak in the last window was a
-*   quarter of the first window's at g2 on the first cut; its derivative is nearly constant over
-*   2 ns, while a ringing at 2.44 GHz keeps its full swing in the derivative.
-* Each ratio is last window over first window; ring_decay is the largest of the eight. A tank of
-* Q = 8 at 2.44 GHz decays by exp(-pi*2.44e9*18e-9/8) = 3e-8 between the two windows, so a decaying
-* circuit reads far below the row's 0.1 and a sustained oscillation near 1 or above (stand-in
-* networks of 2.44 GHz tanks in place of the amplifier read 3.5e-8 at Q = 8, 0.25 at Q = 100 and 1.0
-* lossless). A pulse whose first window shows less than 1 uV at rfout or 1 V/us at its node reached
-* no node of the amplifier (a renamed net becomes a new, unconnected node) or its transient failed,
-* as did a last window left unmeasured: the deck then says so and prints no ring_decay.
+* ringdown: ringing after a current pulse into g1, d1, g2 and d2
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -39,7 +18,7 @@ let dt = 1/(64*2.44e9)
 tran $&dt 105n 0 $&dt
 let ring_decay = 0
 let ring_void = 0
-* pulse start times in ns, and the node each pulse drives
+* pulse starts in ns
 let t_p = vector(4)
 let t_p[0] = 5
 let t_p[1] = 30

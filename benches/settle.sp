@@ -1,14 +1,4 @@
-* settle: enable settling of the stage currents (the specification's enable row; DR-3, DR-11)
-* Defined off state: en = 0 and the ideal 10 uA reference sink off (a bias generator's branch is
-* disabled with its block), so ngspice's operating point is the clamped off state: iref tied to
-* vdd by MSI, the mirror stopped, vbias and the gates at vss. At 0.5 us en and the reference
-* step on (1 ns edges). Stage currents are the currents of LD1 and LD2 (M1's and M2's only DC
-* paths). Final = their average over 4 to 5 us. t95_us = time from the step until both stage
-* currents have reached, and stay within, 5% of their final values: the later of the two last
-* crossings of the +/-5% band. Also prints each stage's time, its final current, and the drift of
-* the final value (average over 3.5 to 4 us against 4 to 5 us) as a check that 5 us is settled.
-* Writes settle.txt in its run folder (for doc/plots.py): columns time (s), t_en (s, time after the
-* en step at 0.5 us), i_ld1 and i_ld2 (A, the two stage currents), one row a time point.
+* settle: enable to 95% of the final stage currents
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice

@@ -1,21 +1,4 @@
-* sp: S-parameters of the whole amplifier between two 50 ohm ports (the architecture, section
-* Benches and figures; DR-5, DR-7, DR-13, DR-18). Three sweeps and one ac analysis:
-* - in band, linear 2.40-2.48 GHz at 5 MHz (17 points, 2.44 GHz on the grid, point 8 of 0..16):
-*   s21_db, s11_db and s22_db at 2.44 GHz; s11_band_db and s22_band_db, the worst (largest) S11 and
-*   S22 over the band; s21_ripple_db, the largest less the smallest S21 in dB over the band.
-* - wide, linear 1-4 GHz at 5 MHz (601 points): f_s21_peak_ghz, the grid frequency of S21's largest
-*   value (5 MHz resolution); bw_ghz, the width of the band around that peak where S21 stays within
-*   3 dB of it, each edge interpolated linearly in dB between the two grid points around it
-*   (bw_lo_ghz and bw_hi_ghz are the edges). A peak on the sweep's first or last point is not a
-*   peak: the deck says so and prints neither figure. An edge that runs off the sweep prints no
-*   bw_ghz, and the deck says which. Peak and edges are found on real vectors (g = real(db(S_2_1)))
-*   by a loop: `meas sp ... when` on the complex S-parameter plot ends ngspice (known-here).
-* - stability, 0.1-20 GHz at 200 points a decade: Rollett k_min and delta_max, with f_kmin_ghz and
-*   f_deltamax_ghz, the grid frequencies where they occur (DR-13: K least at the gain peak).
-* - Av1 is stage 1's voltage gain |V(d1)/V(g1)| at 2.44 GHz (DR-7 budget: 4 or less), from an ac
-*   analysis with the same 50 ohm ports.
-* Writes sp_1_4ghz.txt in its run folder (for doc/plots.py): the wide sweep as a table, columns
-* frequency (Hz), s21db, s11db, s22db (dB), one row a grid point (writing it prints nothing).
+* sp: s-parameters, gain peak, k and delta of the whole amplifier
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -25,10 +8,9 @@ Iref iref 0 10u
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout iref en vdd 0 lna
-* .sp and .ac keep a few hundred complex points; nothing is large enough to need a .save list, which here
-* would also drop the S-parameter vectors.
+* no .save here: it would drop the s-parameter vectors
 .control
-* --- in band: 2.40-2.48 GHz at 5 MHz
+* in band, 2.40-2.48 ghz at 5 mhz
 sp lin 17 2.40e9 2.48e9
 let s11db = real(db(S_1_1))
 let s21db = real(db(S_2_1))
@@ -47,7 +29,8 @@ echo "s11_band_db = $&s11_band_db"
 echo "s22_db = $&s22_db"
 echo "s22_band_db = $&s22_band_db"
 echo "s21_ripple_db = $&s21_ripple_db"
-* --- wide: 1-4 GHz at 5 MHz, S21's peak and its 3 dB band
+* gain peak and 3 db band, 1-4 ghz
+* found by a loop on real vectors, because meas sp ... when on a complex plot crashes ngspice
 sp lin 601 1e9 4e9
 let g = real(db(S_2_1))
 let fw = real(frequency)
@@ -77,7 +60,7 @@ else
     let f_s21_peak_ghz = fw[ip]/1e9
     echo "s21_peak_db = $&g_pk"
     echo "f_s21_peak_ghz = $&f_s21_peak_ghz"
-*   lower edge: walk down from the peak to the first point below g_th
+*   lower edge
     let lo_found = 0
     let j = ip
     while j > 0
@@ -89,7 +72,7 @@ else
       end
       let j = j - 1
     end
-*   upper edge: walk up from the peak
+*   upper edge
     let hi_found = 0
     let j = ip
     while j < nw - 1
@@ -119,7 +102,7 @@ else
     end
   end
 end
-* --- stability: 0.1-20 GHz at 200 points a decade
+* stability, 0.1-20 ghz
 sp dec 200 0.1e9 20e9
 let dlt = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
 let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + dlt^2)/(2*mag(S_1_2*S_2_1))

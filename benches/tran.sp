@@ -1,20 +1,4 @@
-* tran: single-tone transient gain at 2.44 GHz against S21 from .sp in the same deck
-*
-* Gain reference (the architecture, section Benches and figures; DR-6): gain = 2*V(rfout)/E and
-* available input power E^2/(8*50 ohm), E the EMF of the source behind its 50 ohm, the load 50 ohm.
-* One vsource is both the transient's sine and port 1 of the .sp analysis (z0 = 50): ngspice keeps a
-* port's z0 in series with its EMF in a transient too, so Vs is E behind 50 ohm. Vl is port 2, a
-* 0 V source behind 50 ohm: the load. The DR-6 attenuator test swaps the four .include lines below for
-* a matched 3 dB attenuator named lna and expects -3.0 dB from this deck unchanged.
-*
-* Tone: -50 dBm available, E = sqrt(8*50*1e-8) = 2 mV amplitude, 24 dB below the P1dB budget; on
-* the first cut the gain rose 0.1 dB from -45 to -40 dBm (expansion, growing with input power), so
-* the tone's own level moves it by about 0.01 dB. Fundamental of V(rfout) by a Fourier integral over 49 whole
-* periods (20.1 ns) after 30 ns of settling (the Q = 8 tanks decay with a time constant of about
-* 1 ns; 100 ns of settling moved the gain by 0.006 dB on the first cut). The time step is held at
-* a 256th of a period: on the first cut at tt the transient gain stood 0.049 dB above S21 at a 64th
-* and 0.010 dB at a 256th, the integration error of the time step. If the .sp analysis fails,
-* s21_tran_db and gain_err_db print no number, and the row fails as unparsed.
+* tran: single-tone transient gain at 2.44 ghz against s21 in the same deck
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include cells/lna.spice
@@ -31,11 +15,11 @@ let t_set = 30e-9
 let t_end = t_set + 49/f0
 let dt = 1/(256*f0)
 let pin_dbm = 10*log10(e_amp^2/(8*50)/1e-3)
-* S21 at 2.44 GHz between the same two ports
+* s21 between the same ports
 sp lin 1 2.44e9 2.44e9 0
 let s21_tran_db = db(s_2_1)
 set s21_db_str = "$&s21_tran_db"
-* the transient: only V(rfout) is kept
+* transient
 save rfout
 tran $&dt $&t_end 0 $&dt
 let wc = v(rfout)*cos(2*pi*f0*time)

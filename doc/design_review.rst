@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan and the design were reviewed in four rounds: the plan before any circuit was drawn
+(DR-1 to DR-11), the first schematic cut (DR-12 to DR-18), the drawn core with its model and
+datasheet (DR-19 to DR-25), and the plan of the current-reuse variant (DR-26 to DR-28). Each
+finding below has its failing case, its severity, the fix or the reason for none, and the test or
+run that covers it with the result of that run.
+
+Severity is high where a binding row of the specification fails or a figure is not what it
+claims to be, medium where a design target or a part that the specification names is missed
+while every binding row still holds, and low for a defect of the documents alone.
+
+Runs cited:
+
+* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of @@RUN@@, on the extracted
+  netlist of the drawn core at every corner, with ``build/signoff/nestmatch_lna/spec/values.csv``
+  and each bench's ``run.log`` of that run.
+* **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
+* **crossings run**: ``make crossings`` (doc/crossings.md names its run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, and its result
+   * - DR-1
+     - 30 mismatch samples with a replica at a fifth of M1 give a stage-current sigma of 5 to 7%,
+       so the largest of 30 lands at 10 to 16%.
+     - high
+     - Large M1 and M2 at moderate inversion, a replica carrying about half of M1's current, long
+       mirror devices.
+     - Rows stage1_current_mismatch and stage2_current_mismatch, 30 samples at tt (sign-off run):
+       @@DR1@@. Fault dr1_small_replica (replica at a fifth of M1) turns stage1_current_mismatch
+       from met to missed (sign-off run, faults check).
+   * - DR-2
+     - The replica current of DR-1 and the second stage cannot fit about 1.5 mW.
+     - medium
+     - Superseded by DR-14, which sets the power point.
+     - See DR-14.
+   * - DR-3
+     - A 1 Mohm compliance shunt on iref adds 3 to 13% to every current, and with en = 0 the ideal
+       sink drives the pin to about -10 V.
+     - high
+     - An ideal 10 uA sink without shunt, switched with en; a DC path for iref in both states.
+     - Own rows v_iref (>= 0.3 V) and off_current (<= 1 uA) at every corner (sign-off run):
+       @@DR3@@.
+   * - DR-4
+     - The kit's nfet_01v8 has no gate resistance and extraction is capacitance only, so wide
+       fingers cost nothing in NF.
+     - medium
+     - RG1 and RG2 from the finger geometry as noisy resistors outside the core, and the same
+       estimate in the sizing script.
+     - The noise bench prints f_rg1 and f_rg2: @@DR4@@ of F - 1 at tt (sign-off run).
+       tests/test_sizing.py shows M rising with finger width at fixed total width with RG and
+       not without (passes in .ci/run).
+   * - DR-5
+     - A 20 points a decade grid has no point in 2.40 to 2.48 GHz and can miss a K dip.
+     - medium
+     - A linear 2.40 to 2.48 GHz sweep at 5 MHz with 2.44 GHz on the grid, and 200 points a
+       decade for K and Delta.
+     - ``make dr5-grid`` at tt on the extracted core: k_min 2.00439 at 200 points a decade and
+       2.00428 at 2000, within 0.01 (run on the present circuit, commit 5ed3e2f's devices).
+   * - DR-6
+     - V(rfout)/V(rfin) is S21/(1 + S11), up to 4.4 dB off at S11 = -8 dB.
+     - high
+     - Gain 2*V(rfout)/E and available input power E^2/(8*50 ohm), E the source's EMF.
+     - tests/test_dr6_attenuator.py: the tran and p1db decks on a matched 3 dB attenuator read
+       3.00 dB of loss (passes in .ci/run). The iip3 deck uses the same reference and is not
+       covered by this test.
+   * - DR-7
+     - M1's Cgd multiplied by (1 + Av1) adds 60 to 300 fF at g1 and moves Zin but not Zopt.
+     - high
+     - Av1 budgeted at 4 and the match closed with the whole amplifier attached.
+     - The sp bench prints av1 (sign-off run): @@DR7@@, every corner within 4. Rows s11 and nf
+       on the whole amplifier.
+   * - DR-8
+     - With 13 ohm of input loss, Ct must be at least 0.63 pF, and the plan's point exceeds
+       5.5 dB of NF at ss_hot.
+     - high
+     - LG1 cancels the imaginary parts of Zin and Zopt, LS1 sets Re(Zin), CEX1 for least NF at
+       50 ohm with the Q = 8 losses counted; CIN >= 10*Ct; R_b >= 40 kohm.
+     - Row nf at every corner (sign-off run): @@DR8@@. The noise bench prints each share of
+       F - 1; doc/sizing.md has the NF against CEX1 curve.
+   * - DR-9
+     - With the currents held by the reference, S21 falls about 5 to 6 dB from tt to ss_hot and
+       a 300 uA second stage caps P1dB near -30 dBm at ff_cold.
+     - high
+     - Gain at tt with margin for ss_hot, M2 current for P1dB at ff_cold.
+     - Rows s21 and ip1db at every corner (sign-off run): S21 @@DR9S@@; input P1dB @@DR9P@@.
+   * - DR-10
+     - K and Delta from the ports cannot see an internal mode, and an AC run of an unstable
+       circuit still returns finite numbers.
+     - high
+     - A ring-down run at each corner: a current pulse into g1, d1, g2 and d2, no input.
+     - Own row ringdown (<= 0.1) at every corner (sign-off run): @@DR10@@.
+   * - DR-11
+     - One mirror step of 45 puts about 20 pF of PMOS gate on the 10 uA reference, which slews
+       for about 2 us at ss_cold.
+     - medium
+     - Two mirror steps of ratio 10 or less.
+     - Row enable_settle at ss_cold (sign-off run): @@DR11@@. The 1 us design target is missed
+       (doc/failures/bias-enable-settle.md).
+   * - DR-12
+     - The first cut's P1dB was read where the gain fell back after 2.3 dB of expansion, with
+       the drains swinging to twice the supply.
+     - high
+     - ip1db is the first level at which the gain leaves +/-1 dB of small-signal, expansion or
+       compression; every level prints the drains' peaks, the gates' DC and the supply current,
+       and no figure is read past the devices' range.
+     - The p1db bench at every corner (sign-off run): @@DR12@@. tests/test_dr12_p1db_range.py
+       runs the deck on closed-form networks that compress, expand or leave the range (passes
+       in .ci/run).
+   * - DR-13
+     - S21 peaked at 2.16 GHz, below the band, and k_min sat at that peak.
+     - medium
+     - The interstage and output tanks tuned with the real M2 input, gain set by current.
+     - Own rows f_s21_peak (tt) and s21_ripple (every corner) (sign-off run): @@DR13@@.
+   * - DR-14
+     - The first cut drew 2.29 mW, 53% over about 1.5 mW, held by M2.
+     - medium
+     - M2 near 300 uA, the match closed again.
+     - Rows power and power_target (<= 1.65 mW at tt) (sign-off run): @@DR14@@.
+   * - DR-15
+     - The MIM bottom plates on g1 and g2 moved S11 from -13.9 to -9.4 dB at ss_cold.
+     - high
+     - Each MIM's top plate on the gate, its bottom plate on the quieter node, and the match
+       closed on the extracted core.
+     - LVS of the core run matches each MIM's plates in the schematic's order (@@LVS@@); row s11
+       at every corner on the extracted core (sign-off run): @@DR15@@. The layout fault
+       @@LAYOUTFAULT@@ is caught by the core run.
+   * - DR-16
+     - The replica was trimmed against the inductor model's DC resistance, which a real inductor
+       mostly lacks; without it both stages moved +5.1%.
+     - medium
+     - Nominal stage currents centred between the inductors' full and zero DC resistance.
+     - The idle bench prints both cases at tt (sign-off run): @@DR16@@.
+   * - DR-17
+     - Documents quoted figures that no committed run made, and an IIP3 off its 3:1 slope.
+     - medium
+     - Every figure names its run; IIP3 only from levels on the 3:1 slope within 0.2 and a spread
+       under 1 dB.
+     - The iip3 bench prints its slope and spread (sign-off run): @@DR17@@. The README, the
+       datasheet and this table name their runs.
+   * - DR-18
+     - S22 was -6.2 dB at every corner.
+     - medium
+     - LD2 and CD2 set for S22 <= -10 dB over the band.
+     - Own row s22 at every corner (sign-off run): @@DR18@@. Fault dr18_output_unmatched (LD2
+       back to the first cut's value) turns s22 from met to missed (faults check).
+   * - DR-19
+     - .ci/run took 50 min 42 s on 8 cores beside three other simulations and ended SIGNOFF
+       FAIL, because p1db and the model bench ran out of time; it used 278 CPU minutes.
+     - high
+     - p1db by coarse steps and a bisection of the first +/-1 dB crossing; the model's AM-AM
+       from a short deck of its own; the model bench split into a short gain bench and a longer
+       one; each bench's time-out three times its time under a full CI load.
+     - .ci/run on a clean clone: @@DR19@@.
+   * - DR-20
+     - The extracted core's 2 um fingers carry about 1.3 times the schematic's threshold spread,
+       sigma 3.39%, so a fresh 30-sample draw fails a mismatch row with a probability near 0.4.
+     - high
+     - Sigma <= 2.5% on the extracted core by design, so that +/-10% is four sigma.
+     - Open: the design point is unchanged. Rows stage1_current_mismatch and
+       stage2_current_mismatch at the locked seed (sign-off run): @@DR1@@.
+   * - DR-21
+     - The bias branches take 230 of 890 uA at tt.
+     - medium
+     - Bias branches <= 120 uA and the freed current given to the stages.
+     - Open: the design point is unchanged. The idle bench prints i_bias_ua (sign-off run):
+       @@DR21@@.
+   * - DR-22
+     - M2 at M1's density loads d1 with about 0.5 pF, so S21 is 10.6 dB at tt and LD1 and M2
+       make a third of F - 1.
+     - medium
+     - M2 at a higher density on a replica of its own, the match closed again with Av1 <= 4.
+     - Open: the design point is unchanged. Rows s21 and nf (sign-off run): see DR-8 and DR-9.
+   * - DR-23
+     - In weak inversion the stages rectify: at ff_cold the supply reaches 3.03 mW at -23 dBm,
+       over the specification's never above 3 mW, and P1dB reads an expansion point at every
+       corner.
+     - high
+     - Stages at a higher density, and an own row on the supply power at -20 dBm of input at
+       every corner.
+     - Open and listed in signoff/pending. The p1db bench prints the supply at -20 dBm at every
+       corner (sign-off run): @@DR23@@.
+   * - DR-24
+     - The tuner ran four corners at once in one folder and rewrote its simulator settings
+       before each run, so one deck gave S21 10.71 dB with the kit's compatibility mode and
+       11.17 dB without.
+     - medium
+     - One folder a run, the settings written once, a log without the compatibility mode
+       rejected with the run named. The passives are re-tuned with the design point.
+     - @@DR24@@
+   * - DR-25
+     - Two planted faults, neither in the layout nor on a model figure; the review table under
+       another name; no record of the crossings; no bench on the replica's drain loop.
+     - medium
+     - A layout fault caught by the core run, a circuit fault caught by a row on the model's
+       gain, this table, ``make crossings`` with doc/crossings.md, and a loop bench with an
+       overshoot row.
+     - @@DR25@@
+   * - DR-26
+     - In the current-reuse variant two stacked diode replicas put M2's gate at 1.57 V at
+       ss_cold, 1.62 V, and starve the PMOS mirror.
+     - high
+     - The mid node held near 0.40 V, M2's gate from a replica with its source at that level,
+       M1's replica drain held at m by a loop.
+     - Open: the variant is not built, and signoff/pending lists it.
+   * - DR-27
+     - In the variant both stage currents are one current, with LS1's DC drop lowering it by
+       7.2% at tt, so the worst of 30 samples lands near -10.7%.
+     - high
+     - The offset and the spread budgeted together, sigma <= 2.5% on the extracted core.
+     - Open: the variant is not built.
+   * - DR-28
+     - A resistive damper at the variant's mid node either steals the stack's current or lifts
+       the node's impedance in the band.
+     - medium
+     - Only an AC-coupled series RC from m to vss where more damping is needed.
+     - Open: the variant is not built.
