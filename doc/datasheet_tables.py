@@ -1,25 +1,3 @@
-"""The datasheet's tables of results, written from one sign-off run into doc/datasheet.md.
-
-    python3 doc/datasheet_tables.py --run RUNDIR --core-run CORERUN --label "TEXT"
-                                     [--doc doc/datasheet.md]
-
-RUNDIR is the folder that `signoff run signoff/nestmatch_lna.toml` leaves (build/signoff/
-nestmatch_lna): each bench's run at a corner is RUNDIR/spec/<bench>/<corner>/ with its run.log
-(a deck) or command.log (the model bench), and RUNDIR/spec/values.csv holds the rows' figures
-(the mismatch samples are read from there). CORERUN is the drawn core's run
-(build/signoff/lna_core): its report.json gives the core's area. The limits come from
-signoff/nestmatch_lna.limits.toml and signoff/nestmatch_lna.toml.
-
-The script replaces what stands between the lines "<!-- results: begin -->" and
-"<!-- results: end -->" of the datasheet with the tables, headed by LABEL (the run it read); the
-rest of the datasheet is written by hand. Every figure of the tables is the bench's printed
-"name = number" at that corner, or arithmetic on such figures that the table states (the FoM,
-the mismatch statistics). A corner at which signoff ran no bench for a figure (a row limited to
-fewer corners) is marked "not run"; a bench that ran at a corner but printed no such figure, a
-missing folder or file, or an unparsed figure line stops the script with a message naming it,
-and the datasheet is left as it was.
-"""
-
 import argparse
 import csv
 import json
@@ -212,7 +190,7 @@ def results(run, core_run, label):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="datasheet result tables from one sign-off run")
     ap.add_argument("--run", required=True, type=Path)
     ap.add_argument("--core-run", required=True, type=Path)
     ap.add_argument("--label", required=True)

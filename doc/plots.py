@@ -1,33 +1,3 @@
-"""The datasheet's plots, drawn from one sign-off run.
-
-    python3 doc/plots.py --run RUNDIR --label "TEXT" --out doc/plots
-
-RUNDIR is the folder that `signoff run signoff/nestmatch_lna.toml` (build/signoff/nestmatch_lna)
-or `signoff sim ... --out RUNDIR` leaves: each run of a bench at a corner is in
-RUNDIR/spec/<bench>/<corner>/. The script reads, for each corner that is there (tt, ss_hot,
-ss_cold, ff_cold; mismatch samples are not read):
-
-    sparams.png      spec/sp/<corner>/sp_1_4ghz.txt      S21, S11, S22 in dB over 1-4 GHz
-    nf.png           spec/noise/<corner>/nf_band.txt     NF over 2.30-2.60 GHz
-    gain_vs_pin.png  spec/p1db/<corner>/run.log          gain against available input power, from
-                                                         the deck's "level k: pin_dbm X gain_db Y"
-                                                         lines, with +/-1 dB about the -50 dBm gain
-    enable.png       spec/settle/<corner>/settle.txt     the stage currents over their final values
-                     and run.log (i1_final_ua,           against time after the en step, with the
-                     i2_final_ua, t95_us)                95% line; at a corner where signoff ran no
-                                                         settle bench, the same deck's run inside the
-                                                         model bench (spec/model/<corner>/settle/)
-
-The tables are the decks' own (benches/sp.sp, noise.sp, settle.sp write them with wrdata): a
-header line of column names, then one row of numbers a point. Each PNG carries LABEL (the run it
-read) in a footer, and OUT/README.md lists the PNGs, the corners drawn, the files read and LABEL.
-
-A missing RUNDIR, bench folder or file, a bench folder holding none of the four corners, or a
-garbled file (a wrong header, a short or non-numeric row, a sweep that does not span its range, a
-voided p1db sweep) stops the script with a message naming it, and nothing is written. A corner
-absent from a bench folder is not drawn; the README says which corners were.
-"""
-
 import argparse
 import math
 import re
@@ -318,7 +288,7 @@ PLOTS = (
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="datasheet plots from one sign-off run")
     ap.add_argument("--run", required=True, type=Path, help="the run folder (holds spec/)")
     ap.add_argument("--label", required=True, help="the run, as printed in each plot's footer")
     ap.add_argument("--out", required=True, type=Path, help="folder for the PNGs and README.md")

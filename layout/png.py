@@ -1,5 +1,4 @@
-"""Draws doc/layout.png from build/gds/lna_core.gds with klayout.lay.LayoutView (`make layout-png`).
-Usage: $PYTHON_EXE layout/png.py [in.gds] [out.png] [width_px]"""
+# usage: $PYTHON_EXE layout/png.py [in.gds] [out.png] [width_px]
 import sys
 
 import klayout.db as db
