@@ -15,8 +15,7 @@ benches: gds
 sizing:
 	$(PYTHON) -m sizing.run
 
-# The whole-chain tuning of the RF passives (sizing/tune.py: its objective is in its header),
-# fixed seed; it prints the values for the cells and checks them at the four corners.
+# whole-chain tuning of the RF passives, fixed seed
 tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice

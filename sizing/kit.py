@@ -1,8 +1,3 @@
-"""The kit: header, start-up file, nfet_01v8 instance, gate-resistance estimate.
-
-The header is the tt corner of the kit's continuous models, written from $PDK_ROOT (never a
-bare .lib line, which costs 12 s a run). Every file it includes must exist, or KitError names it.
-"""
 import math
 import os
 
@@ -26,7 +21,7 @@ CORNERS = {
                "corners/ff.spice", "rescap/res_low__cap_low.spice"),
 }
 
-# The specification's corners (the locked limits' [[corner]] entries): kit corner, vdd, temperature.
+# specification corners: kit corner, vdd, temperature
 SPEC_CORNERS = {
     "tt": ("tt", 1.8, 27.0),
     "ss_hot": ("ss_high", 1.62, 85.0),
@@ -41,9 +36,13 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# ngspice 45 prints this line once it has read ngbehavior=hsa. A log without it is rejected,
+# because the kit's models are written for that mode.
+COMPAT_LINE = "Note: Compatibility modes selected: hs a"
+
 
 class KitError(RuntimeError):
-    """The kit or a corner cannot be found."""
+    pass
 
 
 def kit_dir():

@@ -51,7 +51,7 @@ def dc_bias(folder, wf, nfs, targets, vmin=0.2, vmax=1.8, step=0.001):
     name = f"dc_wf{wf:g}"
     res = spice.run_deck(folder, name, body)
     spice.need(res, "done", [], name)
-    vg, ids = spice.read_wrdata(os.path.join(folder, "dc.txt"), len(nfs))
+    vg, ids = spice.read_wrdata(os.path.join(folder, name, "dc.txt"), len(nfs))
     out = {}
     for nf, i_tgt in targets:
         idv = ids[nfs.index(nf)]

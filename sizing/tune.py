@@ -1,50 +1,3 @@
-"""`make tune`: the whole-chain tuning of the RF passives, then a check at every corner.
-
-The chain is the amplifier's top cell (cells/lna.spice: the five inductors, RG1, RG2) around the
-core, with its real bias; device sizes and currents stay as they are, and the tuning sets only the
-passives of the signal path:
-  LG1, LS1, LD1, LS2, LD2   the five Q = 8 inductors outside the core (cells/lna.spice)
-  CEX1, CIN, CD1, CEX2, CD2 the five cap_mim_m3_1 of the path, as the side of a square (um)
-The core is the extracted netlist of the drawn core (--core, build/extracted/lna_core.spice from
-`signoff extract signoff/lna_core.toml`; `make tune` makes it), in which each MIM is found by its two
-nets and its side made a parameter; the parasitic capacitance extracted around a MIM stays as
-drawn, so a result that moves a MIM is drawn and extracted again and checked once more. With
---schematic the core is cells/lna_core.spice and its leaves instead. Each candidate is simulated
-in ngspice with the kit's models (build/tune/RUN/cells.spice keeps the parametrised netlist):
-  - .sp 2.40-2.48 GHz at 5 MHz: S21 at 2.44 GHz, worst S11 and S22 over the band, S21's ripple;
-  - .sp 1-4 GHz at 20 MHz: the frequency of S21's peak (a parabola through the three points
-    around the largest) and the 3 dB band around it;
-  - .sp 0.1-20 GHz at 40 points a decade: least Rollett K and greatest |Delta|;
-  (coarser than the sp bench's 5 MHz and 200 a decade, for speed on the extracted core's
-  finger-by-finger netlist: the sign-off's sp bench judges the result)
-  - .ac at 2.44 GHz: stage 1's voltage gain Av1 = |V(d1)/V(g1)| (DR-7);
-  - .noise at 2.44 GHz from a 50 ohm source referred to 290 K, the load noiseless: NF.
-
-Objective, over the four corners of the specification (the architecture's budgets, with margin;
-DR-7, DR-13, DR-18), minimised:
-  cost = NF at tt (dB)
-       + 2 * max(0, S11_band - g11)            at each corner; g11 = -13 dB at tt, -11 elsewhere
-       + 2 * max(0, S22_band + 11)             at each corner (own row: -10)
-       + 4 * max(0, ripple - 0.8)              S21's ripple over the band, each corner (own row: 1)
-       + 20 * max(0, 1.1 - K_min)              each corner (target 1.05)
-       + 4 * max(0, Av1 - 3.9)                 each corner (target 4)
-       + 2 * max(0, 13 - S21)                  at tt (target 13 dB)
-       + 2 * max(0, 9.5 - S21)                 at ss_hot (target 9 dB)
-       + 0.5 * max(0, NF - 5.0)                at ss_hot (target 5 dB)
-       + 40 * max(0, |f_peak - 2.44| - 0.015)  at tt: S21's peak within 2.44 GHz +/- 15 MHz (GHz)
-       + 2 * max(0, LG1 + LS1 - 18)            in nH (the architecture's S11 corner rule)
-A candidate whose simulation fails at any corner, or whose figures are not printed, costs 1e3.
-
-Search: scipy's differential evolution (fixed seed; the cells' present values are one member of
-the first population; each population is evaluated in batches, one ngspice run per corner and
-worker that alters the parameters and resets the circuit for each candidate), then a Nelder-Mead
-polish from the best point. The result is rounded to what is drawn (inductors to 0.05 nH, MIM
-sides to 0.1 um), evaluated again, and checked at the four corners of the specification against
-the design targets. It prints the values to write into the cells, whose comments cite the run.
-
-Usage: python3 -m sizing.tune [--core NETLIST | --schematic] [--build DIR] [--seed N] [--maxiter N] [--popsize N] [--polish N]
-                              [--workers N] [--check-only]
-"""
 import argparse
 import datetime
 import math
@@ -62,8 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_FILES = ["ind_q8", "lna"]
 CORE_FILES = ["lna_stage1", "lna_stage2", "lna_output", "lna_bias", "lna_enable", "lna_core"]
 
-# name, cell file, instance (schematic), nets (extracted: the MIM's top and bottom plate), unit,
-# lower, upper, rounding step
+# name, cell, instance, MIM plates on the extracted core, unit, lower and upper bound, step
 PARAMS = [
     ("lg1", "lna", "XLG1", None, "n", 3.0, 16.0, 0.05),
     ("ls1", "lna", "XLS1", None, "n", 0.3, 5.0, 0.05),
@@ -81,7 +33,7 @@ S21_TARGET = 13.5
 FIGURES = ["s21_db", "s11_band_db", "s22_band_db", "s21_ripple_db", "f_peak_ghz", "bw_ghz",
            "k_min", "delta_max", "av1", "nf_db"]
 
-# design targets at every corner (the architecture's budgets), for the corner check
+# corner check
 TARGETS = [
     ("s21_db", ">=", 7.0, "locked limit"), ("nf_db", "<=", 5.5, "locked limit"),
     ("s11_band_db", "<=", -10.0, "target (-8 locked)"), ("s22_band_db", "<=", -10.0, "own row"),
@@ -91,7 +43,7 @@ TARGETS = [
 
 
 class TuneError(RuntimeError):
-    """The cells cannot be parametrised as the tuning expects."""
+    pass
 
 
 def read_cells(core=None):
@@ -185,7 +137,7 @@ Rl rfout 0 50 noisy=0
 Xdut rfin rfout iref en vdd 0 lna
 """
 
-# one candidate's measurements; $k is its index
+# measurements of candidate $k
 SP_BODY = """echo "@@ c$k"
 sp lin 17 2.40e9 2.48e9
 let g = real(db(S_2_1))
@@ -282,7 +234,8 @@ def _deck(cells, order, fixture, body, cands, corner, noise):
 
 
 def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
-    """Figures of each candidate (a list of dicts, None where a figure is missing)."""
+    """Figures of each candidate (a list of dicts, None where a figure is missing). Each of the
+    two simulations runs in its own folder under `folder`."""
     proc, vdd, temp = kit.SPEC_CORNERS[corner]
     out = [dict() for _ in cands]
     for kind, fixture, body, noise in (("sp", FIXTURE_SP, SP_BODY, False),
@@ -292,6 +245,8 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
         try:
             res = spice.run_deck(folder, name, deck, timeout=60 + 20 * len(cands), corner=proc,
                                  temp_c=temp)
+        except spice.SettingsError:
+            raise
         except spice.SpiceError as e:
             print(f"tune: {e}", file=sys.stderr)
             res = {}
@@ -301,7 +256,7 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
 
 
 def cost(figs, x):
-    """The objective above; figs maps each corner to its figures (or None)."""
+    """Tuning objective; figs maps each corner to its figures (or None)."""
     if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
         return 1e3
     p = dict(zip([q[0] for q in PARAMS], x))
@@ -323,7 +278,7 @@ def cost(figs, x):
 
 
 class Evaluator:
-    """Counts candidates, splits each population into `workers` ngspice runs."""
+    """Counts candidates and splits each population into `workers` runs a corner."""
 
     def __init__(self, folder, cells, order, workers):
         self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
@@ -332,7 +287,7 @@ class Evaluator:
         self.best = (math.inf, None, None)
 
     def many(self, xs):
-        """Cost of each candidate: every corner, the population split into `workers` runs."""
+        """Cost of each candidate at every corner."""
         xs = [list(map(float, x)) for x in xs]
         nch = min(self.workers, len(xs))
         jobs = [(corner, i, xs[i::nch]) for corner in kit.SPEC_CORNERS for i in range(nch)]
@@ -383,7 +338,16 @@ def fmt_figs(f):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    try:
+        return _run(argv)
+    except spice.SettingsError as e:
+        print(f"tune: FAILED: {e}", file=sys.stderr)
+        return 1
+
+
+def _run(argv):
+    ap = argparse.ArgumentParser(description="tune the RF passives of the whole chain at the "
+                                 "four corners")
     ap.add_argument("--build", default="build/tune", help="parent of the run folder")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--maxiter", type=int, default=60, help="generations of the evolution (0: the polish alone, from the present values)")

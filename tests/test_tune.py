@@ -1,17 +1,29 @@
-"""Tests of sizing/tune.py's reading of the netlists (the tuning itself is `make tune`): every
-tuned passive is found and made a parameter, and a missing or foreign core netlist stops the
-script with a message that names the file."""
 import os
+import stat
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from sizing import tune  # noqa: E402
+from sizing import kit, spice, tune  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+MODE_LINE = "Note: Compatibility modes selected: hs a"
+TINY = "R1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"@@ op\"\nprint v(a)\n.endc\n.end\n"
 
+
+def _schematic_chain():
+    texts, order = tune.read_cells(None)
+    cells, x0 = tune.parametrise(texts)
+    return cells, order, [x0[p[0]] for p in tune.PARAMS]
+
+
+def _no_mode(text):
+    return "".join(l for l in text.splitlines(True) if "ngbehavior" not in l)
+
+
+# parametrising the cells
 
 def test_schematic_cells_give_every_parameter():
     texts, order = tune.read_cells(None)
@@ -39,3 +51,75 @@ def test_core_netlist_missing_a_mim_is_refused():
     texts, _order = tune.read_cells(path)
     with pytest.raises(tune.TuneError, match="d2 to out"):
         tune.parametrise(texts)
+
+
+# runs at once (DR-24)
+
+def test_two_corners_at_once_each_run_shows_the_mode(tmp_path, monkeypatch):
+    # two workers and one candidate: tt and ss_hot run side by side in worker w0
+    monkeypatch.setattr(kit, "SPEC_CORNERS",
+                        {c: kit.SPEC_CORNERS[c] for c in ("tt", "ss_hot")})
+    cells, order, x0 = _schematic_chain()
+    ev = tune.Evaluator(str(tmp_path), cells, order, 2)
+    ev.many([x0])
+    figs = ev.best[2]
+    assert figs is not None
+    assert all(figs[c] is not None for c in ("tt", "ss_hot"))
+
+    runs = sorted(os.listdir(tmp_path / "w0"))
+    assert runs == ["ss_hot_b1_noise", "ss_hot_b1_sp", "tt_b1_noise", "tt_b1_sp"]
+    for run in runs:
+        folder = tmp_path / "w0" / run
+        assert sorted(os.listdir(folder)) == sorted([".spiceinit", run + ".sp", run + ".log"])
+        assert (folder / ".spiceinit").read_text() == kit.SPICEINIT
+        log = (folder / (run + ".log")).read_text().splitlines()
+        assert MODE_LINE in [l.strip() for l in log], f"{run}: no compatibility mode in its log"
+
+
+def test_tuner_stops_on_a_run_without_the_mode(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "SPEC_CORNERS", {"tt": kit.SPEC_CORNERS["tt"]})
+    monkeypatch.setattr(kit, "SPICEINIT", _no_mode(kit.SPICEINIT))
+    cells, order, x0 = _schematic_chain()
+    ev = tune.Evaluator(str(tmp_path), cells, order, 1)
+    with pytest.raises(spice.SettingsError, match="tt_b1_sp.*compatibility mode"):
+        ev.many([x0])
+
+
+# rejected runs
+
+def test_log_without_the_mode_is_rejected_naming_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "SPICEINIT", _no_mode(kit.SPICEINIT))
+    with pytest.raises(spice.SettingsError, match="nomode.*compatibility mode"):
+        spice.run_deck(str(tmp_path), "nomode", TINY)
+    log = (tmp_path / "nomode" / "nomode.log").read_text()
+    assert "No compatibility mode selected" in log
+
+
+def test_garbled_log_is_rejected_naming_the_run(tmp_path, monkeypatch):
+    fake = tmp_path / "not_ngspice"
+    fake.write_text("#!/bin/sh\necho '@@ op'\necho 'v(a) = 1'\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setattr(spice, "NGSPICE", str(fake))
+    with pytest.raises(spice.SettingsError, match="garbled.*compatibility mode"):
+        spice.run_deck(str(tmp_path), "garbled", TINY)
+
+
+def test_folder_with_other_settings_is_refused(tmp_path):
+    # an empty .spiceinit, as a rewrite caught half way leaves it
+    (tmp_path / "stale").mkdir()
+    (tmp_path / "stale" / ".spiceinit").write_text("")
+    with pytest.raises(spice.SettingsError, match="stale"):
+        spice.run_deck(str(tmp_path), "stale", TINY)
+
+
+def test_folder_in_use_is_refused(tmp_path):
+    folder = spice.run_folder(str(tmp_path), "busy")
+    open(os.path.join(folder, "run.lock"), "w").close()
+    with pytest.raises(spice.SettingsError, match="busy.*in use"):
+        spice.run_deck(str(tmp_path), "busy", TINY)
+
+
+def test_run_with_the_mode_is_read(tmp_path):
+    res = spice.run_deck(str(tmp_path), "tiny", TINY)
+    assert spice.need(res, "op", ["v(a)"], "tiny") == [pytest.approx(1.0)]
+    assert not os.path.exists(tmp_path / "tiny" / "run.lock")
