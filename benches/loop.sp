@@ -21,6 +21,7 @@ Ivb 0 xdut.xc.vbias PWL(0 0 4u 0 4.005u 1u)
 tran 1n 6u
 
 * step into the drain
+meas tran va avg v(xdut.xc.vbias) from=1u to=1.5u
 meas tran v0 avg v(xdut.xc.vbias) from=1.5u to=2u
 meas tran v1 avg v(xdut.xc.vbias) from=3.5u to=4u
 let y = (v(xdut.xc.vbias) - v0)/(v1 - v0)
@@ -33,10 +34,12 @@ let loop_overshoot_pct = 100*max(y_pk - 1, 0)
 let loop_settle1_ns = (t1 - 2e-6)*1e9
 let loop_settle2_ns = (t2 - 2e-6)*1e9
 let loop_step_mv = (v1 - v0)*1e3
+let loop_drift_pct = 100*(v0 - va)/(v1 - v0)
 echo "loop_overshoot_pct = $&loop_overshoot_pct"
 echo "loop_settle1_ns = $&loop_settle1_ns"
 echo "loop_settle2_ns = $&loop_settle2_ns"
 echo "loop_step_mv = $&loop_step_mv"
+echo "loop_drift_pct = $&loop_drift_pct"
 
 * step into vbias
 meas tran v2 avg v(xdut.xc.vbias) from=5.5u to=6u
