@@ -1,10 +1,8 @@
-# nestmatch_lna. `make` runs every bench at the typical corner through signoff and prints the table;
-# `make test` is CI: the project's tests, then the sign-off, then the pending list.
 CONFIG  := signoff/nestmatch_lna.toml
 BENCHES := sp noise p1db iip3 tran idle settle off ringdown model
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model clean
+.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc clean
 
 all: benches
 
@@ -15,14 +13,12 @@ benches: gds
 sizing:
 	$(PYTHON) -m sizing.run
 
-# The whole-chain tuning of the RF passives (sizing/tune.py: its objective is in its header),
-# fixed seed; it prints the values for the cells and checks them at the four corners.
+# rf passives, whole chain
 tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
 
-# The drawn core: layout/lna_core.py (klayout.db) writes build/gds/lna_core.gds, which
-# signoff/lna_core.toml checks (DRC, LVS, extraction); layout-png draws doc/layout.png from it.
+# drawn core
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 gds:
 	@mkdir -p build/gds
@@ -31,22 +27,19 @@ gds:
 layout-png: gds
 	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds doc/layout.png 900
 
-# The datasheet's plots (doc/plots.py) from a run folder of the sign-off, or of
-# `signoff sim ... --out RUN`; LABEL names that run in each plot's footer and in doc/plots/README.md.
+# datasheet plots, LABEL names the run
 RUN ?= build/signoff/nestmatch_lna
 plots:
 	@test -n "$(LABEL)" || { echo 'make plots: LABEL is required, the run the plots read (make plots LABEL="...")'; exit 1; }
 	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --out doc/plots
 
-# The datasheet's tables (doc/datasheet_tables.py) from the sign-off run folders (the whole
-# amplifier's and the core's), written between the results markers of doc/datasheet.md.
+# datasheet tables
 CORE_RUN ?= build/signoff/lna_core
 datasheet-tables:
 	@test -n "$(LABEL)" || { echo 'make datasheet-tables: LABEL is required, the run the tables read'; exit 1; }
 	$(PYTHON) doc/datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) --label "$(LABEL)"
 
-# DR-5's grid check: the sp bench at ten times its K and Delta density (2000 points a decade) at tt,
-# from a copy in build/ of the deck and the configuration; compare its k_min with the sp bench's.
+# sp at ten times the k and delta density (DR-5)
 dr5-grid:
 	@mkdir -p build/dr5
 	sed 's/^sp dec 200 0.1e9 20e9/sp dec 2000 0.1e9 20e9/' benches/sp.sp > build/dr5/sp10.sp
@@ -56,18 +49,49 @@ dr5-grid:
 	signoff sim build/dr5/dr5.toml sp --corner tt --samples 0 --out build/dr5/out
 	signoff sim $(CONFIG) sp --corner tt --samples 0 --out build/dr5/base
 
-# The model alone on a parameter file (default: the tt case of the tests), in both simulators.
+# model alone, both simulators
 PARAMS ?= tests/cases/model_tt.params
 model:
 	rm -rf build/model
 	$(PYTHON) -m model.run $(PARAMS) --out build/model
 
+# crossings, outside CI
+# name,process,vdd,temp,passives (res and cap move together)
+CROSSINGS := ss_cold_low,ss,1.62,-40,low ss_hot_low,ss,1.62,85,low ss_cold_hv,ss,1.98,-40,high \
+             ff_hot_lv,ff,1.62,85,low ff_hot_lv_high,ff,1.62,85,high ff_cold_high,ff,1.98,-40,high
+CROSSING_BENCHES := sp noise idle settle off ringdown
+CROSSING_RUN := build/crossings/run
+CROSSING_LABEL ?= $(CROSSING_RUN)
+
+# signoff sim exits 1 when a row misses, so the runs are judged from their logs by doc/crossings.py
+crossings: gds
+	@rm -rf $(CROSSING_RUN) && mkdir -p $(CROSSING_RUN)
+	@{ echo 'include = "$(CONFIG)"'; \
+	  for c in $(CROSSINGS); do \
+	    set -- $$(echo $$c | tr , ' '); \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\n' $$1 $$2 $$3 $$4 $$5 $$5; \
+	  done; } > $(CROSSING_RUN)/crossings.toml
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(CROSSING_RUN)/date
+	@echo '$(CROSSING_BENCHES)' > $(CROSSING_RUN)/benches
+	@for c in $(CROSSINGS); do \
+	  name=$${c%%,*}; \
+	  echo "crossing $$name"; \
+	  signoff sim $(CROSSING_RUN)/crossings.toml $(CROSSING_BENCHES) --corner $$name --samples 0 -j 3 \
+	    --out $(CROSSING_RUN)/$$name > $(CROSSING_RUN)/$$name.log 2>&1; \
+	  rc=$$?; \
+	  if [ $$rc -gt 1 ]; then echo "make crossings: signoff sim stopped (exit $$rc) at $$name, see $(CROSSING_RUN)/$$name.log"; exit 1; fi; \
+	done
+	@$(MAKE) --no-print-directory crossings-doc
+
+crossings-doc:
+	$(PYTHON) doc/crossings.py --run $(CROSSING_RUN) --label "$(CROSSING_LABEL)" --notes doc/crossings_notes.toml \
+	  --out doc/crossings.md
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's last line is the verdict: only SIGNOFF PASS is a sign-off; OPEN means every miss is on
-# signoff/pending. FAIL or ERROR of either configuration fails the target: first the drawn core
-# (DRC, LVS, extraction, its own row), then the whole amplifier on the extracted core.
+# sign-off, drawn core first
+# only signoff's last line counts: PASS, or OPEN with every miss on signoff/pending
 CORE_CONFIG := signoff/lna_core.toml
 define run_signoff
 	signoff run $(1) 2>&1 | tee build/$(2).log; \
