@@ -107,7 +107,7 @@ def expected(loss_db, shunt_in=None):
 
 
 def substituted(deck_name, subckt):
-    path = BENCHES / deck_name
+    path = deck_name if isinstance(deck_name, Path) else BENCHES / deck_name
     if not path.is_file():
         pytest.fail(f"{path}: bench deck missing")
     lines = path.read_text().splitlines()
@@ -126,7 +126,7 @@ def run_deck(tmp_path, deck_name, subckt, timeout=900):
     if ngspice is None:
         pytest.fail("ngspice not found on PATH: the DR-6 test cannot run")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    deck = tmp_path / deck_name
+    deck = tmp_path / Path(deck_name).name
     deck.write_text(substituted(deck_name, subckt))
     try:
         res = subprocess.run(
@@ -139,7 +139,7 @@ def run_deck(tmp_path, deck_name, subckt, timeout=900):
     except subprocess.TimeoutExpired:
         pytest.fail(f"{deck}: ngspice timed out after {timeout} s")
     log = res.stdout + res.stderr
-    (tmp_path / (deck_name + ".log")).write_text(log)
+    (tmp_path / (deck.name + ".log")).write_text(log)
     if res.returncode != 0:
         pytest.fail(f"{deck}: ngspice exited with {res.returncode}\n{log[-3000:]}")
     errors = [ln for ln in log.splitlines() if ln.lstrip().lower().startswith("error")]
