@@ -1,7 +1,7 @@
 # nestmatch_lna. `make` runs every bench at the typical corner through signoff and prints the table;
 # `make test` is CI: the project's tests, then the sign-off, then the pending list.
 CONFIG  := signoff/nestmatch_lna.toml
-BENCHES := sp noise p1db iip3 tran idle settle off ringdown model
+BENCHES := sp noise p1db iip3 tran idle settle off ringdown model model_ext
 PYTHON  ?= python3
 
 .PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model clean

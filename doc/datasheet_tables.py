@@ -64,7 +64,7 @@ ROWS = [
     ("  bias branches", "idle.i_bias_ua", "uA", 1, None, "extracted"),
     ("Reference pin voltage (en = 1)", "idle.v_iref", "V", 3, "v_iref", "extracted"),
     ("Enable to 95% of the stage currents", "settle.t95_us", "us", 2, "enable_settle", "extracted"),
-    ("  the same, from the settle deck's run inside the model bench", "model.t95_us", "us", 2, None,
+    ("  the same, from the settle deck's run inside the model_ext bench", "model_ext.t95_us", "us", 2, None,
      "extracted"),
     ("Power-down current (en = 0)", "off.i_off_ua", "uA", 5, "off_current", "extracted"),
     ("Ring-down decay (DR-10)", "ringdown.ring_decay", "", "e", "ringdown", "extracted"),
@@ -72,9 +72,10 @@ ROWS = [
     ("Model S21 - transistors' S21, Icarus", "model.s21_err_icarus_db", "dB", 4, None, "model"),
     ("Model S21 - transistors' S21, Verilator", "model.s21_err_verilator_db", "dB", 4, None, "model"),
     ("Model S21 - transistors' S21 (row)", "model.s21_err_db", "dB", 4, "model_s21", "model"),
-    ("Model NF from output SNR - its NF", "model.nf_err_db", "dB", 3, "model_nf", "model"),
-    ("Model input P1dB - the p1db bench's", "model.p1db_err_db", "dB", 3, "model_p1db", "model"),
-    ("Model enable time - the settle bench's", "model.t95_err_pct", "%", 2, "model_enable", "model"),
+    ("Model S21 (gain testbench, lower of both)", "model.gain_db", "dB", 2, "model_gain", "model"),
+    ("Model NF from output SNR - its NF", "model_ext.nf_err_db", "dB", 3, "model_nf", "model"),
+    ("Model input P1dB - the transistors' (am-am deck)", "model_ext.p1db_err_db", "dB", 3, "model_p1db", "model"),
+    ("Model enable time - the settle deck's", "model_ext.t95_err_pct", "%", 2, "model_enable", "model"),
 ]
 
 
@@ -129,7 +130,7 @@ def bench_figures(run, bench, corner):
     folder = run / "spec" / bench / corner
     if not folder.is_dir():
         return None
-    log = folder / ("command.log" if bench == "model" else "run.log")
+    log = folder / ("command.log" if bench in ("model", "model_ext") else "run.log")
     try:
         return read_figures(log, names_of(bench))
     except PlotError as err:

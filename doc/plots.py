@@ -16,7 +16,7 @@ ss_cold, ff_cold; mismatch samples are not read):
                      and run.log (i1_final_ua,           against time after the en step, with the
                      i2_final_ua, t95_us)                95% line; at a corner where signoff ran no
                                                          settle bench, the same deck's run inside the
-                                                         model bench (spec/model/<corner>/settle/)
+                                                         model_ext bench (spec/model_ext/<corner>/settle/)
 
 The tables are the decks' own (benches/sp.sp, noise.sp, settle.sp write them with wrdata): a
 header line of column names, then one row of numbers a point. Each PNG carries LABEL (the run it
@@ -121,7 +121,7 @@ def read_figures(path, names):
 
 
 def read_levels(path):
-    """The p1db deck's per-level lines: (pin_dbm, gain_db) arrays in level order."""
+    """The p1db deck's per-level lines: (pin_dbm, gain_db) arrays in rising pin_dbm."""
     levels = {}
     for n, line in enumerate(need_file(path).read_text().splitlines(), 1):
         if not LEVEL_START_RE.match(line):
@@ -145,8 +145,10 @@ def read_levels(path):
                for x in path.read_text().splitlines()):
         raise PlotError(f"{path}: no 'g_ss_db = ' line: the deck prints it only when every "
                         "level was measured, so the sweep was voided")
-    pin = np.array([levels[k][0] for k in sorted(levels)])
-    gain = np.array([levels[k][1] for k in sorted(levels)])
+    # bisected levels run out of order
+    order = sorted(levels, key=lambda k: levels[k][0])
+    pin = np.array([levels[k][0] for k in order])
+    gain = np.array([levels[k][1] for k in order])
     ref = np.flatnonzero(np.abs(pin - P_REF_DBM) < 1e-9)
     if ref.size != 1:
         raise PlotError(f"{path}: no single level at {P_REF_DBM:g} dBm, the gain reference")
@@ -213,11 +215,11 @@ def load(run):
         gpc[c] = read_levels(p)
         read.setdefault("gain_vs_pin", []).append(rel(p))
 
-    # The settle bench runs where its row is judged (ss_cold); the model bench runs the same deck
-    # at every corner in its own folder (spec/model/<corner>/settle/), which fills the others.
+    # The settle bench runs where its row is judged (ss_cold); the model_ext bench runs the same deck
+    # at every corner in its own folder (spec/model_ext/<corner>/settle/), which fills the others.
     enc = data["enable"] = {}
     own = corners_of(run, "settle")
-    model = run / "spec" / "model"
+    model = run / "spec" / "model_ext"
     extra = [c for c in CORNERS if c not in own and (model / c / "settle").is_dir()]
     for c in CORNERS:
         if c in own:
@@ -352,7 +354,7 @@ def main(argv=None):
               "benches/sp.sp, noise.sp and settle.sp in their run folders; gain_vs_pin.png is "
               "read from the p1db deck's per-level lines. enable.png reads the settle bench's "
               "run where signoff ran it and, at the other corners, the run of the same deck "
-              "(benches/settle.sp) inside the model bench (spec/model/<corner>/settle/).", ""]
+              "(benches/settle.sp) inside the model_ext bench (spec/model_ext/<corner>/settle/).", ""]
     (a.out / "README.md").write_text("\n".join(lines))
     print(f"plots: wrote {a.out / 'README.md'}")
     return 0

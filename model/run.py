@@ -1,22 +1,3 @@
-"""Runs the real-number model (model/lna.sv) on one parameter file, in Icarus Verilog and Verilator.
-
-    python3 -m model.run PARAMS --out DIR [--sim icarus verilator] [--tests gain nf p1db enable]
-
-Each testbench (model/tb_<test>.sv) is compiled once per simulator into DIR/build/<sim>/ (no
-caching: a fresh DIR compiles afresh), then run in its own folder DIR/<test>_<sim>/ with PARAMS
-copied there as lna.params (the model's default PARAMS). The testbenches print their figures as
-"name = number"; this driver reads them and prints, for each simulator s:
-
-    gain_db_s, gain_deg_s, gain_err_db_s     tb_gain;   gain_err_db = |gain_db - s21_db|
-    nf_db_s, nf_err_db_s                     tb_nf;     nf_err_db = |nf_db - nf_db (PARAMS)|
-    p1db_dbm_s, p1db_kind_s, p1db_err_db_s   tb_p1db;   p1db_err_db = |p1db_dbm - ref_ip1db_dbm|
-    t95_us_s, t95_err_pct_s, gain_t95_us_s   tb_enable; t95_err_pct = 100*|t95_us - ref_t95_us|/ref_t95_us
-    off_out_v_s, off_i_rel_s                 tb_enable; largest |out| (V) and current while en = 0
-
-A compile or simulation failure, a missing figure line or an unparsed one stops it with exit 1 and
-a message on stderr naming the parameter file, the testbench and the simulator: the tool's last
-lines first, then one summary line, the last on stderr. stdout holds only the figure lines. run() is the function the model bench (model/bench.py) calls.
-"""
 import argparse
 import os
 import re
@@ -27,7 +8,7 @@ import sys
 MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
 SIMS = ("icarus", "verilator")
 TESTS = ("gain", "nf", "p1db", "enable")
-FIGURES = {                       # what each testbench prints
+FIGURES = {
     "gain": ("gain_db", "gain_deg"),
     "nf": ("nf_db",),
     "p1db": ("p1db_dbm", "p1db_kind"),
@@ -40,9 +21,8 @@ NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
 class ModelError(Exception):
-    """A compile, a simulation or the reading of a figure failed. summary is one line (naming
-    the parameter file, the testbench and the simulator where they are known); detail holds the
-    tool's last lines of output, if any."""
+    """summary is one line naming the parameter file, testbench and simulator; detail holds the
+    tool's last lines."""
 
     def __init__(self, summary, detail=""):
         super().__init__(summary + ("\n" + detail if detail else ""))
@@ -226,7 +206,8 @@ def run(params, out, sims=SIMS, tests=TESTS):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m model.run", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python3 -m model.run",
+                                 description="the model's testbenches on one parameter file")
     ap.add_argument("params", help="parameter file (see model/lna.sv's header)")
     ap.add_argument("--out", required=True, help="folder for the builds and the runs")
     ap.add_argument("--sim", nargs="+", choices=SIMS, default=list(SIMS))
@@ -237,7 +218,7 @@ def main(argv=None):
     except ModelError as exc:
         if exc.detail:
             _log(exc.detail)
-        _log(f"model/run.py: {exc.summary}")     # last line: the summary
+        _log(f"model/run.py: {exc.summary}")
         return 1
     for name, value in fig.items():
         print(f"{name} = {value:.9g}")

@@ -1,17 +1,3 @@
-"""The model bench's own arithmetic and reading (model/bench.py), without ngspice.
-
-- compose(): three random active two-ports (A, then B, then C into a 50 ohm load) are measured the
-  way the block decks measure them (B with C and its load on its port 2; C with B's output, its
-  input in 50 ohm, on its port 1; A with nothing past its port 2) and composed; the result must
-  equal the chain's S21 solved directly by nodal analysis.
-- lna_cut(): cells/lna.spice gives a subcircuit with RG2 moved from d1 to x; a netlist without RG2,
-  or with two, or with other ports, stops with a message naming the file.
-- assemble(): the core's include is dropped and the others made absolute; a deck without it stops.
-- p1db_levels() and amam_rows(): the p1db deck's level lines (tests/cases/model_p1db_levels.log, a
-  hand-written log in that deck's format) give the AM-AM table up to the first level outside the
-  devices' range; an unparsed level line stops the bench.
-"""
-
 import re
 import sys
 from pathlib import Path
@@ -23,8 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bench  # noqa: E402
+from test_dr12_p1db_range import crossing_dbm, gain_db  # noqa: E402
+from test_dr6_attenuator import run_deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+AMAM_DECK = ROOT / "model" / "decks" / "amam.sp"
 Z0 = 50.0
 
 
@@ -105,17 +94,87 @@ def test_assemble_drops_core_include(tmp_path):
         bench.assemble(tmp_path / "missing.sp", "/h/header.spice", "/h/cells.spice")
 
 
-def test_p1db_levels_and_amam_rows():
-    log = (CASES / "model_p1db_levels.log").read_text()
-    levels = bench.p1db_levels(log, "case")
-    assert len(levels) == 6
-    rows = bench.amam_rows(levels, "case")
-    # the fifth level is out of the devices' range: the table stops before it
-    assert [p for p, _ in rows] == [-50.0, -40.0, -34.0, -30.0]
-    assert rows[1][1] == pytest.approx(10.61)
+def amam_log(edits=None):
+    text = (CASES / "model_amam_levels.log").read_text()
+    for old, new in (edits or {}).items():
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
 
 
-def test_p1db_unparsed_level_line_stops():
-    log = (CASES / "model_p1db_levels.log").read_text().replace("gain_db 10.61", "gain_db ten")
-    with pytest.raises(bench.BenchError, match="did not parse"):
-        bench.p1db_levels(log, "case")
+def test_levels_rows_and_crossing():
+    levels = bench.levels(amam_log(), "case")
+    assert [p for p, _, _ in levels] == [-50, -30, -26, -23, -20]
+    assert bench.amam_rows(levels, "case") == [(-50, 10.0), (-30, 10.2), (-26, 10.6), (-23, 11.2)]
+    pin, kind = bench.crossing(levels, "case")
+    assert kind == -1 and pin == pytest.approx(-24.0, abs=1e-12)
+
+
+def test_crossing_by_compression():
+    text = amam_log({"gain_db 10.6;": "gain_db 9.5;", "gain_db 11.2;": "gain_db 8.5;"})
+    pin, kind = bench.crossing(bench.levels(text, "case"), "case")
+    assert kind == 1 and pin == pytest.approx(-24.5, abs=1e-12)
+
+
+def test_crossing_past_the_range_stops():
+    text = amam_log({"0.61 V; in range 1\nlevel 3": "0.61 V; in range 0\nlevel 3"})
+    with pytest.raises(bench.BenchError, match="-26 dBm is out of the devices' range"):
+        bench.crossing(bench.levels(text, "case"), "case")
+
+
+def test_no_crossing_stops():
+    text = amam_log({"gain_db 11.2;": "gain_db 10.8;", "gain_db 11.9;": "gain_db 10.9;"})
+    text = text.replace("in range 0", "in range 1")
+    with pytest.raises(bench.BenchError, match="stays within 1 dB"):
+        bench.crossing(bench.levels(text, "case"), "case")
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"gain_db 10.6;": "gain_db ten;"}, "did not parse"),
+    ({"gain_db 10.6;": "gain_db -999;"}, "transient failed"),
+    ({"pin_dbm -50 ": "pin_dbm -40 "}, "not the -50 dBm reference"),
+    ({"pin_dbm -26 ": "pin_dbm -32 "}, "not in rising order"),
+])
+def test_garbled_levels_stop(edits, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.crossing(bench.levels(amam_log(edits), "case"), "case")
+
+
+def test_levels_missing_stop():
+    with pytest.raises(bench.BenchError, match="fewer than two levels"):
+        bench.levels("levels_run = 0\n", "case")
+
+
+@pytest.mark.parametrize("pick, want", [(min, 7.5), (max, 8.0)])
+@pytest.mark.parametrize("order", [("icarus", "verilator"), ("verilator", "icarus")])
+def test_worst_of_both_simulators(pick, want, order):
+    values = dict(zip(order, (8.0, 7.5)))
+    figs = {f"gain_db_{sim}": values[sim] for sim in order}
+    assert bench.worst(figs, "gain_db", pick) == want
+
+
+def test_worst_missing_simulator_stops():
+    with pytest.raises(bench.BenchError, match="gain_db_verilator"):
+        bench.worst({"gain_db_icarus": 8.0}, "gain_db", min)
+
+
+@pytest.mark.parametrize("case, shape, kind", [
+    ("p1db_tanh_in_range.spice", np.tanh, 1),
+    ("p1db_sinh_in_range.spice", np.sinh, -1),
+])
+def test_amam_deck_on_closed_form_networks(tmp_path, case, shape, kind):
+    text = (CASES / case).read_text()
+    a = float(re.search(r"^\.param a_lim=(\S+)$", text, re.M).group(1))
+    _, log = run_deck(tmp_path, AMAM_DECK, text)
+    levels = bench.levels(log, case)
+    pin, got_kind = bench.crossing(levels, case)
+    want = [(p, gain_db(p, a, shape), True) for p, _, _ in levels]
+    pin_want, _ = bench.crossing(want, "closed form")
+    exact = crossing_dbm(a, shape, -1.0 if kind == 1 else 1.0)
+    print(f"{case}: levels {[p for p, _, _ in levels]}, crossing {pin:.3f} dBm, "
+          f"from the closed form at those levels {pin_want:.3f}, exact {exact:.3f}")
+    assert got_kind == kind
+    assert abs(pin - pin_want) <= 0.02
+    assert abs(pin - exact) <= 0.2
+    assert all(abs(g - gain_db(p, a, shape)) <= 0.02 for p, g, _ in levels)
+    assert len(levels) <= 7 and abs(levels[-1][1] - levels[0][1]) >= 1

@@ -1,16 +1,11 @@
-* model block 2: stage 2 with the interstage, two-port S-parameters at 2.44 GHz
-* (run by the model bench, model/bench.py, at the corner on the extracted core). The block is RG2
-* (outside the core, from x), CD1, CEX2, R_b2 and M2 (inside), LS2, and LD2 on d2. Port 1 is x,
-* RG2's end towards d1 (50 ohm reference); port 2 is d2 (50 ohm reference, through a 1 F DC block).
-* The output section stays on d2 with rfout in its 50 ohm load: the bench's composition opens port
-* 2 (d2 then carries only what the circuit puts on it) and takes the output section's transfer
-* from block 3. Stage 1 is biased as usual, its input in 50 ohm, d1 on LD1 only (RG2 is cut).
+* model block 2: stage 2 with the interstage, x to d2, S-parameters at 2.44 GHz
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include lna_cut.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref iref 0 10u
+* the output section stays on d2, and the composition opens port 2
 V1 x 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Cdc2 p2 d2 1

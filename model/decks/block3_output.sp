@@ -1,9 +1,4 @@
-* model block 3: the output section, two-port S-parameters at 2.44 GHz (run by the model bench,
-* model/bench.py, at the corner on the extracted core). The block is CD2 and the RO-CO damping
-* (inside the core) from d2 to rfout. Port 1 is d2 (50 ohm reference, through a 1 F DC block);
-* port 2 is rfout, whose port is the amplifier's 50 ohm load. The bench takes the section's voltage
-* transfer V(rfout)/V(d2) = S21/(1 + S11), which does not depend on what else loads d2 (M2's drain
-* and LD2, present here as in the circuit). x and rfin are terminated in 50 ohm.
+* model block 3: the output section, d2 to rfout, S-parameters at 2.44 GHz
 .include cells/ind_q8.spice
 .include cells/lna_core.spice
 .include lna_cut.spice
