@@ -1,5 +1,5 @@
 CONFIG  := signoff/nestmatch_lna.toml
-BENCHES := sp noise p1db iip3 tran idle settle off ringdown loop model
+BENCHES := sp noise p1db iip3 tran idle settle off ringdown loop model model_ext
 PYTHON  ?= python3
 
 .PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc clean

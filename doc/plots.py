@@ -91,7 +91,7 @@ def read_figures(path, names):
 
 
 def read_levels(path):
-    """The p1db deck's per-level lines: (pin_dbm, gain_db) arrays in level order."""
+    """The p1db deck's per-level lines: (pin_dbm, gain_db) arrays in rising pin_dbm."""
     levels = {}
     for n, line in enumerate(need_file(path).read_text().splitlines(), 1):
         if not LEVEL_START_RE.match(line):
@@ -115,8 +115,10 @@ def read_levels(path):
                for x in path.read_text().splitlines()):
         raise PlotError(f"{path}: no 'g_ss_db = ' line: the deck prints it only when every "
                         "level was measured, so the sweep was voided")
-    pin = np.array([levels[k][0] for k in sorted(levels)])
-    gain = np.array([levels[k][1] for k in sorted(levels)])
+    # bisected levels run out of order
+    order = sorted(levels, key=lambda k: levels[k][0])
+    pin = np.array([levels[k][0] for k in order])
+    gain = np.array([levels[k][1] for k in order])
     ref = np.flatnonzero(np.abs(pin - P_REF_DBM) < 1e-9)
     if ref.size != 1:
         raise PlotError(f"{path}: no single level at {P_REF_DBM:g} dBm, the gain reference")
@@ -183,11 +185,11 @@ def load(run):
         gpc[c] = read_levels(p)
         read.setdefault("gain_vs_pin", []).append(rel(p))
 
-    # The settle bench runs where its row is judged (ss_cold); the model bench runs the same deck
-    # at every corner in its own folder (spec/model/<corner>/settle/), which fills the others.
+    # The settle bench runs where its row is judged (ss_cold); the model_ext bench runs the same deck
+    # at every corner in its own folder (spec/model_ext/<corner>/settle/), which fills the others.
     enc = data["enable"] = {}
     own = corners_of(run, "settle")
-    model = run / "spec" / "model"
+    model = run / "spec" / "model_ext"
     extra = [c for c in CORNERS if c not in own and (model / c / "settle").is_dir()]
     for c in CORNERS:
         if c in own:
@@ -322,7 +324,7 @@ def main(argv=None):
               "benches/sp.sp, noise.sp and settle.sp in their run folders; gain_vs_pin.png is "
               "read from the p1db deck's per-level lines. enable.png reads the settle bench's "
               "run where signoff ran it and, at the other corners, the run of the same deck "
-              "(benches/settle.sp) inside the model bench (spec/model/<corner>/settle/).", ""]
+              "(benches/settle.sp) inside the model_ext bench (spec/model_ext/<corner>/settle/).", ""]
     (a.out / "README.md").write_text("\n".join(lines))
     print(f"plots: wrote {a.out / 'README.md'}")
     return 0
