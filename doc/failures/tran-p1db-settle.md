@@ -13,4 +13,4 @@ return to vbias only through R_b (40 kohm) on the gate capacitance, a time const
 far slower than the Q = 8 tanks (about 1 ns).
 
 **Fix.** p1db settles 150 ns per level (between the 0.04 dB at 100 ns and the 0.01 dB at 200 ns), iip3 settles 200 ns;
-both decks say why in their headers.
+the README, section Benches, gives the reason.
