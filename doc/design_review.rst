@@ -13,7 +13,7 @@ while every binding row still holds, and low for a defect of the documents alone
 
 Runs cited:
 
-* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of @@RUN@@, on the extracted
+* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of commit c6f73e3, made by ``.ci/run`` on a clean clone on 2026-12-23, on the extracted
   netlist of the drawn core at every corner, with ``build/signoff/nestmatch_lna/spec/values.csv``
   and each bench's ``run.log`` of that run.
 * **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
@@ -35,7 +35,7 @@ Runs cited:
      - Large M1 and M2 at moderate inversion, a replica carrying about half of M1's current, long
        mirror devices.
      - Rows stage1_current_mismatch and stage2_current_mismatch, 30 samples at tt (sign-off run):
-       @@DR1@@. Fault dr1_small_replica (replica at a fifth of M1) turns stage1_current_mismatch
+       stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma 3.29%), both met, with sigma over the 2.5% target of DR-20. Fault dr1_small_replica (replica at a fifth of M1) turns stage1_current_mismatch
        from met to missed (sign-off run, faults check).
    * - DR-2
      - The replica current of DR-1 and the second stage cannot fit about 1.5 mW.
@@ -48,14 +48,14 @@ Runs cited:
      - high
      - An ideal 10 uA sink without shunt, switched with en; a DC path for iref in both states.
      - Own rows v_iref (>= 0.3 V) and off_current (<= 1 uA) at every corner (sign-off run):
-       @@DR3@@.
+       v_iref 0.376 V at least (ss_cold) and off current 0.0026 uA at most (ss_hot), both met.
    * - DR-4
      - The kit's nfet_01v8 has no gate resistance and extraction is capacitance only, so wide
        fingers cost nothing in NF.
      - medium
      - RG1 and RG2 from the finger geometry as noisy resistors outside the core, and the same
        estimate in the sizing script.
-     - The noise bench prints f_rg1 and f_rg2: @@DR4@@ of F - 1 at tt (sign-off run).
+     - The noise bench prints f_rg1 and f_rg2: f_rg1 + f_rg2 = 0.011 of F - 1 at tt (sign-off run).
        tests/test_sizing.py shows M rising with finger width at fixed total width with RG and
        not without (passes in .ci/run).
    * - DR-5
@@ -64,7 +64,7 @@ Runs cited:
      - A linear 2.40 to 2.48 GHz sweep at 5 MHz with 2.44 GHz on the grid, and 200 points a
        decade for K and Delta.
      - ``make dr5-grid`` at tt on the extracted core: k_min 2.00439 at 200 points a decade and
-       2.00428 at 2000, within 0.01 (run on the present circuit, commit 5ed3e2f's devices).
+       2.00428 at 2000, within 0.01 (run at commit 5ed3e2f, whose devices and passives are those of the sign-off run).
    * - DR-6
      - V(rfout)/V(rfin) is S21/(1 + S11), up to 4.4 dB off at S11 = -8 dB.
      - high
@@ -76,7 +76,7 @@ Runs cited:
      - M1's Cgd multiplied by (1 + Av1) adds 60 to 300 fF at g1 and moves Zin but not Zopt.
      - high
      - Av1 budgeted at 4 and the match closed with the whole amplifier attached.
-     - The sp bench prints av1 (sign-off run): @@DR7@@, every corner within 4. Rows s11 and nf
+     - The sp bench prints av1 (sign-off run): 3.05 at tt, 2.58 at ss_hot, 2.88 at ss_cold and 3.69 at ff_cold, every corner within 4. Rows s11 and nf
        on the whole amplifier.
    * - DR-8
      - With 13 ohm of input loss, Ct must be at least 0.63 pF, and the plan's point exceeds
@@ -84,26 +84,26 @@ Runs cited:
      - high
      - LG1 cancels the imaginary parts of Zin and Zopt, LS1 sets Re(Zin), CEX1 for least NF at
        50 ohm with the Q = 8 losses counted; CIN >= 10*Ct; R_b >= 40 kohm.
-     - Row nf at every corner (sign-off run): @@DR8@@. The noise bench prints each share of
+     - Row nf at every corner (sign-off run): met, from 2.96 dB (ff_cold) to 4.86 dB (ss_hot) and 3.97 dB at tt. At tt F - 1 = 1.50, of which LG1 and LS1 give 0.39, LD1 0.25, LS2 and LD2 0.09, RG1 and RG2 0.011 and the core 0.77. The noise bench prints each share of
        F - 1; doc/sizing.md has the NF against CEX1 curve.
    * - DR-9
      - With the currents held by the reference, S21 falls about 5 to 6 dB from tt to ss_hot and
        a 300 uA second stage caps P1dB near -30 dBm at ff_cold.
      - high
      - Gain at tt with margin for ss_hot, M2 current for P1dB at ff_cold.
-     - Rows s21 and ip1db at every corner (sign-off run): S21 @@DR9S@@; input P1dB @@DR9P@@.
+     - Rows s21 and ip1db at every corner (sign-off run): S21 from 8.87 dB (ss_hot) to 12.34 dB (ff_cold), 10.57 dB at tt, met; input P1dB from -25.96 dBm (ff_cold) to -18.86 dBm (ss_cold), met, by expansion at every corner.
    * - DR-10
      - K and Delta from the ports cannot see an internal mode, and an AC run of an unstable
        circuit still returns finite numbers.
      - high
      - A ring-down run at each corner: a current pulse into g1, d1, g2 and d2, no input.
-     - Own row ringdown (<= 0.1) at every corner (sign-off run): @@DR10@@.
+     - Own row ringdown (<= 0.1) at every corner (sign-off run): from 5.4e-6 (ss_hot) to 1.5e-5 (ff_cold), met.
    * - DR-11
      - One mirror step of 45 puts about 20 pF of PMOS gate on the 10 uA reference, which slews
        for about 2 us at ss_cold.
      - medium
      - Two mirror steps of ratio 10 or less.
-     - Row enable_settle at ss_cold (sign-off run): @@DR11@@. The 1 us design target is missed
+     - Row enable_settle at ss_cold (sign-off run): 1.63 us, met. The 1 us design target is missed
        (doc/failures/bias-enable-settle.md).
    * - DR-12
      - The first cut's P1dB was read where the gain fell back after 2.3 dB of expansion, with
@@ -112,45 +112,45 @@ Runs cited:
      - ip1db is the first level at which the gain leaves +/-1 dB of small-signal, expansion or
        compression; every level prints the drains' peaks, the gates' DC and the supply current,
        and no figure is read past the devices' range.
-     - The p1db bench at every corner (sign-off run): @@DR12@@. tests/test_dr12_p1db_range.py
+     - The p1db bench at every corner (sign-off run): expansion first at every corner, -22.34 dBm (tt), -19.87 (ss_hot), -18.86 (ss_cold) and -25.96 (ff_cold), each from 9 or 10 transients with a final bracket of 0.5 dB. At the bracket's upper level d2 swings 1.45 to 2.13 V at tt and 1.67 to 2.30 V at ff_cold, inside the range. At ff_cold the -20 dBm level is out of range (pin_range_dbm), above the crossing, so the figure stands. tests/test_dr12_p1db_range.py
        runs the deck on closed-form networks that compress, expand or leave the range (passes
        in .ci/run).
    * - DR-13
      - S21 peaked at 2.16 GHz, below the band, and k_min sat at that peak.
      - medium
      - The interstage and output tanks tuned with the real M2 input, gain set by current.
-     - Own rows f_s21_peak (tt) and s21_ripple (every corner) (sign-off run): @@DR13@@.
+     - Own rows f_s21_peak (tt) and s21_ripple (every corner) (sign-off run): peak at 2.420 GHz at tt, ripple 0.21 to 0.64 dB, both met; k_min lies at 2.37 to 2.43 GHz with values from 1.64 (ff_cold) to 2.47.
    * - DR-14
      - The first cut drew 2.29 mW, 53% over about 1.5 mW, held by M2.
      - medium
      - M2 near 300 uA, the match closed again.
-     - Rows power and power_target (<= 1.65 mW at tt) (sign-off run): @@DR14@@.
+     - Rows power and power_target (<= 1.65 mW at tt) (sign-off run): 1.60 mW at tt, met against 3 mW and 1.65 mW.
    * - DR-15
      - The MIM bottom plates on g1 and g2 moved S11 from -13.9 to -9.4 dB at ss_cold.
      - high
      - Each MIM's top plate on the gate, its bottom plate on the quieter node, and the match
        closed on the extracted core.
-     - LVS of the core run matches each MIM's plates in the schematic's order (@@LVS@@); row s11
-       at every corner on the extracted core (sign-off run): @@DR15@@. The layout fault
-       @@LAYOUTFAULT@@ is caught by the core run.
+     - LVS of the core run matches each MIM's plates in the schematic's order (passed); row s11
+       at every corner on the extracted core (sign-off run): -10.33 dB at worst (ff_cold), met. The layout fault
+       dr15_cin_plates_swapped (CIN's bottom plate drawn on M1's gate) is caught by the core run.
    * - DR-16
      - The replica was trimmed against the inductor model's DC resistance, which a real inductor
        mostly lacks; without it both stages moved +5.1%.
      - medium
      - Nominal stage currents centred between the inductors' full and zero DC resistance.
-     - The idle bench prints both cases at tt (sign-off run): @@DR16@@.
+     - The idle bench prints both cases at tt (sign-off run): stage 1 -2.57% and +2.99%, stage 2 -0.77% and +2.17%, with the full and with no DC resistance.
    * - DR-17
      - Documents quoted figures that no committed run made, and an IIP3 off its 3:1 slope.
      - medium
      - Every figure names its run; IIP3 only from levels on the 3:1 slope within 0.2 and a spread
        under 1 dB.
-     - The iip3 bench prints its slope and spread (sign-off run): @@DR17@@. The README, the
+     - The iip3 bench prints its slope and spread (sign-off run): -15.60 dBm from -45 to -35 dBm of input a tone, IM3 slope 2.93 (steps 2.85 and 3.00), spread 0.49 dB. The README, the
        datasheet and this table name their runs.
    * - DR-18
      - S22 was -6.2 dB at every corner.
      - medium
      - LD2 and CD2 set for S22 <= -10 dB over the band.
-     - Own row s22 at every corner (sign-off run): @@DR18@@. Fault dr18_output_unmatched (LD2
+     - Own row s22 at every corner (sign-off run): from -17.56 dB (tt) to -11.57 dB (ss_cold), met. Fault dr18_output_unmatched (LD2
        back to the first cut's value) turns s22 from met to missed (faults check).
    * - DR-19
      - .ci/run took 50 min 42 s on 8 cores beside three other simulations and ended SIGNOFF
@@ -159,20 +159,20 @@ Runs cited:
      - p1db by coarse steps and a bisection of the first +/-1 dB crossing; the model's AM-AM
        from a short deck of its own; the model bench split into a short gain bench and a longer
        one; each bench's time-out three times its time under a full CI load.
-     - .ci/run on a clean clone: @@DR19@@.
+     - .ci/run on a clean clone: 12 min 7 s on 8 cores with no other work beside it, and 61 CPU minutes (59.5 user and 1.4 system), both configurations SIGNOFF PASS. Under that load p1db took 5.0 to 5.6 minutes a corner, iip3 7.3, model_ext 2.6 to 4.0 and model 0.3 minutes, and every time-out is at least three times its bench's time. A run beside three other simulations was not repeated.
    * - DR-20
      - The extracted core's 2 um fingers carry about 1.3 times the schematic's threshold spread,
        sigma 3.39%, so a fresh 30-sample draw fails a mismatch row with a probability near 0.4.
      - high
      - Sigma <= 2.5% on the extracted core by design, so that +/-10% is four sigma.
      - Open: the design point is unchanged. Rows stage1_current_mismatch and
-       stage2_current_mismatch at the locked seed (sign-off run): @@DR1@@.
+       stage2_current_mismatch at the locked seed (sign-off run): stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma 3.29%), both met, with sigma over the 2.5% target of DR-20.
    * - DR-21
      - The bias branches take 230 of 890 uA at tt.
      - medium
      - Bias branches <= 120 uA and the freed current given to the stages.
      - Open: the design point is unchanged. The idle bench prints i_bias_ua (sign-off run):
-       @@DR21@@.
+       229.8 uA of 890 uA at tt.
    * - DR-22
      - M2 at M1's density loads d1 with about 0.5 pF, so S21 is 10.6 dB at tt and LD1 and M2
        make a third of F - 1.
@@ -187,7 +187,7 @@ Runs cited:
      - Stages at a higher density, and an own row on the supply power at -20 dBm of input at
        every corner.
      - Open and listed in signoff/pending. The p1db bench prints the supply at -20 dBm at every
-       corner (sign-off run): @@DR23@@.
+       corner (sign-off run): 2.81 mW at tt, 2.21 mW at ss_hot and 2.43 mW at ss_cold. At ff_cold it reads 3.96 mW, at a level past the devices' range, and 3.29 mW at -22 dBm, the highest level in range.
    * - DR-24
      - The tuner ran four corners at once in one folder and rewrote its simulator settings
        before each run, so one deck gave S21 10.71 dB with the kit's compatibility mode and
@@ -195,7 +195,13 @@ Runs cited:
      - medium
      - One folder a run, the settings written once, a log without the compatibility mode
        rejected with the run named. The passives are re-tuned with the design point.
-     - @@DR24@@
+     - tests/test_tune.py runs tt and ss_hot at once through the tuner's evaluator and checks that
+       every run has a folder of its own and a log with the kit's compatibility mode (ngspice's
+       "Compatibility modes selected: hs a"); a run whose settings lack the mode, a garbled log and
+       a folder in use are rejected naming the run (passes in .ci/run). The model bench's runs
+       make the same check. Twenty two-corner evaluations with the old runner on the schematic
+       did not show the race, so the test guards the structure and the mode rather than
+       reproducing the race. The re-tune of the passives is open with the design point.
    * - DR-25
      - Two planted faults, neither in the layout nor on a model figure; the review table under
        another name; no record of the crossings; no bench on the replica's drain loop.
@@ -203,7 +209,14 @@ Runs cited:
      - A layout fault caught by the core run, a circuit fault caught by a row on the model's
        gain, this table, ``make crossings`` with doc/crossings.md, and a loop bench with an
        overshoot row.
-     - @@DR25@@
+     - Faults (sign-off run and core run): dr15_cin_plates_swapped caught by the core run's
+       LVS; model_gain_rg2_unit (RG2 entered as 446 ohm for 0.446 ohm) turns the own row
+       model_gain from met to missed; the faults check of the sign-off run caught its three faults and that of the core run its one. ``make crossings`` (doc/crossings.md, run at
+       commit e55b0ea): every row that holds at every corner is met at the six crossings but
+       s22 at ff_hot_lv (-9.59 dB against -10 dB), which stays listed in signoff/pending
+       (doc/failures/crossings-s22-fast-hot-low-caps.md). The loop bench's own row
+       loop_overshoot (<= 20%) at every corner (sign-off run): 0.85% (tt), 0.73% (ss_hot), 1.35% (ss_cold) and 0.98% (ff_cold), met; at the crossings
+       0.35 to 1.55%.
    * - DR-26
      - In the current-reuse variant two stacked diode replicas put M2's gate at 1.57 V at
        ss_cold, 1.62 V, and starve the PMOS mirror.

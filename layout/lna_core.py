@@ -23,7 +23,7 @@ import sys
 
 import klayout.db as db
 
-# ---------------------------------------------------------------------------------------------
+
 # Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
 # nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
 DEVICES = [
@@ -60,7 +60,7 @@ DEVICES = [
 DEV = {d[0]: d[1:] for d in DEVICES}
 MAX_FINGERS_PER_ROW = 28    # M1, M2, MR: rows of equal length, each within 15 um of its tap (LU.2)
 
-# ---------------------------------------------------------------------------------------------
+
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
           "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
@@ -118,7 +118,7 @@ class Block:
             self.cuts(*CUTS[i][:1], box, *CUTS[i][1:])
 
 
-# ---------------------------------------------------------------------------------------------
+
 # MOS rows. A row is one diffusion strip of fingers; regions[i] is the net of the diffusion
 # between finger i-1 and finger i. Regions are 0.29 um long (licon 0.17, 0.06 to the gate).
 SD, BAND = 290, 1000            # contacted diffusion length; gate band height between rows
@@ -240,7 +240,7 @@ def mcons_on_strips(b, g, y0, y1):
         b.cuts("mcon", db.Box(xc - 85, max(y0, g["li"][0]), xc + 85, min(y1, g["li"][1])), 170, 190, 60)
 
 
-# ---------------------------------------------------------------------------------------------
+
 def interdigitate(devs, source):
     """Drain regions of several devices sharing a source net and a gate, spread along one row.
     devs: [(drain net, fingers)]. Returns the region list (len = total fingers + 1).
@@ -417,7 +417,7 @@ def res_high_po(name, w, l):
     return b
 
 
-# ---------------------------------------------------------------------------------------------
+
 def place(parent, blk, x, y):
     """Instance blk in parent with its cell origin at (x, y); returns blk's pins moved there."""
     t = db.Trans(x, y)
@@ -438,7 +438,7 @@ def fu(name):                                      # finger width and length in 
 
 GAP_MIM = 1340 + 140 + 300          # unrelated met3 stays 1.34 um from any capm (capm.11)
 
-# ---- the blocks ------------------------------------------------------------------------------
+# the blocks
 assert fu("MR") == fu("M1"), "the replica is M1's finger"
 assert fu("MSI") == fu("MSP") and fu("MP0") == fu("MP1") and fu("MP2") == fu("MP3")
 assert fu("MN1") == fu("MN2") == fu("MN4")
@@ -467,7 +467,7 @@ BIAS_ROWS = [     # placed in this order, in lines as wide as the decoupling row
 ]
 
 
-# ---- RF row (its own cell, placed over the channel by its extent) ------------------------------
+# rf row, its own cell placed over the channel
 def stage(rf, arr, info, x_left, ytop, cex, rb):
     """An RF stage in the RF row: gate spine on the left (met1 up to met4), S comb and spine under
     the array with CEX's bottom plate joined to it, D comb and spine over it up to the top edge
@@ -617,7 +617,7 @@ t = tap_strip(rf, "nfet", xc_ro - 1800, tail.bottom + 1000, xc_ro + 1800, tail.b
 rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1", "met3")
 rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
 
-# ---- the core: decoupling row, bias lines each under its channel, RF row -----------------------
+# the core: decoupling row, bias lines under their channels, rf row
 TRACKS = ["vss", "vbias", "dr", "iref", "en", "enb", "n1", "p2", "vdd"]     # a channel, top to bottom
 TW = {"vss": 1500, "vdd": 1500, "vbias": 1000}
 X0 = 1000 * len(TRACKS) + 1500      # left margin: risers joining the channels, vss, port labels

@@ -1,56 +1,3 @@
-// nestmatch_lna: real-number model of the 2.44 GHz LNA, as a complex envelope at the carrier.
-//
-// Ports and units. in = in_i + j*in_q is the complex envelope (peak volts) of the wave incident on
-// rfin from a 50 ohm source (R0 = 50 ohm); out = out_i + j*out_q is the envelope of the voltage on
-// the 50 ohm load at rfout. A source of EMF E behind R0 sends the incident wave E/2, so the
-// available input power and the load power are
-//     P_in = |in|^2 / (2*R0),   P_out = |out|^2 / (2*R0),
-// and out/in = 2*V(rfout)/E = S21, the gain the benches measure.
-//
-// Every TS = TS_NS ns, from time 0, the model samples its inputs and updates its outputs:
-//   1. Added noise.   x = in + n,  n = n_i + j*n_q with n_i, n_q independent Gaussian samples of
-//                     variance R0*(F - 1)*k*T0/TS,  F = 10^(nf_db/10),  T0 = 290 K:  the available
-//                     power of n, E|n|^2/(2*R0), is (F - 1)*k*T0 in the sample bandwidth 1/TS,
-//                     F - 1 times the source's own k*T0/TS.  The generator is the model's own
-//                     splitmix64 stream seeded from SEED (Box-Muller, one pair a sample, drawn
-//                     at every sample whatever en is), so Icarus and Verilator draw the same numbers.
-//   2. AM-AM.         pin = 10*log10(|x|^2/(2*R0) / 1 mW) dBm.  d(pin) = gain_db(pin) - gain_db(row 1),
-//                     linear in dB between the amam rows (the p1db bench's levels at the corner),
-//                     d = 0 below the first row.  Above the last row the output amplitude is held
-//                     at the last row's: |y| = 10^((s21_db + d_last)/20) * |x_last|.  This
-//                     saturation is an assumption of the model, not a measured figure.
-//   3. Gain.          y = a(t) * 10^((s21_db + d)/20) * exp(j*s21_deg*pi/180) * x.
-//   4. Enable.        After en rises at t_on the stage currents, relative to final, are
-//                     n_k(t) = 0 until t_on + td_k, then 1 - exp(-(t - t_on - td_k)/tau_k),
-//                     tau_k = (t_k - td_k)/ln(20),  so that n_k reaches 95% at t_k (t1_us,
-//                     t2_us: the settle bench's per-stage 95% times).  td_k (td1_us, td2_us) is
-//                     the dead time while the reference, the mirror and vbias come up: the bench
-//                     takes it from the settle bench's curve, the first-order fit through its 10%
-//                     and 95% points (model/bench.py).
-//                     a(t) = n1(t)*n2(t): the model assumes each stage's gain proportional to its
-//                     gm and gm proportional to its current.  n1 and n2 are i1_rel and i2_rel.
-//                     If en is 1 from the start (never sampled 0 before it is sampled 1), the
-//                     amplifier starts settled, like the benches' operating point.
-//   5. Power-down.    While en is not 1, out = 0 (no signal, no noise) and i1_rel = i2_rel = 0
-//                     from the first sample with en low.  x or z on en gives out = 0 too, but
-//                     only a sampled 0 counts as "was off" for the start-up rule of 4.
-//
-// Drive the inputs between sample instants (e.g. at (k + 1/2)*TS); out then holds the result of
-// the sample at k*TS until (k + 1)*TS.  en's rising edge is timed exactly (its own process),
-// even at a sample instant.
-//
-// Parameter file PARAMS (plain text, read at time 0; '#' starts a comment; one key a line):
-//   corner WORD            the corner's name (optional)
-//   s21_db  N              composed small-signal |S21| at 2.44 GHz, dB
-//   s21_deg N              its phase, degrees
-//   nf_db   N              noise figure at 2.44 GHz, dB (>= 0)
-//   t1_us   N, t2_us N     stage 1 and stage 2 current to 95% after en rises, us (> 0)
-//   td1_us  N, td2_us N    their dead times before the rise, us (0 <= td_k < t_k)
-//   amam PIN_DBM GAIN_DB   >= 2 rows, in rising PIN_DBM: available input power, transient gain
-//   ref_...  N ...         figures the model is checked against: read as numbers, then ignored
-// A file that cannot be opened, a line that does not parse, an unknown or repeated key, a missing
-// required key, fewer than 2 amam rows, amam rows not in rising order, t1_us or t2_us <= 0, a
-// td_k outside [0, t_k) or nf_db < 0 stop the simulation with $fatal and a message naming the file (and the line or key).
 `timescale 1ns / 1ps
 
 module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
@@ -68,14 +15,14 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
   localparam int  AMAM_MAX = 64;               // most amam rows a file may give
   localparam int  MAX_FIELDS = 8;             // most fields a line may have
 
-  // ---- parameters read from PARAMS ----
+  // parameters from PARAMS
   string corner;
   real   s21_db, s21_deg, nf_db, t1_us, t2_us, td1_us, td2_us;
   real   amam_pin_dbm [0:AMAM_MAX-1];
   real   amam_gain_db [0:AMAM_MAX-1];
   int    n_amam;
 
-  // ---- derived at time 0 ----
+  // derived at time 0
   real   gain_ss;         // 10^(s21_db/20)
   real   cos_phi, sin_phi;
   real   sigma_n;         // sqrt(R0*(F - 1)*k*T0/TS), V, each of I and Q
@@ -83,7 +30,7 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
   real   x_last;          // |x| at the last amam row, V
   real   y_sat;           // |y| held above the last amam row, V
 
-  // ---- state ----
+  // state
   real   i1_rel, i2_rel;  // stage currents relative to final: n1(t), n2(t)
   real   t_rise;          // time of en's latest rising edge, ns (-1: none yet)
   real   t_low;           // time of the latest sample that saw en = 0, ns (-1: none yet)
@@ -97,10 +44,7 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
   // its own time, which is then the edge's. (An edge at time 0 may be lost to t_rise's reset
   // below; the start-up rule does not need it.)
   always @(posedge en) t_rise <= $realtime;
-
-  // ---------------------------------------------------------------------------------------------
-  // Noise generator: splitmix64 (64-bit state, golden-ratio increment, Stafford's Mix13
-  // finaliser), two draws a sample, Box-Muller to a Gaussian pair.
+  // noise generator: splitmix64, box-muller pairs
   function automatic logic [63:0] next_u64();
     logic [63:0] z;
     rng_state = rng_state + 64'h9E3779B97F4A7C15;
@@ -119,13 +63,11 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
     z_q = r * $sin(2.0 * PI * u2);
   endtask
 
-  // A stage current's rise, relative to final, dt ns after its dead time.
+  // stage current rise after its dead time
   function automatic real rise(real dt, real tau);
     return (dt <= 0.0) ? 0.0 : 1.0 - $exp(-dt / tau);
   endfunction
-
-  // ---------------------------------------------------------------------------------------------
-  // AM-AM: |y|/|x| before a(t), for |x|^2 = mag2.
+  // am-am gain |y|/|x|
   function automatic real amplitude_gain(real mag2);
     real pin_dbm, d, w;
     if (mag2 <= 0.0) return gain_ss;
@@ -140,9 +82,7 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
     end
     return $pow(10.0, (s21_db + d) / 20.0);
   endfunction
-
-  // ---------------------------------------------------------------------------------------------
-  // Parameter file reading.
+  // parameter file
   string field [0:MAX_FIELDS-1];
   int    n_field;
 
@@ -288,9 +228,7 @@ module lna #(parameter string PARAMS = "lna.params",  // parameter set (file)
     p = s.substr(0, 3);
     return p == "ref_";
   endfunction
-
-  // ---------------------------------------------------------------------------------------------
-  // The sampler: every TS from time 0.
+  // sampler, every TS from time 0
   initial begin : sampler
     real n_i, n_q, x_i, x_q, g, t, a;
     out_i   = 0.0;

@@ -14,7 +14,7 @@ class TouchstoneError(ValueError):
     """A Touchstone file is missing, unreadable or not a two-port."""
 
 
-# ---------------------------------------------------------------- Touchstone
+# touchstone
 
 def write_s2p(path, freqs, s, z0=50.0, comment=""):
     """Write S (shape (nfreq, 2, 2)) as a Touchstone v1 file, RI format, Hz."""
@@ -51,7 +51,7 @@ def read_s2p(path):
     return net
 
 
-# ---------------------------------------------------------------- gain and stability
+# gain and stability
 
 def rollett(s):
     """Rollett K and |Delta| of one 2x2 S matrix."""
@@ -71,7 +71,7 @@ def gmax(s):
     return msg, k, "MSG"
 
 
-# ---------------------------------------------------------------- noise
+# noise
 
 def db(x):
     return 10 * math.log10(x)

@@ -76,7 +76,7 @@ def test_same_seed_same_nf(builds, tt, tmp_path, sim):
     assert again[("nf", sim)]["nf_db"] == fig[f"nf_db_{sim}"]
 
 
-# ---- parameter files the model must refuse, in both simulators ----
+# parameter files the model must refuse, in both simulators
 
 BAD = [
     ("model_garbled.params", "lna.params line 5: '3.9x7' after key nf_db is not a number"),
@@ -121,7 +121,7 @@ def test_command_line_exits_non_zero_naming_the_file(tmp_path):
     assert "=" not in proc.stdout
 
 
-# ---- the driver's reading of the figures ----
+# the driver's reading of the figures
 
 def fake(text):
     return {("gain", "icarus"): [sys.executable, "-c", f"print({text!r})"]}
