@@ -32,6 +32,14 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+def stops(tmp_path, run):
+    out = tmp_path / "crossings.md"
+    r = run_script(run, out)
+    assert r.returncode == 1
+    assert not out.exists()
+    return r.stderr
+
+
 def test_known_answer(tmp_path):
     out = tmp_path / "crossings.md"
     r = run_script(CASE, out)
@@ -88,33 +96,24 @@ def test_missing_values_fail(tmp_path):
     run = copy_case(tmp_path)
     gone = run / "ss_cold_hv" / "spec" / "values.csv"
     gone.unlink()
-    out = tmp_path / "crossings.md"
-    r = run_script(run, out)
-    assert r.returncode == 1
-    assert str(gone) in r.stderr and "missing" in r.stderr
-    assert not out.exists()
+    err = stops(tmp_path, run)
+    assert str(gone) in err and "missing" in err
 
 
 def test_garbled_figure_fails(tmp_path):
     run = copy_case(tmp_path)
     log = run / "ff_hot_lv.log"
     edit(log, "s21_db=9.1,", "s21_db=9.1x,")
-    out = tmp_path / "crossings.md"
-    r = run_script(run, out)
-    assert r.returncode == 1
-    assert f"{log}, line 1" in r.stderr
-    assert not out.exists()
+    err = stops(tmp_path, run)
+    assert f"{log}, line 1" in err
 
 
 def test_garbled_row_line_fails(tmp_path):
     run = copy_case(tmp_path)
     log = run / "ss_cold_hv.log"
     edit(log, "row s22, met: -11.5 dB (at most -10) at ss_cold_hv", "row s22, met: -11.5 dB at")
-    out = tmp_path / "crossings.md"
-    r = run_script(run, out)
-    assert r.returncode == 1
-    assert f"{log}, line 4" in r.stderr
-    assert not out.exists()
+    err = stops(tmp_path, run)
+    assert f"{log}, line 4" in err
 
 
 def test_run_that_did_not_complete_fails(tmp_path):
@@ -122,22 +121,16 @@ def test_run_that_did_not_complete_fails(tmp_path):
     log = run / "ss_cold_hv.log"
     edit(log, "off ss_cold_hv: idd=-6.6e-10, i_off_ua=0.00066",
          "off ss_cold_hv: ngspice: timestep too small; see ss_cold_hv/spec/off/ss_cold_hv/run.log")
-    out = tmp_path / "crossings.md"
-    r = run_script(run, out)
-    assert r.returncode == 1
-    assert "run off at ss_cold_hv did not complete" in r.stderr
-    assert not out.exists()
+    err = stops(tmp_path, run)
+    assert "run off at ss_cold_hv did not complete" in err
 
 
 def test_unfinished_printout_fails(tmp_path):
     run = copy_case(tmp_path)
     log = run / "ff_hot_lv.log"
     edit(log, "Not a sign-off.", "")
-    out = tmp_path / "crossings.md"
-    r = run_script(run, out)
-    assert r.returncode == 1
-    assert str(log) in r.stderr
-    assert not out.exists()
+    err = stops(tmp_path, run)
+    assert str(log) in err
 
 
 def test_missing_run_folder_fails(tmp_path):
