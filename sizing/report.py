@@ -1,4 +1,3 @@
-"""doc/sizing.md and doc/sizing_contour.png from the sweep's rows and the CEX1 curve."""
 import csv
 import math
 import os

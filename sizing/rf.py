@@ -1,7 +1,3 @@
-"""Two-port figures as their equations: Touchstone I/O, K, MAG/MSG, noise measure, NF.
-
-Every function takes and returns linear quantities unless its name says dB.
-"""
 import math
 import os
 

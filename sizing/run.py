@@ -1,7 +1,3 @@
-"""`make sizing`: the noise-measure sweep, the CEX1 curve, doc/sizing.md and its contour plot.
-
-Usage: python3 -m sizing.run [--build DIR] [--doc DIR] [--workers N]
-"""
 import argparse
 import datetime
 import os
@@ -18,7 +14,7 @@ DESIGN = {"M1 (first cut)": (2, 81, 450e-6), "M2 (first cut)": (2, 90, 500e-6)}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="noise-measure sweep and sizing report")
     ap.add_argument("--build", default="build/sizing", help="parent of the run folder")
     ap.add_argument("--doc", default="doc", help="where sizing.md and the PNG go")
     ap.add_argument("--workers", type=int, default=3, help="parallel ngspice runs (<= 3)")

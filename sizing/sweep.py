@@ -1,16 +1,3 @@
-"""Noise-measure sweep of nfet_01v8 (L = 0.15 um) at 2.44 GHz (the specification's section 2).
-
-Each device is nf fingers of width wf with RG's estimate (DR-4) as a noisy series gate resistor,
-source and bulk grounded, drain at 1.8 V through an ideal bias tee (a stage with a Q = 8 inductive
-load sits near vdd). For each bias point:
-  1. DC: the gate bias that gives the wanted drain current, from a .dc sweep of the gate;
-  2. .sp at 2.44 GHz with 50 ohm ports -> a Touchstone file -> read back with scikit-rf ->
-     K, |Delta|, G = MAG (K >= 1) or MSG (K < 1); ngspice's own .sp noise parameters are kept as a
-     cross-check, referred to 290 K;
-  3. .noise at 8 source impedances around ngspice's Zopt, the source resistor held at 290 K
-     (dtemp), F = (total / source)^2; F(Ys) fitted for Fmin, Rn, Yopt by least squares;
-  4. M = (Fmin - 1)/(1 - 1/G).
-"""
 import math
 import os
 from concurrent.futures import ProcessPoolExecutor

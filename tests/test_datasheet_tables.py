@@ -1,10 +1,3 @@
-"""doc/datasheet_tables.py stops, naming what is missing, and leaves the datasheet as it was.
-
-The tables themselves are written from a whole sign-off run (make datasheet-tables); these tests
-cover the refusals: a run folder that is not one, a bench folder that ran but printed no figure
-the tables need, and a datasheet without its markers.
-"""
-
 import subprocess
 import sys
 from pathlib import Path

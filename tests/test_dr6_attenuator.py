@@ -1,28 +1,3 @@
-"""DR-6: the gain reference of the transient benches.
-
-The design review's finding DR-6 (the design review, DR-6) fixes the gain of the transient benches
-as 2*V(rfout)/E and the input power as E^2/(8*50 ohm), E the EMF of the source behind its 50 ohm,
-and asks for a test: the tran and p1db measurements, run on a matched 3 dB attenuator in place of
-the amplifier, give 3 dB of loss within 0.1 dB.
-
-Each test copies a bench deck into a temporary folder, replaces its four `.include cells/...` lines
-with a resistive network defined as the subcircuit `lna` (same ports: rfin rfout iref en vdd vss,
-iref given a DC path to vdd), adds `.param vdd=1.8`, and runs it with plain ngspice (no kit is
-needed: the network has no transistors). The networks also hold the probe nets that the p1db deck
-reads (d1, d2, and g1, g2 inside an instance xc) at DC, inside the devices' range. Every other line of the deck, its sources, its Xdut line
-and its measurement, is left as it is.
-
-- A matched 3 dB tee: tran's gain_tran_db and s21_tran_db, and p1db's g_ss_db, are -3.0 dB within
-  0.1 dB.
-- A mismatched network (a 100 ohm shunt at rfin ahead of the tee, S11 about -9.5 dB): the deck's
-  gain must still equal S21 = 2*V(rfout)/E, computed here by nodal analysis, within 0.1 dB, while
-  the pin-referred gain V(rfout)/V(rfin) = S21/(1 + S11) differs from it by more than 0.5 dB; a
-  deck that took its gain from the pin voltage fails this case.
-
-A missing ngspice, a deck whose include or Xdut lines are not as expected, an ngspice error, a
-non-zero exit, a time-out or a figure that is not printed fails the test with the deck's name.
-"""
-
 import math
 import re
 import shutil

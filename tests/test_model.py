@@ -1,8 +1,3 @@
-"""Tests of the real-number model (model/lna.sv) through its driver (model/run.py), in Icarus Verilog
-and Verilator: on tests/cases/model_tt.params the model's gain, NF, P1dB and enable time land on the
-parameters and reference figures, the two simulators agree, the same seed repeats, and a missing,
-garbled or incomplete parameter file stops the run with a message naming the file. Each testbench
-is compiled once per simulator per session."""
 import os
 import subprocess
 import sys

@@ -1,12 +1,3 @@
-"""doc/plots.py on a hand-written run folder (tests/cases/plots_run/, corners tt and ss_hot).
-
-- The whole case: the four PNGs (640 x 400 px, under 100 kB) and README.md are written, and the
-  README names the label, the corners drawn and every file read.
-- A missing file (spec/noise/tt/nf_band.txt removed), a garbled p1db level line and a garbled row
-  of the S-parameter table each stop the script (exit 1) with a message naming the file, and
-  nothing is written.
-"""
-
 import shutil
 import subprocess
 import sys

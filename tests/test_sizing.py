@@ -1,6 +1,3 @@
-"""Tests of sizing/ (the specification's section 2): attenuator NF, noise-measure order,
-Touchstone errors, and the gate-resistance cost of wide fingers (DR-4). The ngspice tests run
-through the same deck builders and fit as `make sizing`; each takes a few seconds."""
 import math
 import os
 import sys
