@@ -27,7 +27,7 @@ are 0.4 um wide and 0.8 um apart (were 0.8 and 0.3); the D spine keeps 1.5 um fr
 d2's met4 link crosses the s2 strip 1.5 um wide (was 5.1): d1-s1 53.1 to 33.7 fF, d2-s2 36.7 to 23.6
 fF. Most of the rest is in the rows' li strips (M2's array alone in Magic: 4.7 fF a row of 26
 fingers, 3.8 fF of it with no met1 or met2). Still open: stage 2 must keep K above 1 with the drawn
-drain-source capacitance, and the passives must be retuned on the extracted core (the lead's).
+drain-source capacitance, and the passives must be retuned on the extracted core.
 
 **Fix (circuit).** The negative resistance is seen at the output port: |S22| reaches 1.002 from
 6.7 to 8.4 GHz at tt (sp sweep of the same extracted core, 1-20 GHz). A larger RG2 (10 or 30 ohm:
