@@ -9,15 +9,17 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sizing.kit import COMPAT_LINE, SPICEINIT  # noqa: E402
+
 Z0 = 50.0
 P_REF_DBM = -50.0
 CORE_INCLUDE = "cells/lna_core.spice"
 LNA_CELL = ROOT / "cells" / "lna.spice"
 BLOCKS = ("block1_stage1", "block2_stage2", "block3_output")
 SIMS = ("icarus", "verilator")
-# signoff's start-up lines, written into each run folder because this script starts these runs
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LEVEL = re.compile(rf"^level (\d+): pin_dbm ({NUM}) gain_db ({NUM});.*in range ({NUM})\s*$")
 
@@ -112,9 +114,9 @@ def run_deck(name, text, folder, extra=None):
            if re.match(r"\s*(error|fatal)\b", l, re.I) or "simulation(s) aborted" in l]
     if bad:
         raise BenchError(f"run {name} ({folder}/run.log): ngspice reported: {bad[0].strip()}")
-    if "Compatibility modes selected: hs a" not in body:
+    if not any(l.strip() == COMPAT_LINE for l in body.splitlines()):
         raise BenchError(f"run {name} ({folder}/run.log): the log does not show the kit's "
-                         "compatibility mode (hs a)")
+                         f"compatibility mode ({COMPAT_LINE})")
     return body
 
 
