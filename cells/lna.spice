@@ -19,12 +19,12 @@
 * S21 10.57 dB, S11 -14.2 dB, S22 -17.6 dB, NF 3.98 dB, k_min 2.04, Av1 3.05, peak 2.419 GHz; the
 * sign-off run gives the benches' figures at every corner.
 .subckt lna rfin rfout iref en vdd vss
-RG1  rfin ng  0.357
+RG1  rfin ng  2.23
 XLG1 ng   in  ind_q8 l=7.85n
 XLS1 s1   vss ind_q8 l=3.15n
 XLD1 vdd  d1  ind_q8 l=5.45n
 XLS2 s2   vss ind_q8 l=1.95n
 XLD2 vdd  d2  ind_q8 l=7.05n
-RG2  d1   i2  0.446
+RG2  d1   i2  6.38
 Xc   in s1 d1 i2 s2 d2 rfout iref en vdd vss lna_core
 .ends lna
