@@ -222,6 +222,25 @@ else
   echo "idd_ss_ma = $&idd_ss_ma"
   echo "levels_run = $&n_run"
 
+* supply power at -20 dBm, a level that every sweep runs
+  let v_sup = @Vdd[dc]
+  let k20 = -1
+  let k = 0
+  while k < n_run
+    if abs(pin_v[k] + 20) < 1e-6
+      let k20 = k
+    end
+    let k = k + 1
+  end
+  if k20 < 0
+    echo "p1db: the sweep ran no level at -20 dBm: p_m20_mw not printed"
+  else
+    let p_m20_mw = idd_v[k20]*v_sup
+    let m20_in_range = ok_v[k20]
+    echo "p_m20_mw = $&p_m20_mw"
+    echo "m20_in_range = $&m20_in_range"
+  end
+
   let gain_drift_db = 0
   let k = 0
   while k < n_run

@@ -18,8 +18,8 @@ XMP4 dr2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=90  l=2 nf=9  ad=13.05 as=13.05 pd
 * replica of stage 1: half of m1, 155 uA; its spread against m1 sets stage 1's
 XMR1 dr1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=167.4 ps=167.4
 * replica of stage 2: a seventh of m2 over one unit of rs2, 42.5 uA
-XMR2 dr2 vb2 r2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.175 as=2.175 pd=16.74 ps=16.74
-XRR2 r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.3
+XMR2 dr2 vb2 r2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRR2 r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=29.5
 
 * drain loops: dr1 and dr2 sit about 0.3 V below vdd and follow it, as the stages' drains do
 * (dibl at l = 0.15 um); each pmos in its own n-well
