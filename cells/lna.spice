@@ -3,11 +3,11 @@
 * 5 um fingers contacted at both ends (m1 60 fingers, m2 7)
 RG1  rfin ng  2.23
 * inductors from `make tune`
-XLG1 ng   in  ind_q8 l=9.60n
-XLS1 s1   vss ind_q8 l=3.30n
-XLD1 vdd  d1  ind_q8 l=8.65n
-XLS2 s2   vss ind_q8 l=2.90n
-XLD2 vdd  d2  ind_q8 l=10.00n
+XLG1 ng   in  ind_q8 l=8.20n
+XLS1 s1   vss ind_q8 l=4.25n
+XLD1 vdd  d1  ind_q8 l=11.80n
+XLS2 s2   vss ind_q8 l=4.90n
+XLD2 vdd  d2  ind_q8 l=13.45n
 * in series with stage 2's input, between d1 and cd1
 RG2  d1   i2  19.1
 Xc   in s1 d1 i2 s2 d2 rfout iref en vdd vss lna_core

@@ -8,9 +8,9 @@ import klayout.db as db
 DEVICES = [
     # name   kind    w      l      nf
     ("M1",   "nfet", 300,   0.15,  60),    # lna_stage1
-    ("M2",   "nfet", 105,   0.15,  21),    # lna_stage2
+    ("M2",   "nfet", 35,   0.15,  7),    # lna_stage2
     ("MR1",  "nfet", 150,   0.15,  30),    # lna_bias: replicas
-    ("MR2",  "nfet", 15,    0.15,  3),
+    ("MR2",  "nfet", 5,    0.15,  1),
     ("MP0",  "pfet", 48,    2.5,   4),     # reference diode
     ("MP1",  "pfet", 48,    2.5,   4),
     ("MN1",  "nfet", 8,     8,     2),
@@ -29,19 +29,19 @@ DEVICES = [
     ("MIN",  "nfet", 0.5,   0.15,  1),
     ("MCL1", "nfet", 2,     0.15,  1),
     ("MCL2", "nfet", 2,     0.15,  1),
-    ("CIN",  "mim",  34.7,  34.7,  1),     # top g1, bottom in
-    ("CEX1", "mim",  4.5,   4.5,   1),     # top g1, bottom s1
+    ("CIN",  "mim",  33.6,  33.6,  1),     # top g1, bottom in
+    ("CEX1", "mim",  4.0,   4.0,   1),     # top g1, bottom s1
     ("CD1",  "mim",  40.0,  40.0,  1),     # top g2, bottom i2
-    ("CEX2", "mim",  4.8,   4.8,   1),     # top g2, bottom s2
-    ("CS2",  "mim",  50,    50,    1),     # top m2, bottom s2
-    ("CD2",  "mim",  13.7,  13.7,  1),     # top d2, bottom out
+    ("CEX2", "mim",  7.1,   7.1,   1),     # top g2, bottom s2
+    ("CS2",  "mim",  70,    70,    1),     # top m2, bottom s2
+    ("CD2",  "mim",  11.9,  11.9,  1),     # top d2, bottom out
     ("CVB1", "mim",  89.4,  89.4,  1),     # top vb1, bottom vss
     ("CVB2", "mim",  50,    50,    1),     # top vb2, bottom vss
     ("CVD",  "mim",  70.6,  70.6,  1),     # top vdd, bottom vss
     ("XRB1", "res",  0.35,  43,    1),     # vb1 to g1
     ("XRB2", "res",  0.35,  43,    1),     # vb2 to g2
-    ("XRS2", "res",  1.41,  20.3,  7),     # m2 to s2, nf units in parallel
-    ("XRR2", "res",  1.41,  20.3,  1),     # r2 to vss, one unit of XRS2
+    ("XRS2", "res",  1.41,  29.5,  7),     # m2 to s2, nf units in parallel
+    ("XRR2", "res",  1.41,  29.5,  1),     # r2 to vss, one unit of XRS2
     ("CO",   "mim",  7,     7,     1),     # lna_output: top xo, bottom vss
     ("XRO",  "res",  5.73,  1,     1),     # out to xo
 ]
