@@ -105,6 +105,7 @@ class Block:
 
 # mos rows, regions[i] being the net between fingers i-1 and i
 SD, BAND = 290, 1000            # contacted diffusion length; gate band height between rows
+TIE_SHIFT = 60                  # dummy gate ties moved outward, clear of a one-finger bar
 
 
 def licon_column(n_len, start_pad=60):
@@ -169,7 +170,7 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
                 ytop = y0 + wf + BAND - 485
             b.rect("poly", x, ybot, x + l, ytop)
             if dummy:   # tie the dummy's gate to its outer region (li), in the band under the row
-                xc = x + l // 2
+                xc = x + l // 2 + (-TIE_SHIFT if j == 0 else TIE_SHIFT)
                 b.rect("poly", xc - max(135, l // 2), y0 - 640, xc + max(135, l // 2), y0 - 310)
                 b.rect("licon", xc - 85, y0 - 560, xc + 85, y0 - 390)
                 xo = strips[0][0] if j == 0 else strips[-1][0]
@@ -181,11 +182,13 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
         bars = [y0 - 320]
         if top_row and both:
             bars.append(y0 + wf + 320)
-        if last - first < 330:                  # a short bar still holds one contact
-            first, last = (first + last) // 2 - 165, (first + last) // 2 + 165
+        if last - first < 270:
+            # A one-finger bar holds one contact with 0.05 um of poly at its sides (licon.8), so
+            # that it stays 0.21 um from the dummies beside it (poly.2).
+            first, last = (first + last) // 2 - 135, (first + last) // 2 + 135
         for yc in bars:
             b.rect("poly", first, yc - 165, last, yc + 165)
-            n = (last - first - 160 - 170) // 340 + 1
+            n = max(1, (last - first - 160 - 170) // 340 + 1)
             s = g5(first + (last - first - (170 + (n - 1) * 340)) / 2)
             for k in range(n):
                 b.rect("licon", s + k * 340, yc - 85, s + k * 340 + 170, yc + 85)
@@ -194,8 +197,8 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
             b.rect("met1", s - 140, yc - 115, s + (n - 1) * 340 + 310, yc + 115)
             bar_m1 = (s - 140, s + (n - 1) * 340 + 310)
         # npc over the poly contacts
-        nx0 = (SD + l // 2 - 235) if dummies else first - 100
-        nx1 = (ldiff - SD - l // 2 + 235) if dummies else last + 100
+        nx0 = (SD + l // 2 - TIE_SHIFT - 235) if dummies else first - 100
+        nx1 = (ldiff - SD - l // 2 + TIE_SHIFT + 235) if dummies else last + 100
         b.rect("npc", nx0, y0 - 660, nx1, y0 - 135)
         if top_row and both:
             b.rect("npc", first - 100, y0 + wf + 135, last + 100, y0 + wf + 505)
@@ -619,9 +622,13 @@ cs2b, cs2t = mim_top(rf, "CS2", gsp2.left + 140, ycs2)
 cex2b, cex2t = mim_top(rf, "CEX2", gsp2.left + 140, ycs2 + 1500 + lcex)   # plates 1.2 apart (capm.2b)
 rf.rect("met3", cex2b.left, cs2b.top - 10, cex2b.right, cex2b.bottom + 10)
 gate_to_cap(rf, gsp2, cex2t)
+
+# m2 from the s spine down to cs2's top plate, past cex2's right edge
 xl = cex2t.right + 1000
-rf.stack(db.Box(xl, ss2.bottom, ss2.right, ss2.top), "met3", "met4")
-rf.rect("met4", xl, cs2t.top - 1000, ss2.right, ss2.top)
+xr = max(ss2.right, xl + 2000)
+rf.stack(db.Box(ss2.left + 600, ss2.bottom, ss2.right, ss2.top), "met3", "met4")
+rf.rect("met4", ss2.left + 600, ss2.bottom, xr, ss2.top)
+rf.rect("met4", xl, cs2t.top - 1000, xr, ss2.top)
 rf.rect("met4", heads_b[0].left, cs2t.top - 1000, heads_b[-1].right, heads_b[0].top)
 if xs2 + 2000 <= cs2b.right:                                 # s2 strip down to the bottom plate
     rf.rect("met3", xs2, cs2b.top - 10, xs2 + 2000, s2_bar.bottom + 10)
