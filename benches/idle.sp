@@ -12,8 +12,8 @@ Xdut rfin rfout iref en vdd 0 lna
 .save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1)
 .control
 * designed stage currents, as in cells/lna_bias.spice
-let i1_nom = 336e-6
-let i2_nom = 299e-6
+let i1_nom = 345e-6
+let i2_nom = 318e-6
 * inductors as designed
 tran 5n 3u
 meas tran vdd_avg avg v(vdd) from=2u to=3u

@@ -255,7 +255,7 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
     return [o if all(f in o for f in FIGURES) else None for o in out]
 
 
-def cost(figs, x):
+def cost(figs, x, av1_max=3.9):
     """Tuning objective; figs maps each corner to its figures (or None)."""
     if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
         return 1e3
@@ -265,13 +265,13 @@ def cost(figs, x):
     for corner, f in figs.items():
         g11 = -13.0 if corner == "tt" else -11.0
         c += 2 * max(0.0, f["s11_band_db"] - g11)
-        c += 2 * max(0.0, f["s22_band_db"] + 11)
+        c += 6 * max(0.0, f["s22_band_db"] + 11)
         c += 4 * max(0.0, f["s21_ripple_db"] - 0.8)
         c += 20 * max(0.0, 1.1 - f["k_min"])
-        c += 4 * max(0.0, f["av1"] - 3.9)
+        c += 4 * max(0.0, f["av1"] - av1_max)
     c += 2 * max(0.0, 13.0 - tt["s21_db"])
     c += 2 * max(0.0, 9.5 - sh["s21_db"])
-    c += 0.5 * max(0.0, sh["nf_db"] - 5.0)
+    c += 2 * max(0.0, sh["nf_db"] - 5.0)
     c += 40 * max(0.0, abs(tt["f_peak_ghz"] - 2.44) - 0.015)
     c += 2 * max(0.0, p["lg1"] + p["ls1"] - 18.0)
     return c
@@ -280,8 +280,9 @@ def cost(figs, x):
 class Evaluator:
     """Counts candidates and splits each population into `workers` runs a corner."""
 
-    def __init__(self, folder, cells, order, workers):
+    def __init__(self, folder, cells, order, workers, av1_max=3.9):
         self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
+        self.av1_max = av1_max
         self.n = 0
         self.batches = 0
         self.best = (math.inf, None, None)
@@ -308,7 +309,7 @@ class Evaluator:
                 figs[i + j * nch][corner] = f
         costs = []
         for x, f in zip(xs, figs):
-            c = cost(f, x)
+            c = cost(f, x, self.av1_max)
             costs.append(c)
             if c < self.best[0]:
                 self.best = (c, x, f)
@@ -358,6 +359,9 @@ def _run(argv):
                     help="the extracted core's netlist (signoff extract signoff/lna_core.toml)")
     ap.add_argument("--schematic", action="store_true",
                     help="tune on cells/lna_core.spice and its leaves, not the extracted core")
+    ap.add_argument("--av1-max", type=float, default=3.9,
+                    help="stage 1's gain V(d1)/V(g1) above which the cost grows: less of it before M2 "
+                         "raises the input P1dB")
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
     a = ap.parse_args(argv)
@@ -380,7 +384,7 @@ def _run(argv):
     print(f"tune: run folder {run}")
     print("tune: present values: " + "; ".join(fmt_values(x0)))
     print(f"tune: core: {'cells/lna_core.spice and its leaves' if a.schematic else a.core}")
-    ev = Evaluator(run, cells, order, a.workers)
+    ev = Evaluator(run, cells, order, a.workers, a.av1_max)
     ev.many([x0])
     c0, _x, f0 = ev.best
     print(f"tune: present values, cost {c0:.4f}")
