@@ -1,6 +1,6 @@
 .subckt lna_stage2 i2 g2 s2 d2 vss
 * coupling, top plate on g2
-XCD1 g2 i2 sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2
+XCD1 g2 i2 sky130_fd_pr__cap_mim_m3_1 w=37.0 l=37.0
 
 * 9 fingers of 2 um at 318 uA, 17.5 uA/um: gm/id near 12, so stage 2 compresses late, and
 * little gate on d1
@@ -22,5 +22,5 @@ XRS2i m2 s2 vss sky130_fd_pr__res_high_po w=0.69 l=30.7
 * ls1 (doc/failures/bias-degenerated-input-stage.md)
 XCS2 m2 s2 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 .ends lna_stage2

@@ -8,20 +8,18 @@ import klayout.db as db
 DEVICES = [
     # name   kind    w      l      nf
     ("M1",   "nfet", 300,   0.15,  60),    # lna_stage1
-    ("M2",   "nfet", 35,   0.15,  7),    # lna_stage2
+    ("M2",   "nfet", 18,   0.15,  9),    # lna_stage2
     ("MR1",  "nfet", 150,   0.15,  30),    # lna_bias: replicas
-    ("MR2",  "nfet", 5,    0.15,  1),
+    ("MR2",  "nfet", 2,    0.15,  1),
     ("MP0",  "pfet", 48,    2.5,   4),     # reference diode
     ("MP1",  "pfet", 48,    2.5,   4),
     ("MN1",  "nfet", 8,     8,     2),
     ("MN2",  "nfet", 20,    8,     5),
     ("MN4A", "nfet", 8,     8,     2),
-    ("MN4B", "nfet", 2,     8,     1),
     ("MP2",  "pfet", 50,    2,     5),
     ("MP3",  "pfet", 330,   2,     33),
-    ("MP4",  "pfet", 90,    2,     9),
+    ("MP4",  "pfet", 70,    2,     7),
     ("MA1",  "pfet", 160,   0.35,  16),    # drain loops, own n-wells
-    ("MA2",  "pfet", 40,    0.35,  4),
     ("MSI",  "pfet", 1,     0.15,  1),     # switches
     ("MSN",  "nfet", 1,     0.15,  1),
     ("MSP",  "pfet", 1,     0.15,  1),
@@ -29,19 +27,20 @@ DEVICES = [
     ("MIN",  "nfet", 0.5,   0.15,  1),
     ("MCL1", "nfet", 2,     0.15,  1),
     ("MCL2", "nfet", 2,     0.15,  1),
-    ("CIN",  "mim",  33.6,  33.6,  1),     # top g1, bottom in
+    ("CIN",  "mim",  33.5,  33.5,  1),     # top g1, bottom in
     ("CEX1", "mim",  4.0,   4.0,   1),     # top g1, bottom s1
-    ("CD1",  "mim",  40.0,  40.0,  1),     # top g2, bottom i2
-    ("CEX2", "mim",  7.1,   7.1,   1),     # top g2, bottom s2
+    ("CD1",  "mim",  37.0,  37.0,  1),     # top g2, bottom i2
+    ("CEX2", "mim",  8.8,   8.8,   1),     # top g2, bottom s2
     ("CS2",  "mim",  70,    70,    1),     # top m2, bottom s2
-    ("CD2",  "mim",  11.9,  11.9,  1),     # top d2, bottom out
+    ("CD2",  "mim",  11.5,  11.5,  1),     # top d2, bottom out
+    ("CP2",  "mim",  6,    6,    1),     # top d2, bottom vss
     ("CVB1", "mim",  89.4,  89.4,  1),     # top vb1, bottom vss
     ("CVB2", "mim",  50,    50,    1),     # top vb2, bottom vss
     ("CVD",  "mim",  70.6,  70.6,  1),     # top vdd, bottom vss
     ("XRB1", "res",  0.35,  43,    1),     # vb1 to g1
     ("XRB2", "res",  0.35,  43,    1),     # vb2 to g2
-    ("XRS2", "res",  1.41,  29.5,  7),     # m2 to s2, nf units in parallel
-    ("XRR2", "res",  1.41,  29.5,  1),     # r2 to vss, one unit of XRS2
+    ("XRS2", "res",  0.69,  30.7,  9),     # m2 to s2, nf units in parallel
+    ("XRR2", "res",  0.69,  30.7,  1),     # r2 to vss, one unit of XRS2
     ("CO",   "mim",  7,     7,     1),     # lna_output: top xo, bottom vss
     ("XRO",  "res",  5.73,  1,     1),     # out to xo
 ]
@@ -448,14 +447,12 @@ RR2 = res_high_po("xrr2", DEV["XRR2"][1], DEV["XRR2"][2])
 RO = res_high_po("xro", DEV["XRO"][1], DEV["XRO"][2])
 BIAS_ROWS = [     # placed in this order, in lines as wide as the decoupling row
     bias_row("mp234", "pfet", *fu("MP2"),
-             interdigitate([("p2", n_("MP2")), ("dr1", n_("MP3")), ("dr2", n_("MP4"))], "vdd"), "p2", "vdd"),
+             interdigitate([("p2", n_("MP2")), ("dr1", n_("MP3")), ("vb2", n_("MP4"))], "vdd"), "p2", "vdd"),
     bias_row("mp01", "pfet", *fu("MP0"), interdigitate([("iref", n_("MP0")), ("n1", n_("MP1"))], "vdd"),
              "iref", "vdd"),
     bias_row("ma1", "pfet", *fu("MA1"), interdigitate([("vb1", n_("MA1"))], "dr1"), "iref", "dr1"),
-    bias_row("ma2", "pfet", *fu("MA2"), interdigitate([("vb2", n_("MA2"))], "dr2"), "iref", "dr2"),
     bias_row("mn", "nfet", *fu("MN1"),
              interdigitate([("n1", n_("MN1")), ("p2", n_("MN2")), ("vb1", n_("MN4A"))], "vss"), "n1", "vss"),
-    bias_row("mn4b", "nfet", *fu("MN4B"), interdigitate([("vb2", n_("MN4B"))], "vss"), "n1", "vss"),
     bias_row("msi_msp", "pfet", *fu("MSI"), ["iref", "vdd", "p2"], "en", "vdd", dummies=False),
     bias_row("mip", "pfet", *fu("MIP"), ["enb", "vdd"], "en", "vdd", dummies=False),
     bias_row("msn", "nfet", *fu("MSN"), ["n1", "vss"], "enb", "vss", dummies=False),
@@ -533,6 +530,13 @@ def column_down(rf, box, net, yfoot):
     rf.pins.setdefault("up:" + net, []).append(("met3", foot))
 
 
+def head(box, w=1000):
+    # a narrow unit's head is widened for its via stack
+    c = g5((box.left + box.right) / 2)
+    w = max(box.width(), w)
+    return db.Box(c - w // 2, box.bottom, c + w // 2, box.top)
+
+
 def port(blk, net, layer, box):
     blk.pins.setdefault("port:" + net, []).append((layer, box))
 
@@ -608,9 +612,9 @@ p_rs = [place(rf, RS2, xu + (k + 1) * pitch_r, yu) for k in range(n_("XRS2"))]
 heads_a = [p["a"][0][1] for p in p_rs]
 heads_b = [p["b"][0][1] for p in p_rs]
 for hb in heads_b:                                           # m2 ends on met4
-    rf.stack(hb, "met1", "met4")
+    rf.stack(head(hb), "met1", "met4")
 for ha in heads_a:                                           # s2 ends on met3
-    rf.stack(ha, "met1", "met3")
+    rf.stack(head(ha), "met1", "met3")
 xs2 = heads_b[-1].right + 700
 s2_bar = rf.rect("met3", heads_a[0].left, heads_a[0].bottom, xs2 + 2000, YT)
 port(rf, "s2", "met3", db.Box(heads_a[0].left, YT - 1000, xs2 + 2000, YT))
@@ -640,7 +644,7 @@ else:
 yfoot = cs2b.bottom - GAP_MIM - 600
 column_down(rf, db.Box(tp2.left, tp2.bottom, tp2.right + 300, tp2.bottom + 600), "vss", yfoot)
 ra, rb_ = p_rr["a"][0][1], p_rr["b"][0][1]
-rf.stack(ra, "met1", "met2")
+rf.stack(head(ra), "met1", "met2")
 rf.rect("met2", sb.right - 10, sb.bottom, ra.right, sb.top)
 rf.rect("met2", ra.left, sb.bottom, ra.right, ra.top)
 gfoot = db.Box(gsr.left, gsr.bottom, gsr.right, gsr.bottom + 600)
@@ -651,11 +655,11 @@ yd = st2["oy"] - BAND - 1400
 rf.rect("met3", xd, yd, xd + 600, dbus.top)
 rf.cuts("via2", db.Box(xd, dbus.bottom, xd + 600, dbus.top), 200, 200, 85)
 rf.stack(db.Box(xd, yd, xd + 600, yd + 600), "met2", "met3")
-column_down(rf, db.Box(xd, yd, xd + 600, yd + 600), "dr2", yfoot)
+column_down(rf, db.Box(xd, yd, xd + 600, yd + 600), "vb2", yfoot)
 tfoot = db.Box(tpr.left, tpr.bottom, tpr.right + 300, tpr.bottom + 600)
 rf.stack(tfoot, "met1", "met2")
 column_down(rf, tfoot, "vss", yfoot)
-rf.stack(rb_, "met1", "met2")
+rf.stack(head(rb_), "met1", "met2")
 rf.rect("met2", tfoot.left, rb_.bottom, rb_.right, rb_.top)
 
 # cd2
@@ -666,6 +670,14 @@ rf.rect("met4", d2s.right - 1500, cd2t.top - 1500, cd2t.left + 1000, cd2t.top)
 rf.rect("met3", cd2b.right - 10, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
 out_box = db.Box(cd2b.right + 500, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
 port(rf, "out", "met3", out_box)
+
+# cp2 under cd2: top plate up to cd2's on met4, bottom plate down to a tap
+cp2b, cp2t = mim_top(rf, "CP2", cd2b.left + 140, cd2b.bottom - GAP_MIM - 140)
+rf.rect("met4", cd2t.left, cp2t.top - 1000, cd2t.left + 1500, cd2t.bottom + 1000)
+tail2 = rf.rect("met3", cp2b.left, cp2b.bottom - 3000, cp2b.left + 4000, cp2b.bottom + 10)
+t2 = tap_strip(rf, "nfet", tail2.left + 200, tail2.bottom + 1000, tail2.right - 200, tail2.bottom + 1410, None)
+rf.stack(db.Box(t2.left, t2.center().y - 300, t2.right, t2.center().y + 300), "met1", "met3")
+rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail2.left, tail2.bottom, tail2.right, tail2.bottom + 600)))
 
 # ro over co
 rob = bb(RO)
@@ -687,7 +699,7 @@ rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1"
 rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
 
 # the core: decoupling row, bias lines under their channels, rf row
-TRACKS = ["vss", "vb1", "vb2", "dr1", "dr2", "iref", "en", "enb", "n1", "p2", "vdd"]   # top to bottom
+TRACKS = ["vss", "vb1", "vb2", "dr1", "iref", "en", "enb", "n1", "p2", "vdd"]   # top to bottom
 TW = {"vss": 1500, "vdd": 1500, "vb1": 1000, "vb2": 1000}
 X0 = 1000 * len(TRACKS) + 1500      # left margin: risers joining the channels, vss, port labels
 top = Block("lna_core")

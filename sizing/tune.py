@@ -20,13 +20,14 @@ PARAMS = [
     ("lg1", "lna", "XLG1", None, "n", 3.0, 16.0, 0.05),
     ("ls1", "lna", "XLS1", None, "n", 0.3, 5.0, 0.05),
     ("ld1", "lna", "XLD1", None, "n", 3.0, 16.0, 0.05),
-    ("ls2", "lna", "XLS2", None, "n", 0.3, 6.0, 0.05),
+    ("ls2", "lna", "XLS2", None, "n", 0.3, 10.0, 0.05),
     ("ld2", "lna", "XLD2", None, "n", 3.0, 16.0, 0.05),
     ("a_cex1", "lna_stage1", "XCEX1", ("g1", "s1"), "", 4.0, 20.0, 0.1),
     ("a_cin", "lna_stage1", "XCIN", ("g1", "in"), "", 28.0, 36.0, 0.1),
     ("a_cd1", "lna_stage2", "XCD1", ("g2", "i2"), "", 6.0, 40.0, 0.1),
     ("a_cex2", "lna_stage2", "XCEX2", ("g2", "s2"), "", 2.0, 20.0, 0.1),
     ("a_cd2", "lna_output", "XCD2", ("d2", "out"), "", 4.0, 30.0, 0.1),
+    ("a_cp2", "lna_output", "XCP2", ("d2", "vss"), "", 4.0, 30.0, 0.1),
 ]
 
 S21_TARGET = 13.5
@@ -255,7 +256,7 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
     return [o if all(f in o for f in FIGURES) else None for o in out]
 
 
-def cost(figs, x, av1_max=3.9):
+def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
     """Tuning objective; figs maps each corner to its figures (or None)."""
     if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
         return 1e3
@@ -269,8 +270,8 @@ def cost(figs, x, av1_max=3.9):
         c += 4 * max(0.0, f["s21_ripple_db"] - 0.8)
         c += 20 * max(0.0, 1.1 - f["k_min"])
         c += 4 * max(0.0, f["av1"] - av1_max)
-    c += 2 * max(0.0, 13.0 - tt["s21_db"])
-    c += 2 * max(0.0, 9.5 - sh["s21_db"])
+    c += 2 * max(0.0, s21_tt - tt["s21_db"])
+    c += 2 * max(0.0, s21_ss_hot - sh["s21_db"])
     c += 2 * max(0.0, sh["nf_db"] - 5.0)
     c += 40 * max(0.0, abs(tt["f_peak_ghz"] - 2.44) - 0.015)
     c += 2 * max(0.0, p["lg1"] + p["ls1"] - 18.0)
@@ -280,9 +281,9 @@ def cost(figs, x, av1_max=3.9):
 class Evaluator:
     """Counts candidates and splits each population into `workers` runs a corner."""
 
-    def __init__(self, folder, cells, order, workers, av1_max=3.9):
+    def __init__(self, folder, cells, order, workers, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
         self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
-        self.av1_max = av1_max
+        self.targets = (av1_max, s21_tt, s21_ss_hot)
         self.n = 0
         self.batches = 0
         self.best = (math.inf, None, None)
@@ -309,7 +310,7 @@ class Evaluator:
                 figs[i + j * nch][corner] = f
         costs = []
         for x, f in zip(xs, figs):
-            c = cost(f, x, self.av1_max)
+            c = cost(f, x, *self.targets)
             costs.append(c)
             if c < self.best[0]:
                 self.best = (c, x, f)
@@ -362,6 +363,8 @@ def _run(argv):
     ap.add_argument("--av1-max", type=float, default=3.9,
                     help="stage 1's gain V(d1)/V(g1) above which the cost grows: less of it before M2 "
                          "raises the input P1dB")
+    ap.add_argument("--s21-tt", type=float, default=13.0, help="S21 at tt under which the cost grows, dB")
+    ap.add_argument("--s21-ss-hot", type=float, default=9.5, help="S21 at ss_hot under which the cost grows, dB")
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
     a = ap.parse_args(argv)
@@ -384,7 +387,7 @@ def _run(argv):
     print(f"tune: run folder {run}")
     print("tune: present values: " + "; ".join(fmt_values(x0)))
     print(f"tune: core: {'cells/lna_core.spice and its leaves' if a.schematic else a.core}")
-    ev = Evaluator(run, cells, order, a.workers, a.av1_max)
+    ev = Evaluator(run, cells, order, a.workers, a.av1_max, a.s21_tt, a.s21_ss_hot)
     ev.many([x0])
     c0, _x, f0 = ev.best
     print(f"tune: present values, cost {c0:.4f}")
