@@ -8,12 +8,12 @@ Iref iref 0 10u
 Rs rfin 0 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
-.save v(vdd) i(Vdd) v(iref) v(xdut.xc.vb1) v(xdut.xc.vb2)
+.save v(vdd) i(Vdd) v(iref) v(xdut.xc.vbias)
 .save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1)
 .control
 * designed stage currents, as in cells/lna_bias.spice
-let i1_nom = 345e-6
-let i2_nom = 318e-6
+let i1_nom = 372e-6
+let i2_nom = 300e-6
 * inductors as designed
 tran 5n 3u
 meas tran vdd_avg avg v(vdd) from=2u to=3u
@@ -21,8 +21,7 @@ meas tran idd avg i(Vdd) from=2u to=3u
 meas tran i1 avg i(l.xdut.xld1.l1) from=2u to=3u
 meas tran i2 avg i(l.xdut.xld2.l1) from=2u to=3u
 meas tran vi avg v(iref) from=2u to=3u
-meas tran vb avg v(xdut.xc.vb1) from=2u to=3u
-meas tran vb2 avg v(xdut.xc.vb2) from=2u to=3u
+meas tran vb avg v(xdut.xc.vbias) from=2u to=3u
 let p_mw = -idd*vdd_avg*1e3
 let i_dd_ua = -idd*1e6
 let i1_ua = i1*1e6
@@ -38,8 +37,7 @@ echo "i1_dev_pct = $&i1_dev_pct"
 echo "i2_dev_pct = $&i2_dev_pct"
 echo "i_bias_ua = $&i_bias_ua"
 echo "v_iref = $&vi"
-echo "v_bias1 = $&vb"
-echo "v_bias2 = $&vb2"
+echo "v_bias = $&vb"
 set s_i1 = "$&i1_dev_pct"
 set s_i2 = "$&i2_dev_pct"
 * inductors without series resistance (DR-16)

@@ -8,14 +8,13 @@ Iref iref 0 0
 Rs rfin 0 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
-.save i(Vdd) v(iref) v(xdut.xc.vb1) v(xdut.xc.vb2) @Iref[c]
+.save i(Vdd) v(iref) v(xdut.xc.vbias) @Iref[c]
 .control
 tran 10n 2u
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran iref_avg avg @Iref[c] from=1u to=2u
 meas tran vi avg v(iref) from=1u to=2u
-meas tran vb1 avg v(xdut.xc.vb1) from=1u to=2u
-meas tran vb2 avg v(xdut.xc.vb2) from=1u to=2u
+meas tran vb avg v(xdut.xc.vbias) from=1u to=2u
 let i_vdd_ua = -idd*1e6
 let i_ref_ua = abs(iref_avg)*1e6
 let i_off_ua = i_vdd_ua + i_ref_ua
@@ -23,7 +22,6 @@ echo "i_off_ua = $&i_off_ua"
 echo "i_vdd_ua = $&i_vdd_ua"
 echo "i_ref_ua = $&i_ref_ua"
 echo "v_iref_off = $&vi"
-echo "v_bias1_off = $&vb1"
-echo "v_bias2_off = $&vb2"
+echo "v_bias_off = $&vb"
 .endc
 .end

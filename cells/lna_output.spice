@@ -1,9 +1,6 @@
 .subckt lna_output d2 out vss
 * with ld2 outside the core, the high-pass l-section from d2 to 50 ohm and the dc block
-XCD2 d2 out sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-* shunt at d2, so that ld2 and the ratio of the l-section stay small: m2 alone gives d2 too
-* little capacitance, and a high ratio turns the mim corner into output mismatch
-XCP2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCD2 d2 out sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * damping of the output above the band: about 130 ohm in series with 0.1 pF. The extracted
 * core's drain-source capacitance of m2 with ls2 and the gate feed through cd1 and ld1 gave the

@@ -4,48 +4,41 @@ import sys
 import klayout.db as db
 
 
-# sizes from cells/*.spice in um, w the total width of nf fingers (nf units for a resistor)
+# Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
+# nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
 DEVICES = [
     # name   kind    w      l      nf
-    ("M1",   "nfet", 300,   0.15,  60),    # lna_stage1
-    ("M2",   "nfet", 18,   0.15,  9),    # lna_stage2
-    ("MR1",  "nfet", 150,   0.15,  30),    # lna_bias: replicas
-    ("MR2",  "nfet", 2,    0.15,  1),
-    ("MP0",  "pfet", 48,    2.5,   4),     # reference diode
-    ("MP1",  "pfet", 48,    2.5,   4),
+    ("M1",   "nfet", 300,   0.15,  150),   # lna_stage1
+    ("M2",   "nfet", 240,   0.15,  120),   # lna_stage2
+    ("MR",   "nfet", 160,   0.15,  80),    # lna_bias: replica of M1's finger
+    ("MP0",  "pfet", 50,    2.5,   5),    # lna_bias: reference diode
+    ("MP1",  "pfet", 50,    2.5,   5),
     ("MN1",  "nfet", 8,     8,     2),
     ("MN2",  "nfet", 20,    8,     5),
-    ("MN4A", "nfet", 8,     8,     2),
+    ("MN4",  "nfet", 8,     8,     2),
     ("MP2",  "pfet", 50,    2,     5),
-    ("MP3",  "pfet", 330,   2,     33),
-    ("MP4",  "pfet", 70,    2,     7),
-    ("MA1",  "pfet", 160,   0.35,  16),    # drain loops, own n-wells
-    ("MSI",  "pfet", 1,     0.15,  1),     # switches
+    ("MP3",  "pfet", 380,   2,     38),
+    ("MA",   "pfet", 160,   0.35,  16),   # drain loop, own n-well (body = source = dr)
+    ("MSI",  "pfet", 1,     0.15,  1),    # switches
     ("MSN",  "nfet", 1,     0.15,  1),
     ("MSP",  "pfet", 1,     0.15,  1),
-    ("MIP",  "pfet", 1,     0.15,  1),     # lna_enable
+    ("MIP",  "pfet", 1,     0.15,  1),    # lna_enable
     ("MIN",  "nfet", 0.5,   0.15,  1),
-    ("MCL1", "nfet", 2,     0.15,  1),
-    ("MCL2", "nfet", 2,     0.15,  1),
-    ("CIN",  "mim",  33.5,  33.5,  1),     # top g1, bottom in
-    ("CEX1", "mim",  4.0,   4.0,   1),     # top g1, bottom s1
-    ("CD1",  "mim",  37.0,  37.0,  1),     # top g2, bottom i2
-    ("CEX2", "mim",  8.8,   8.8,   1),     # top g2, bottom s2
-    ("CS2",  "mim",  70,    70,    1),     # top m2, bottom s2
-    ("CD2",  "mim",  11.5,  11.5,  1),     # top d2, bottom out
-    ("CP2",  "mim",  6,    6,    1),     # top d2, bottom vss
-    ("CVB1", "mim",  89.4,  89.4,  1),     # top vb1, bottom vss
-    ("CVB2", "mim",  50,    50,    1),     # top vb2, bottom vss
-    ("CVD",  "mim",  70.6,  70.6,  1),     # top vdd, bottom vss
-    ("XRB1", "res",  0.35,  43,    1),     # vb1 to g1
-    ("XRB2", "res",  0.35,  43,    1),     # vb2 to g2
-    ("XRS2", "res",  0.69,  30.7,  9),     # m2 to s2, nf units in parallel
-    ("XRR2", "res",  0.69,  30.7,  1),     # r2 to vss, one unit of XRS2
-    ("CO",   "mim",  7,     7,     1),     # lna_output: top xo, bottom vss
-    ("XRO",  "res",  5.73,  1,     1),     # out to xo
+    ("MCL",  "nfet", 2,     0.15,  1),
+    ("CIN",  "mim",  34.7,  34.7,  1),    # top plate g1, bottom in
+    ("CEX1", "mim",  4.5,   4.5,   1),    # top g1, bottom s1
+    ("CD1",  "mim",  40.0,  40.0,  1),    # top g2, bottom i2
+    ("CEX2", "mim",  4.8,   4.8,   1),    # top g2, bottom s2
+    ("CD2",  "mim",  13.7,  13.7,  1),    # top d2, bottom out
+    ("CVB",  "mim",  89.4,  89.4,  1),    # top vbias, bottom vss
+    ("CVD",  "mim",  70.6,  70.6,  1),    # top vdd, bottom vss
+    ("XRB1", "res",  0.35,  43,    1),    # vbias - g1, res_high_po
+    ("XRB2", "res",  0.35,  43,    1),    # vbias - g2
+    ("CO",   "mim",  7,     7,     1),    # lna_output: top xo, bottom vss
+    ("XRO",  "res",  5.73,  1,     1),    # lna_output: out - xo, body vss
 ]
 DEV = {d[0]: d[1:] for d in DEVICES}
-MAX_FINGERS_PER_ROW = 28    # rf arrays: rows of equal length, each within 15 um of its tap (LU.2)
+MAX_FINGERS_PER_ROW = 28    # M1, M2, MR: rows of equal length, each within 15 um of its tap (LU.2)
 
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -53,7 +46,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
           "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13)}
 METALS = ["li", "met1", "met2", "met3", "met4"]
-# cuts between adjacent metals: layer, size, space, enclosure
+# cut between METALS[i] and METALS[i+1]: (layer, size, space, enclosure kept on every side)
 CUTS = [("mcon", 170, 190, 60), ("via", 150, 170, 85), ("via2", 200, 200, 85), ("via3", 200, 200, 90)]
 
 ly = db.Layout()
@@ -72,6 +65,8 @@ def g5(v):                          # snap a computed nm value down to the grid
 
 
 class Block:
+    """A cell with named terminals: pins[net] = [(layer, Box)] in the cell's coordinates."""
+
     def __init__(self, name):
         self.cell = ly.create_cell(name)
         self.pins = {}
@@ -84,6 +79,7 @@ class Block:
         return b
 
     def cuts(self, layer, box, size, space, enc):
+        """An array of square cuts centred in box, kept enc inside it."""
         nx = max(1, (box.width() - 2 * enc + space) // (size + space))
         ny = max(1, (box.height() - 2 * enc + space) // (size + space))
         sx = g5(box.left + (box.width() - (nx * size + (nx - 1) * space)) / 2)
@@ -94,6 +90,7 @@ class Block:
                 self.cell.shapes(LI[layer]).insert(db.Box(x, y, x + size, y + size))
 
     def stack(self, box, lo, hi, net=None):
+        """Pads on every metal from lo to hi over box, and the cuts between them."""
         i0, i1 = METALS.index(lo), METALS.index(hi)
         for i in range(i0, i1 + 1):
             self.rect(METALS[i], box.left, box.bottom, box.right, box.top, net if i == i1 else None)
@@ -102,12 +99,13 @@ class Block:
 
 
 
-# mos rows, regions[i] being the net between fingers i-1 and i
+# MOS rows. A row is one diffusion strip of fingers; regions[i] is the net of the diffusion
+# between finger i-1 and finger i. Regions are 0.29 um long (licon 0.17, 0.06 to the gate).
 SD, BAND = 290, 1000            # contacted diffusion length; gate band height between rows
-TIE_SHIFT = 60                  # dummy gate ties moved outward, clear of a one-finger bar
 
 
 def licon_column(n_len, start_pad=60):
+    """Centres (from 0) of a column of 0.17 um contacts along n_len nm, kept start_pad inside."""
     n = max(1, (n_len - 2 * start_pad - 170) // 340 + 1)
     span = 170 + (n - 1) * 340
     s = g5((n_len - span) / 2)
@@ -115,33 +113,24 @@ def licon_column(n_len, start_pad=60):
 
 
 def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
-    # one gate net, a band under each row, BREAK splits the diffusion in place of a finger
+    """Rows of fingers stacked upwards with a gate band under each row (and one over the top row when
+    both ends are contacted). Every gate is one net; dummies (gate, drain and source on the row's
+    end net) close each row. Returns the block and per-row geometry for the caller's buses."""
     b = Block(name)
     pitch = SD + l
-    parsed = []
-    for r in rows:
-        regs, gaps = [], set()
-        for net in r:
-            if net == BREAK:
-                gaps.add(len(regs) - 1)
-            else:
-                regs.append(net)
-        if dummies:
-            regs, gaps = [regs[0]] + regs + [regs[-1]], {j + 1 for j in gaps}
-        parsed.append((regs, gaps))
-    nreg = len(parsed[0][0])
-    assert all(len(r) == nreg for r, _ in parsed), "rows of one array have equal finger counts"
-    rows = parsed
+    nreg = len(rows[0])
+    assert all(len(r) == nreg for r in rows), "rows of one array have equal finger counts"
+    if dummies:
+        rows = [[r[0]] + list(r) + [r[-1]] for r in rows]
+        nreg += 2
     nfin = nreg - 1
     ldiff = nreg * SD + nfin * l
     imp = "nsdm" if typ == "nfet" else "psdm"
     geo = []
     cy = licon_column(wf)
-    for ri, (regs, gaps) in enumerate(rows):
+    for ri, regs in enumerate(rows):
         y0 = ri * (wf + BAND)
-        edges = [0] + [e for j in sorted(gaps) for e in (SD + j * pitch, SD + j * pitch + l)] + [ldiff]
-        for k in range(0, len(edges), 2):
-            b.rect("diff", edges[k], y0, edges[k + 1], y0 + wf)
+        b.rect("diff", 0, y0, ldiff, y0 + wf)
         b.rect(imp, -125, y0 - 125, ldiff + 125, y0 + wf + 125)
         li0, li1 = y0 + cy[0] - 85 - 80, y0 + cy[-1] + 85 + 80
         if li1 - li0 < 500:
@@ -156,8 +145,6 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
         # gate fingers
         top_row = ri == len(rows) - 1
         for j in range(nfin):
-            if j in gaps:
-                continue
             x = SD + j * pitch
             dummy = dummies and (j == 0 or j == nfin - 1)
             ybot = y0 - 640 if dummy else y0 - 485
@@ -169,25 +156,23 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
                 ytop = y0 + wf + BAND - 485
             b.rect("poly", x, ybot, x + l, ytop)
             if dummy:   # tie the dummy's gate to its outer region (li), in the band under the row
-                xc = x + l // 2 + (-TIE_SHIFT if j == 0 else TIE_SHIFT)
+                xc = x + l // 2
                 b.rect("poly", xc - max(135, l // 2), y0 - 640, xc + max(135, l // 2), y0 - 310)
                 b.rect("licon", xc - 85, y0 - 560, xc + 85, y0 - 390)
                 xo = strips[0][0] if j == 0 else strips[-1][0]
                 b.rect("li", min(xo, xc) - 85, y0 - 640, max(xo, xc) + 85, y0 - 310)
                 b.rect("li", xo - 85, y0 - 640, xo + 85, li0 + 10)
-        # gate bars under the row, and over the top row if both
+        # gate bar in the band under the row, and over the top row if both ends are contacted
         first = SD + (pitch if dummies else 0)
         last = SD + (nfin - (2 if dummies else 1)) * pitch + l
         bars = [y0 - 320]
         if top_row and both:
             bars.append(y0 + wf + 320)
-        if last - first < 270:
-            # A one-finger bar holds one contact with 0.05 um of poly at its sides (licon.8), so
-            # that it stays 0.21 um from the dummies beside it (poly.2).
-            first, last = (first + last) // 2 - 135, (first + last) // 2 + 135
+        if last - first < 330:                  # a short bar still holds one contact
+            first, last = (first + last) // 2 - 165, (first + last) // 2 + 165
         for yc in bars:
             b.rect("poly", first, yc - 165, last, yc + 165)
-            n = max(1, (last - first - 160 - 170) // 340 + 1)
+            n = (last - first - 160 - 170) // 340 + 1
             s = g5(first + (last - first - (170 + (n - 1) * 340)) / 2)
             for k in range(n):
                 b.rect("licon", s + k * 340, yc - 85, s + k * 340 + 170, yc + 85)
@@ -195,9 +180,9 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
             b.cuts("mcon", db.Box(s - 80, yc - 85, s + (n - 1) * 340 + 250, yc + 85), 170, 190, 0)
             b.rect("met1", s - 140, yc - 115, s + (n - 1) * 340 + 310, yc + 115)
             bar_m1 = (s - 140, s + (n - 1) * 340 + 310)
-        # npc over the poly contacts
-        nx0 = (SD + l // 2 - TIE_SHIFT - 235) if dummies else first - 100
-        nx1 = (ldiff - SD - l // 2 + TIE_SHIFT + 235) if dummies else last + 100
+        # npc over the poly contacts of the band under the row (and over the top)
+        nx0 = (SD + l // 2 - 235) if dummies else first - 100
+        nx1 = (ldiff - SD - l // 2 + 235) if dummies else last + 100
         b.rect("npc", nx0, y0 - 660, nx1, y0 - 135)
         if top_row and both:
             b.rect("npc", first - 100, y0 + wf + 135, last + 100, y0 + wf + 505)
@@ -206,10 +191,12 @@ def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
 
 
 def sd_strip(b, xc, y0, y1):
+    """met1 over a region's li strip from y0 to y1, with mcons where the li is."""
     b.rect("met1", xc - 130, y0, xc + 130, y1)
 
 
 def tap_strip(b, typ, x0, y0, x1, y1, net):
+    """A substrate (ptap, for nfet) or well (ntap, for pfet) tap with li, mcon and met1 over it."""
     b.rect("tap", x0, y0, x1, y1)
     b.rect("psdm" if typ == "nfet" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
     horiz = (x1 - x0) > (y1 - y0)
@@ -234,34 +221,33 @@ def mcons_on_strips(b, g, y0, y1):
 
 
 
-BREAK = "|"
-
-
 def interdigitate(devs, source):
-    # An inner drain region serves two fingers and an end region one, so every odd finger count
-    # takes a row end. A third odd count splits the diffusion once (BREAK) for a third end.
+    """Drain regions of several devices sharing a source net and a gate, spread along one row.
+    devs: [(drain net, fingers)]. Returns the region list (len = total fingers + 1).
+    An inner drain region serves two fingers, an end drain region one: all-even counts give
+    S D S ... S; two odd counts take the two ends (D S ... S D); one odd count takes one end.
+    The inner regions are then dealt out, and swapped while that brings every device's centroid
+    nearer the row's centre."""
     odd = [d for d, n in devs if n % 2]
-    assert len(odd) <= 3, "at most three devices of an interdigitated row may have odd finger counts"
-    seq = [BREAK] if len(odd) == 3 else []
+    assert len(odd) <= 2, "at most two devices of an interdigitated row may have odd finger counts"
+    seq = []
     for d, n in devs:
         seq += [d] * ((n - (1 if d in odd else 0)) // 2)
 
     def regions(seq):
         r = ([odd[0], source] if odd else [source])
         for d in seq:
-            r += [odd[2], BREAK, source] if d == BREAK else [d, source]
-        return r + [odd[1]] if len(odd) >= 2 else r
+            r += [d, source]
+        return r + [odd[1]] if len(odd) == 2 else r
 
     def cost(seq):
         r = regions(seq)
         nf = len(r) - 1
         c = 0.0
-        for d, n in devs:
-            f = [j for j in range(nf) if BREAK not in r[j:j + 2] and (r[j] == d or r[j + 1] == d)]
+        for d, n in devs:                               # fingers of d: those beside its regions
+            f = [j for j in range(nf) if r[j] == d or r[j + 1] == d]
             c += abs(sum(f) / len(f) - (nf - 1) / 2) * n
         return c + 0.5 * sum(seq[k] == seq[k + 1] for k in range(len(seq) - 1))   # and spread
-
-    # deal, then swap while the centroids near the row's centre
     seq.sort(key=lambda d: seq.count(d))
     seq = [seq[k] for k in sorted(range(len(seq)), key=lambda k: ((k * 0.618) % 1))]
     best = cost(seq)
@@ -278,12 +264,13 @@ def interdigitate(devs, source):
                     else:
                         seq[a], seq[b_] = seq[b_], seq[a]
     r = regions(seq)
-    assert len(r) - 2 * r.count(BREAK) == sum(n for _, n in devs) + 1
+    assert len(r) == sum(n for _, n in devs) + 1
     return r
 
 
 def bias_row(name, typ, wf, l, regs, gate, tapnet, dummies=True, well=True):
-    # met2 buses over the row, a met3 stub a net ('up:' pins)
+    """One row contacted at one end: gate band and tap under the diffusion, met2 buses over it,
+    one met3 stub a net rising from its bus (pins 'up:<net>' mark each stub's foot)."""
     b, g = mos_rows(name, typ, wf, l, [regs], dummies=dummies, both=False)
     r = g["rows"][0]
     nets = []
@@ -332,13 +319,16 @@ def bias_row(name, typ, wf, l, regs, gate, tapnet, dummies=True, well=True):
     return b
 
 
-def rf_array(name, wf, l, nf, nrows=None):
-    # Every finger is fed from both ends, which quarters its gate resistance. Narrow buses far
-    # apart keep the drain-source capacitance down (0.8 um buses 0.3 um apart added 5 to 8 fF).
-    if nrows is None:
-        nrows = next((r for r in range(math.ceil(nf / MAX_FINGERS_PER_ROW), nf + 1) if nf % r == 0))
-    assert nf % nrows == 0, f"{name}: {nf} fingers do not fill {nrows} rows"
+def rf_array(name, wf, l, nf):
+    """M1, M2 or the replica: rows of equal finger counts, every gate finger contacted at both ends
+    (a poly bar in every band, joined in met1 at both sides): a finger fed from both ends has a
+    quarter of the gate resistance of one fed from one end (RG = Rsh*W/(12*nf*L) against /3).
+    Source and drain buses on met2 over each row, 0.4 um wide and 0.8 um apart at 2 um fingers
+    (0.8 um buses 0.3 um apart gave 5.2 fF more drain-source capacitance in M2 and 7.5 fF in M1,
+    `signoff extract`); a substrate tap column on the right."""
+    nrows = next((r for r in range(math.ceil(nf / MAX_FINGERS_PER_ROW), nf + 1) if nf % r == 0))
     per = nf // nrows
+    assert per >= 4, f"{name}: {nf} fingers leave rows of {per}; choose a finger count with a divisor"
     regs = [("S" if i % 2 == 0 else "D") for i in range(per + 1)]
     b, g = mos_rows(name, "nfet", wf, l, [regs] * nrows, dummies=True, both=True)
     ld = g["ldiff"]
@@ -352,10 +342,9 @@ def rf_array(name, wf, l, nf, nrows=None):
         for (xc, n) in r["strips"]:       # met1 only from the li to its own bus: the S and D
             if n == "S":                    # strips side by side would add drain-source coupling
                 y0s, y1s = r["li"][0], bus["S"][1] + 60
-                sd_strip(b, xc, min(y0s, bus["S"][0] - 60), y1s)
             else:
                 y0s, y1s = bus["D"][0] - 60, r["li"][1]
-                sd_strip(b, xc, y0s, max(y1s, bus["D"][1] + 60))
+            sd_strip(b, xc, y0s, y1s)
             b.cuts("mcon", db.Box(xc - 85, y0s, xc + 85, y1s), 170, 190, 60)
             b.cuts("via", db.Box(xc - 130, bus[n][0], xc + 130, bus[n][1]), 150, 170, 55)
     ytop = g["rows"][-1]["y0"] + wf
@@ -371,7 +360,8 @@ def rf_array(name, wf, l, nf, nrows=None):
 
 
 def mim(name, w, l, via_pitch):
-    # bottom plate 'bot' on met3, top plate 'top' on met4
+    """cap_mim_m3_1: capm w x l in met3 (0.14 around, the bottom plate, pin 'bot'), via3 in capm
+    0.2 inside its edge, met4 over them (the top plate, pin 'top')."""
     b = Block(name)
     W, L = nm(w), nm(l)
     b.rect("capm", 0, 0, W, L)
@@ -382,8 +372,10 @@ def mim(name, w, l, via_pitch):
 
 
 def res_high_po(name, w, l):
-    # Upright, heads 'a' (top) and 'b' on met1. The heads hold 0.19 x 2.0 um licon slots 0.52 um
-    # apart, the slots that Magic's sky130A.tech cuts from a resistor contact.
+    """res_high_po of body w x l (66/13 marks the body; heads of 2.08 um), drawn vertical; pins 'a'
+    (top head) and 'b' (bottom head) on met1. Each head holds a row of 0.19 x 2.0 um licon slots
+    across its width, 0.08 um in from its sides and 0.52 um apart (the slots Magic's sky130A.tech
+    cuts from a resistor contact): one slot at 0.35 um, eight at 5.73 um."""
     b = Block(name)
     W, L = nm(w), nm(l)
     hw = W // 2
@@ -407,6 +399,7 @@ def res_high_po(name, w, l):
 
 
 def place(parent, blk, x, y):
+    """Instance blk in parent with its cell origin at (x, y); returns blk's pins moved there."""
     t = db.Trans(x, y)
     parent.cell.insert(db.CellInstArray(blk.cell.cell_index(), t))
     return {n: [(l, b.transformed(t)) for (l, b) in v] for n, v in blk.pins.items()}
@@ -423,50 +416,43 @@ def fu(name):                                      # finger width and length in 
     return wf, nm(l)
 
 
-def n_(name):
-    return DEV[name][3]
-
-
 GAP_MIM = 1340 + 140 + 300          # unrelated met3 stays 1.34 um from any capm (capm.11)
 
 # the blocks
-assert fu("MR1") == fu("M1") and fu("MR2") == fu("M2"), "each replica has its stage's finger"
-assert fu("MSI") == fu("MSP") and fu("MP0") == fu("MP1") and fu("MP2") == fu("MP3") == fu("MP4")
-assert fu("MN1") == fu("MN2") == fu("MN4A") and fu("MCL1") == fu("MCL2")
-assert DEV["XRR2"][1:3] == DEV["XRS2"][1:3], "the replica's resistor is one unit of RS2"
-M1, g1i = rf_array("m1", *fu("M1"), n_("M1"))
-M2, g2i = rf_array("m2", *fu("M2"), n_("M2"))
-MR1, gr1i = rf_array("mr1", *fu("MR1"), n_("MR1"), nrows=g1i["nrows"])
-MR2, gr2i = rf_array("mr2", *fu("MR2"), n_("MR2"), nrows=g2i["nrows"])
+assert fu("MR") == fu("M1"), "the replica is M1's finger"
+assert fu("MSI") == fu("MSP") and fu("MP0") == fu("MP1") and fu("MP2") == fu("MP3")
+assert fu("MN1") == fu("MN2") == fu("MN4")
+M1, g1i = rf_array("m1", *fu("M1"), DEV["M1"][3])
+M2, g2i = rf_array("m2", *fu("M2"), DEV["M2"][3])
+MR, gri = rf_array("mr", *fu("MR"), DEV["MR"][3])
 caps = {n: mim(n.lower(), DEV[n][1], DEV[n][2], 400 if DEV[n][1] < 30 else 800)
-        for n, d in DEV.items() if d[0] == "mim"}
+        for n in ("CIN", "CEX1", "CD1", "CEX2", "CD2", "CVB", "CVD", "CO")}
 RB1 = res_high_po("xrb1", DEV["XRB1"][1], DEV["XRB1"][2])
 RB2 = res_high_po("xrb2", DEV["XRB2"][1], DEV["XRB2"][2])
-RS2 = res_high_po("xrs2", DEV["XRS2"][1], DEV["XRS2"][2])
-RR2 = res_high_po("xrr2", DEV["XRR2"][1], DEV["XRR2"][2])
 RO = res_high_po("xro", DEV["XRO"][1], DEV["XRO"][2])
+n_ = lambda d: DEV[d][3]
 BIAS_ROWS = [     # placed in this order, in lines as wide as the decoupling row
-    bias_row("mp234", "pfet", *fu("MP2"),
-             interdigitate([("p2", n_("MP2")), ("dr1", n_("MP3")), ("vb2", n_("MP4"))], "vdd"), "p2", "vdd"),
+    bias_row("mp23", "pfet", *fu("MP2"), interdigitate([("p2", n_("MP2")), ("dr", n_("MP3"))], "vdd"),
+             "p2", "vdd"),
     bias_row("mp01", "pfet", *fu("MP0"), interdigitate([("iref", n_("MP0")), ("n1", n_("MP1"))], "vdd"),
              "iref", "vdd"),
-    bias_row("ma1", "pfet", *fu("MA1"), interdigitate([("vb1", n_("MA1"))], "dr1"), "iref", "dr1"),
+    bias_row("ma", "pfet", *fu("MA"), interdigitate([("vbias", n_("MA"))], "dr"), "iref", "dr"),
     bias_row("mn", "nfet", *fu("MN1"),
-             interdigitate([("n1", n_("MN1")), ("p2", n_("MN2")), ("vb1", n_("MN4A"))], "vss"), "n1", "vss"),
+             interdigitate([("n1", n_("MN1")), ("p2", n_("MN2")), ("vbias", n_("MN4"))], "vss"), "n1", "vss"),
     bias_row("msi_msp", "pfet", *fu("MSI"), ["iref", "vdd", "p2"], "en", "vdd", dummies=False),
     bias_row("mip", "pfet", *fu("MIP"), ["enb", "vdd"], "en", "vdd", dummies=False),
     bias_row("msn", "nfet", *fu("MSN"), ["n1", "vss"], "enb", "vss", dummies=False),
     bias_row("min", "nfet", *fu("MIN"), ["enb", "vss"], "en", "vss", dummies=False),
-    bias_row("mcl", "nfet", *fu("MCL1"), ["vb1", "vss", "vb2"], "enb", "vss", dummies=False),
+    bias_row("mcl", "nfet", *fu("MCL"), ["vbias", "vss"], "enb", "vss", dummies=False),
 ]
 
 
 # rf row, its own cell placed over the channel
-SPW = 3200                                                # a wide spine: met3.3c sees one large plate
-
-
-def stage(rf, arr, info, x_left, ytop, rb, rb_net, strip):
-    # gate spine left, S spine under, D spine over up to ytop, r_b left of the gate
+def stage(rf, arr, info, x_left, ytop, cex, rb):
+    """An RF stage in the RF row: gate spine on the left (met1 up to met4), S comb and spine under
+    the array with CEX's bottom plate joined to it, D comb and spine over it up to the top edge
+    ytop, the source strip up the right side to the top edge, R_b left of the gate spine.
+    Returns the parts' boxes; the tap and R_b's foot are added to rf.pins as 'up:' feet."""
     ab = bb(arr)
     ox = x_left - ab.left
     wf, ld, h = info["wf"], info["ldiff"], info["h"]
@@ -476,8 +462,9 @@ def stage(rf, arr, info, x_left, ytop, rb, rb_net, strip):
     rows_y = [oy + k * (wf + BAND) for k in range(info["nrows"])]
     yS = oy - BAND - 300                                  # S spine's top
     bus = lambda y0, n: (y0 + 50, y0 + 50 + h) if n == "S" else (y0 + wf - 50 - h, y0 + wf - 50)
-    # Four comb straps a few um apart, because eight straps 0.57 um apart added 7 to 12 fF of
-    # drain-source capacitance.
+    # comb: 1.0 um met3 straps joining the rows, one S at each end and two D in the middle, a few
+    # um apart (eight straps S and D in turn, 0.57 um apart, gave 7 to 12 fF more drain-source
+    # capacitance, `signoff extract`)
     xs0, xs1 = ox + 300, ox + ld - 300
     xm = (xs0 + xs1) // 2
     straps = [(xs0, "S"), (xs1 - 1000, "S"), (xm - 1250, "D"), (xm + 250, "D")]
@@ -495,17 +482,25 @@ def stage(rf, arr, info, x_left, ytop, rb, rb_net, strip):
             rf.cuts("via2", db.Box(x0, a, x0 + 1000, c), 200, 200, 85)
     tp = p["tap"][0][1]
     xs_strip = tp.right + 600                             # source strip right of the tap column
-    s_strip = None
-    if strip:
-        s_spine = rf.rect("met3", ox, yS - SPW, xs_strip + 2000, yS)
-        s_strip = rf.rect("met3", xs_strip, yS - SPW, xs_strip + 2000, ytop)
-    else:
-        s_spine = rf.rect("met3", ox, yS - SPW, xs_strip - 1500, yS)
+    SPW = 3200                                            # a wide spine: met3.3c sees one large plate
+    s_spine = rf.rect("met3", ox, yS - SPW, xs_strip + 2000, yS)
+    s_strip = rf.rect("met3", xs_strip, yS - SPW, xs_strip + 2000, ytop)
     d_spine = rf.rect("met3", ox, yD, xs_strip - 1500, ytop)   # 1.5 um from the S strip
     gsp = p["gate"][0][1]
     rf.stack(gsp, "met1", "met4")                         # gate spine: vias all along it
+    cb = nm(DEV[cex][1]), nm(DEV[cex][2])
+    pc = place(rf, caps[cex], ox + 140, yS - SPW - cb[1] - 140)
+    cbot, ctop = pc["bot"][0][1], pc["top"][0][1]
+    rf.rect("met4", gsp.left, ctop.bottom, gsp.right, gsp.top)
+    rf.rect("met4", gsp.left, ctop.bottom, ctop.left + 1000, ctop.bottom + 2000)
+    # substrate tap: met1 column -> met2 down past the S spine and CEX -> met3 foot (vss)
+    ytap = min(cbot.bottom, s_spine.bottom) - 1500
     rf.stack(db.Box(tp.left, tp.bottom, tp.right + 300, tp.bottom + 600), "met1", "met2")
-    # r_b, top head to the spine
+    rf.rect("met2", tp.left, ytap, tp.right + 300, tp.bottom + 600)
+    foot = db.Box(tp.left, ytap, tp.right + 300, ytap + 600)
+    rf.stack(foot, "met2", "met3")
+    rf.pins.setdefault("up:vss", []).append(("met3", foot))
+    # R_b: left of the gate spine; its top head joins the spine in met1, its foot goes to vbias
     rbb = bb(rb)
     xr = gsp.left - 1500 - rbb.right
     pr = place(rf, rb, xr, (gsp.bottom + gsp.top) // 2 + 300 - rbb.top)
@@ -513,173 +508,77 @@ def stage(rf, arr, info, x_left, ytop, rb, rb_net, strip):
     rf.rect("met1", ha.left, ha.top - 600, gsp.left + 10, ha.top - 370)
     foot = db.Box(hb.left - 175, hb.bottom, hb.right + 175, hb.bottom + 600)
     rf.stack(foot, "met1", "met3")
-    rf.pins.setdefault("up:" + rb_net, []).append(("met3", foot))
-    return dict(gate=gsp, s_spine=s_spine, s_strip=s_strip, d_spine=d_spine, tap=tp, oy=oy,
-                right=(s_strip or s_spine).right, left=xr + rbb.left)
-
-
-def gate_to_cap(rf, gsp, ctop):
-    rf.rect("met4", gsp.left, ctop.bottom, gsp.right, gsp.top)
-    rf.rect("met4", gsp.left, ctop.bottom, ctop.left + 1000, ctop.bottom + 2000)
-
-
-def column_down(rf, box, net, yfoot):
-    rf.rect("met2", box.left, yfoot, box.right, box.top)
-    foot = db.Box(box.left, yfoot, box.right, yfoot + 600)
-    rf.stack(foot, "met2", "met3")
-    rf.pins.setdefault("up:" + net, []).append(("met3", foot))
-
-
-def head(box, w=1000):
-    # a narrow unit's head is widened for its via stack
-    c = g5((box.left + box.right) / 2)
-    w = max(box.width(), w)
-    return db.Box(c - w // 2, box.bottom, c + w // 2, box.top)
+    rf.pins.setdefault("up:vbias", []).append(("met3", foot))
+    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=xr + rbb.left)
 
 
 def port(blk, net, layer, box):
     blk.pins.setdefault("port:" + net, []).append((layer, box))
 
 
-def mim_top(blk, name, x, ytop):
-    p = place(blk, caps[name], x, ytop - nm(DEV[name][2]))
-    return p["bot"][0][1], p["top"][0][1]
-
-
 rf = Block("rf_row")
 YT = 0                                                    # the RF row's top edge is y = 0 in its cell
-
-# stage 1: cin, r_b1, m1 with cex1 under it
-cinb, cint = mim_top(rf, "CIN", 140, YT - 3000)
+cin = caps["CIN"]
+p_cin = place(rf, cin, 140, YT - 3000 - 140 - nm(DEV["CIN"][2]))
+cinb, cint = p_cin["bot"][0][1], p_cin["top"][0][1]
 x = cinb.right + GAP_MIM + bb(RB1).width() + 1500 + 1300
-st1 = stage(rf, M1, g1i, x, YT, RB1, "vb1", strip=True)
+st1 = stage(rf, M1, g1i, x, YT, "CEX1", RB1)
 assert st1["left"] > cinb.right + 1000
 rf.rect("met4", cint.right - 2000, st1["gate"].top - 6000, st1["gate"].right, st1["gate"].top)
 port(rf, "in", "met3", db.Box(cinb.left, cinb.top - 6000, cinb.left + 1000, cinb.top - 2000))
 port(rf, "s1", "met3", db.Box(st1["s_strip"].left, YT - 1000, st1["s_strip"].right, YT))
 port(rf, "d1", "met3", db.Box(st1["d_spine"].left, YT - 1000, st1["d_spine"].right, YT))
-ss = st1["s_spine"]
-cex1b, cex1t = mim_top(rf, "CEX1", ss.left + 140, ss.bottom - 140)    # bottom plate on the S spine
-gate_to_cap(rf, st1["gate"], cex1t)
-tp = st1["tap"]
-column_down(rf, db.Box(tp.left, tp.bottom, tp.right + 300, tp.bottom + 600), "vss",
-            min(cex1b.bottom, ss.bottom) - 1500)
 
-# replica of stage 1 beside m1
-ox_mr = st1["right"] + 1000 - bb(MR1).left
-p_mr = place(rf, MR1, ox_mr, st1["oy"])
-wf, ld, h = gr1i["wf"], gr1i["ldiff"], gr1i["h"]
-rows_y = [st1["oy"] + k * (wf + BAND) for k in range(gr1i["nrows"])]
-for k, n in enumerate(("S", "D")):              # S = vss, D = dr1: one strap each, down to the channel
+# replica beside M1: rows level with M1's, same finger and orientation
+mrb = bb(MR)
+ox_mr = st1["right"] + 1000 - mrb.left
+oy_m1 = YT - 5000 - 300 - BAND - g1i["ytop"]
+p_mr = place(rf, MR, ox_mr, oy_m1)
+wf, ld, h = gri["wf"], gri["ldiff"], gri["h"]
+rows_y = [oy_m1 + k * (wf + BAND) for k in range(gri["nrows"])]
+for k, n in enumerate(("S", "D")):              # S = vss, D = dr: one strap each, down to the channel
     x0 = ox_mr + 300 if k == 0 else ox_mr + ld - 1300
     rf.rect("met3", x0, rows_y[0] - BAND, x0 + 1000, rows_y[-1] + wf)
     for y0 in rows_y:
         a, c = (y0 + 50, y0 + 50 + h) if n == "S" else (y0 + wf - 50 - h, y0 + wf - 50)
         rf.cuts("via2", db.Box(x0, a, x0 + 1000, c), 200, 200, 85)
-    rf.pins.setdefault("up:" + ("vss" if n == "S" else "dr1"), []).append(
+    rf.pins.setdefault("up:" + ("vss" if n == "S" else "dr"), []).append(
         ("met3", db.Box(x0, rows_y[0] - BAND, x0 + 1000, rows_y[0] - BAND + 600)))
 gsp = p_mr["gate"][0][1]
 foot = db.Box(gsp.left, gsp.bottom, gsp.right, gsp.bottom + 1200)
 rf.stack(foot, "met1", "met3")
-rf.pins.setdefault("up:vb1", []).append(("met3", foot))
+rf.pins.setdefault("up:vbias", []).append(("met3", foot))
 tp = p_mr["tap"][0][1]                          # the tap column meets the S buses (vss) on met2
 for (_, b_) in p_mr["S"]:
     rf.rect("met2", b_.right - 10, b_.bottom, tp.right + 170, b_.top)
     rf.cuts("via", db.Box(tp.left, b_.bottom, tp.right, b_.top), 150, 170, 55)
 
-# cd1
-cd1b, cd1t = mim_top(rf, "CD1", tp.right + GAP_MIM + 140, YT - 3000)
+# CD1: bottom plate i2 up to the top edge; top plate g2 to M2's gate on met4
+p_cd1 = place(rf, caps["CD1"], tp.right + GAP_MIM + 140, YT - 3000 - 140 - nm(DEV["CD1"][2]))
+cd1b, cd1t = p_cd1["bot"][0][1], p_cd1["top"][0][1]
 rf.rect("met3", cd1b.left, cd1b.top - 10, cd1b.left + 3000, YT)
 port(rf, "i2", "met3", db.Box(cd1b.left, YT - 1000, cd1b.left + 3000, YT))
-
-# stage 2: r_b2, m2, its replica, then xrr2 and the rs2 units
 x = cd1b.right + GAP_MIM + bb(RB2).width() + 1500 + 1300
-st2 = stage(rf, M2, g2i, x, YT, RB2, "vb2", strip=False)
+st2 = stage(rf, M2, g2i, x, YT, "CEX2", RB2)
 assert st2["left"] > cd1b.right + 1000
-gsp2, ss2, tp2 = st2["gate"], st2["s_spine"], st2["tap"]
-rf.rect("met4", cd1t.right - 2000, gsp2.top - 6000, gsp2.right, gsp2.top)
+rf.rect("met4", cd1t.right - 2000, st2["gate"].top - 6000, st2["gate"].right, st2["gate"].top)
+port(rf, "s2", "met3", db.Box(st2["s_strip"].left, YT - 1000, st2["s_strip"].right, YT))
 port(rf, "d2", "met3", db.Box(st2["d_spine"].left, YT - 1000, st2["d_spine"].right, YT))
-ox_r2 = tp2.right + 1800 - bb(MR2).left
-p_r2 = place(rf, MR2, ox_r2, st2["oy"])
-sb, dbus = p_r2["S"][0][1], p_r2["D"][0][1]
-gsr, tpr = p_r2["gate"][0][1], p_r2["tap"][0][1]
-rsb = bb(RS2)
-pitch_r = max(rsb.width(), bb(RR2).width()) + 840          # rpm.2
-xu = tpr.right + 1800 + max(-rsb.left, -bb(RR2).left)
-yu = YT - 1000 - RS2.pins["a"][0][1].top                     # top heads 1 um under the top edge
-p_rr = place(rf, RR2, xu, yu)
-p_rs = [place(rf, RS2, xu + (k + 1) * pitch_r, yu) for k in range(n_("XRS2"))]
-heads_a = [p["a"][0][1] for p in p_rs]
-heads_b = [p["b"][0][1] for p in p_rs]
-for hb in heads_b:                                           # m2 ends on met4
-    rf.stack(head(hb), "met1", "met4")
-for ha in heads_a:                                           # s2 ends on met3
-    rf.stack(head(ha), "met1", "met3")
-xs2 = heads_b[-1].right + 700
-s2_bar = rf.rect("met3", heads_a[0].left, heads_a[0].bottom, xs2 + 2000, YT)
-port(rf, "s2", "met3", db.Box(heads_a[0].left, YT - 1000, xs2 + 2000, YT))
 
-# cs2 and cex2 on one bottom plate under the stage
-lcex = nm(DEV["CEX2"][2])
-ycs2 = min(min(h.bottom for h in heads_b) - GAP_MIM - 140, ss2.bottom - GAP_MIM - 140 - lcex - 1500)
-cs2b, cs2t = mim_top(rf, "CS2", gsp2.left + 140, ycs2)
-cex2b, cex2t = mim_top(rf, "CEX2", gsp2.left + 140, ycs2 + 1500 + lcex)   # plates 1.2 apart (capm.2b)
-rf.rect("met3", cex2b.left, cs2b.top - 10, cex2b.right, cex2b.bottom + 10)
-gate_to_cap(rf, gsp2, cex2t)
-
-# m2 from the s spine down to cs2's top plate, past cex2's right edge
-xl = cex2t.right + 1000
-xr = max(ss2.right, xl + 2000)
-rf.stack(db.Box(ss2.left + 600, ss2.bottom, ss2.right, ss2.top), "met3", "met4")
-rf.rect("met4", ss2.left + 600, ss2.bottom, xr, ss2.top)
-rf.rect("met4", xl, cs2t.top - 1000, xr, ss2.top)
-rf.rect("met4", heads_b[0].left, cs2t.top - 1000, heads_b[-1].right, heads_b[0].top)
-if xs2 + 2000 <= cs2b.right:                                 # s2 strip down to the bottom plate
-    rf.rect("met3", xs2, cs2b.top - 10, xs2 + 2000, s2_bar.bottom + 10)
-else:
-    rf.rect("met3", xs2, cs2b.top - 3000, xs2 + 2000, s2_bar.bottom + 10)
-    rf.rect("met3", cs2b.right - 10, cs2b.top - 3000, xs2 + 2000, cs2b.top)
-
-# replica nets, down on met2 under cs2
-yfoot = cs2b.bottom - GAP_MIM - 600
-column_down(rf, db.Box(tp2.left, tp2.bottom, tp2.right + 300, tp2.bottom + 600), "vss", yfoot)
-ra, rb_ = p_rr["a"][0][1], p_rr["b"][0][1]
-rf.stack(head(ra), "met1", "met2")
-rf.rect("met2", sb.right - 10, sb.bottom, ra.right, sb.top)
-rf.rect("met2", ra.left, sb.bottom, ra.right, ra.top)
-gfoot = db.Box(gsr.left, gsr.bottom, gsr.right, gsr.bottom + 600)
-rf.stack(gfoot, "met1", "met2")
-column_down(rf, gfoot, "vb2", yfoot)
-xd = g5((dbus.left + dbus.right) / 2) - 300
-yd = st2["oy"] - BAND - 1400
-rf.rect("met3", xd, yd, xd + 600, dbus.top)
-rf.cuts("via2", db.Box(xd, dbus.bottom, xd + 600, dbus.top), 200, 200, 85)
-rf.stack(db.Box(xd, yd, xd + 600, yd + 600), "met2", "met3")
-column_down(rf, db.Box(xd, yd, xd + 600, yd + 600), "vb2", yfoot)
-tfoot = db.Box(tpr.left, tpr.bottom, tpr.right + 300, tpr.bottom + 600)
-rf.stack(tfoot, "met1", "met2")
-column_down(rf, tfoot, "vss", yfoot)
-rf.stack(head(rb_), "met1", "met2")
-rf.rect("met2", tfoot.left, rb_.bottom, rb_.right, rb_.top)
-
-# cd2
-cd2b, cd2t = mim_top(rf, "CD2", max(xs2 + 2000, cs2b.right) + GAP_MIM + 140, YT - 3000)
+# CD2: top plate d2 from M2's D spine on met4 over the s2 strip; bottom plate 'out' to the right
+p_cd2 = place(rf, caps["CD2"], st2["right"] + GAP_MIM + 140, YT - 3000 - 140 - nm(DEV["CD2"][2]))
+cd2b, cd2t = p_cd2["bot"][0][1], p_cd2["top"][0][1]
 d2s = st2["d_spine"]
 rf.stack(db.Box(d2s.right - 1500, d2s.bottom, d2s.right, d2s.top - 1000), "met3", "met4")
-rf.rect("met4", d2s.right - 1500, cd2t.top - 1500, cd2t.left + 1000, cd2t.top)
+rf.rect("met4", d2s.right - 1500, cd2t.top - 1500, cd2t.left + 1000, cd2t.top)   # 1.5 um over s2
 rf.rect("met3", cd2b.right - 10, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
 out_box = db.Box(cd2b.right + 500, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
 port(rf, "out", "met3", out_box)
 
-# cp2 under cd2: top plate up to cd2's on met4, bottom plate down to a tap
-cp2b, cp2t = mim_top(rf, "CP2", cd2b.left + 140, cd2b.bottom - GAP_MIM - 140)
-rf.rect("met4", cd2t.left, cp2t.top - 1000, cd2t.left + 1500, cd2t.bottom + 1000)
-tail2 = rf.rect("met3", cp2b.left, cp2b.bottom - 3000, cp2b.left + 4000, cp2b.bottom + 10)
-t2 = tap_strip(rf, "nfet", tail2.left + 200, tail2.bottom + 1000, tail2.right - 200, tail2.bottom + 1410, None)
-rf.stack(db.Box(t2.left, t2.center().y - 300, t2.right, t2.center().y + 300), "met1", "met3")
-rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail2.left, tail2.bottom, tail2.right, tail2.bottom + 600)))
-
-# ro over co
+# RO, CO: the output's damping network, in a column right of CD2. RO upright, its top head
+# under the out strip (met1 up to met3, on out), its bottom head up to met4 (xo), which drops to
+# CO's top plate; CO's bottom plate (vss) goes on down as a 4 um met3 strip over a substrate tap
+# to the channel's vss track. The column keeps GAP_MIM from CD2's plate.
 rob = bb(RO)
 co = caps["CO"]
 wco, lco = nm(DEV["CO"][1]), nm(DEV["CO"][2])
@@ -699,18 +598,16 @@ rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1"
 rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
 
 # the core: decoupling row, bias lines under their channels, rf row
-TRACKS = ["vss", "vb1", "vb2", "dr1", "iref", "en", "enb", "n1", "p2", "vdd"]   # top to bottom
-TW = {"vss": 1500, "vdd": 1500, "vb1": 1000, "vb2": 1000}
+TRACKS = ["vss", "vbias", "dr", "iref", "en", "enb", "n1", "p2", "vdd"]     # a channel, top to bottom
+TW = {"vss": 1500, "vdd": 1500, "vbias": 1000}
 X0 = 1000 * len(TRACKS) + 1500      # left margin: risers joining the channels, vss, port labels
 top = Block("lna_core")
-DECOUPLING = [("CVB1", "vb1"), ("CVB2", "vb2"), ("CVD", "vdd")]
-x = X0 + 140
-tops = []
-for name, net in DECOUPLING:
-    tops.append((net, place(top, caps[name], x, 140)["top"][0][1]))
-    x += nm(DEV[name][1]) + 1000
-plate = top.rect("met3", X0, 0, x - 1000 + 140,
-                 140 + max(nm(DEV[n][2]) for n, _ in DECOUPLING) + 140)      # one vss bottom plate
+cvb, cvd = caps["CVB"], caps["CVD"]
+p_cvb = place(top, cvb, X0 + 140, 140)
+x_cvd = X0 + 140 + nm(DEV["CVB"][1]) + 1000
+p_cvd = place(top, cvd, x_cvd, 140)
+plate = top.rect("met3", X0, 0, x_cvd + nm(DEV["CVD"][1]) + 140,
+                 140 + max(nm(DEV["CVB"][2]), nm(DEV["CVD"][2])) + 140)      # one vss bottom plate
 width = max(plate.width(), bb(rf).width() - X0)
 
 ups = []                            # (net, met3 foot, channel) to join to a track
@@ -718,6 +615,7 @@ channels = []                       # track boxes (y0, y1) by net, from the lowe
 
 
 def channel(y, nets):
+    """Tracks for nets (in TRACKS order, the first on top) from y upwards; returns them and the top."""
     track = {}
     for n in reversed([n for n in TRACKS if n in nets]):
         track[n] = (y, y + TW.get(n, 600))
@@ -726,27 +624,26 @@ def channel(y, nets):
     return track, y
 
 
-# A channel over every line of bias rows and one under the rf row keep stubs from crossing.
-JOG = 1000 + 2000 * len(DECOUPLING)     # room over the plate for the top plates' met4 jogs
-y = plate.top + JOG
+# Each line of bias rows gets a channel over it, with a track for each net its stubs carry; the
+# RF row gets its own channel under it. A stub thus never crosses another line's or the RF row's
+# stubs, whatever the sizes; risers at the left edge join each net's tracks.
+y = plate.top + 4000
 x_end = 0
 rows_left = list(BIAS_ROWS)
 while rows_left:                    # fill a line of bias rows up to the core's width
-    x, line_top, line, spans = X0 + 3000, 0, [], []
+    x, line_top, line = X0 + 3000, 0, []
     while rows_left and (not line or x + bb(rows_left[0]).width() <= X0 + width):
         blk = rows_left.pop(0)
         bx = bb(blk)
         p = place(top, blk, x - bx.left, y - bx.bottom)
         line += [(n[3:], b_) for n, v in p.items() if n.startswith("up:") for (_, b_) in v]
         line_top = max(line_top, y - bx.bottom + bx.top)
-        spans.append((x, x + bx.width()))
         x += bx.width() + 3000
     x_end = max(x_end, x)
     nets = {n for n, _ in line}
     if not channels:
-        nets |= {n for _, n in DECOUPLING}                # the decoupling plates land here
-        # free lanes through the first line
-        lanes = [X0] + [s1 for (_, s1) in spans]
+        nets |= {"vbias", "vdd"}                          # the decoupling plates land here
+        x_line0_end = x
     if not rows_left:
         nets |= {"vss", "vdd", "iref", "en"}              # the ports are labelled here
     track, yt = channel(line_top + 1500, nets)
@@ -760,19 +657,14 @@ p_rf = place(top, rf, -rfb.left, yt + 1500 - rfb.bottom)
 ups += [(n[3:], b_, rf_track) for n, v in p_rf.items() if n.startswith("up:") for (_, b_) in v]
 x_right = max(bb(top).right, x_end) + 1500
 
-# decoupling top plates up to the lowest channel
-for k, (net, t) in enumerate(tops):
-    xr = min(lanes, key=lambda l: abs(l + 1500 - t.center().x)) + 750
-    lanes.remove(xr - 750)
+# decoupling top plates rise on met4 to the lowest channel: CVB left of the first line, CVD at
+# the first line's right end
+for (p, net, xr) in ((p_cvb, "vbias", X0 + 500), (p_cvd, "vdd", x_line0_end - 1500)):
+    t = p["top"][0][1]
     a, c = channels[0][net]
-    if t.left + 500 <= xr and xr + 1500 <= t.right - 500:
-        top.rect("met4", xr, t.top - 1500, xr + 1500, c)
-    else:
-        yj = plate.top + 500 + 2000 * k
-        xv = min(max(xr, t.left + 500), t.right - 2000)
-        top.rect("met4", xv, t.top - 1500, xv + 1500, yj + 1500)
-        top.rect("met4", min(xv, xr), yj, max(xv, xr) + 1500, yj + 1500)
-        top.rect("met4", xr, yj, xr + 1500, c)
+    if xr + 1500 > t.right:
+        top.rect("met4", t.right - 1000, t.top - 1500, xr + 1500, t.top)
+    top.rect("met4", xr, t.top - 1500, xr + 1500, c)
     top.stack(db.Box(xr, a, xr + 1500, c), "met2", "met4")
 for track in channels:
     for n, (a, c) in track.items():

@@ -20,14 +20,13 @@ PARAMS = [
     ("lg1", "lna", "XLG1", None, "n", 3.0, 16.0, 0.05),
     ("ls1", "lna", "XLS1", None, "n", 0.3, 5.0, 0.05),
     ("ld1", "lna", "XLD1", None, "n", 3.0, 16.0, 0.05),
-    ("ls2", "lna", "XLS2", None, "n", 0.3, 10.0, 0.05),
+    ("ls2", "lna", "XLS2", None, "n", 0.3, 6.0, 0.05),
     ("ld2", "lna", "XLD2", None, "n", 3.0, 16.0, 0.05),
     ("a_cex1", "lna_stage1", "XCEX1", ("g1", "s1"), "", 4.0, 20.0, 0.1),
     ("a_cin", "lna_stage1", "XCIN", ("g1", "in"), "", 28.0, 36.0, 0.1),
     ("a_cd1", "lna_stage2", "XCD1", ("g2", "i2"), "", 6.0, 40.0, 0.1),
     ("a_cex2", "lna_stage2", "XCEX2", ("g2", "s2"), "", 2.0, 20.0, 0.1),
     ("a_cd2", "lna_output", "XCD2", ("d2", "out"), "", 4.0, 30.0, 0.1),
-    ("a_cp2", "lna_output", "XCP2", ("d2", "vss"), "", 4.0, 30.0, 0.1),
 ]
 
 S21_TARGET = 13.5
@@ -266,13 +265,13 @@ def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
     for corner, f in figs.items():
         g11 = -13.0 if corner == "tt" else -11.0
         c += 2 * max(0.0, f["s11_band_db"] - g11)
-        c += 6 * max(0.0, f["s22_band_db"] + 11)
+        c += 2 * max(0.0, f["s22_band_db"] + 11)
         c += 4 * max(0.0, f["s21_ripple_db"] - 0.8)
         c += 20 * max(0.0, 1.1 - f["k_min"])
         c += 4 * max(0.0, f["av1"] - av1_max)
     c += 2 * max(0.0, s21_tt - tt["s21_db"])
     c += 2 * max(0.0, s21_ss_hot - sh["s21_db"])
-    c += 2 * max(0.0, sh["nf_db"] - 5.0)
+    c += 0.5 * max(0.0, sh["nf_db"] - 5.0)
     c += 40 * max(0.0, abs(tt["f_peak_ghz"] - 2.44) - 0.015)
     c += 2 * max(0.0, p["lg1"] + p["ls1"] - 18.0)
     return c

@@ -130,3 +130,14 @@ def test_no_ip1db_past_the_devices_range(tmp_path, case, v_bad):
     assert "ip1db_dbm" not in figs, f"{case}: ip1db_dbm {figs.get('ip1db_dbm')} printed past the devices' range"
     assert "pin_cmp1db_dbm" not in figs and "pin_exp1db_dbm" not in figs, f"{case}: a crossing printed past the range"
     assert "out of the devices' range" in log, f"{case}: the deck did not say why it printed no ip1db_dbm"
+
+
+def test_supply_power_at_minus_20_dbm(tmp_path):
+    # the limiter draws nothing from vdd; the supply feeds the 10 uA reference through Rir, the
+    # two gate dividers (30 kohm each) and the two drain paths (1.001 Mohm each)
+    case = "p1db_tanh_in_range.spice"
+    figs, log = run_deck(tmp_path, "p1db.sp", case_subckt(case))
+    want_mw = 1.8 * (10e-6 + 2 * 1.8 / 30e3 + 2 * 1.8 / 1.001e6) * 1e3
+    got = figure(figs, "p_m20_mw", case, log)
+    assert got == pytest.approx(want_mw, rel=0.005), f"{case}: p_m20_mw {got}, closed form {want_mw:.5f}"
+    assert figure(figs, "m20_in_range", case, log) == 1, f"{case}: the -20 dBm level called out of range"

@@ -123,3 +123,29 @@ def test_run_with_the_mode_is_read(tmp_path):
     res = spice.run_deck(str(tmp_path), "tiny", TINY)
     assert spice.need(res, "op", ["v(a)"], "tiny") == [pytest.approx(1.0)]
     assert not os.path.exists(tmp_path / "tiny" / "run.lock")
+
+
+def _figs(av1, s21_tt, s21_ss_hot):
+    f = {"s21_db": 12.0, "s11_band_db": -20.0, "s22_band_db": -20.0, "s21_ripple_db": 0.1,
+         "f_peak_ghz": 2.44, "bw_ghz": 0.5, "k_min": 2.0, "delta_max": 0.99, "av1": av1, "nf_db": 3.0}
+    figs = {c: dict(f) for c in kit.SPEC_CORNERS}
+    figs["tt"]["s21_db"] = s21_tt
+    figs["ss_hot"]["s21_db"] = s21_ss_hot
+    return figs
+
+
+def test_cost_bounds_av1_and_s21_as_asked():
+    x = [1.0] * len(tune.PARAMS)
+    base = tune.cost(_figs(3.5, 14.0, 10.0), x)
+    assert base == pytest.approx(3.0), "no penalty expected under the default bounds"
+    # av1 0.5 over a bound of 3.0 at each of the four corners costs 4 per unit
+    assert tune.cost(_figs(3.5, 14.0, 10.0), x, av1_max=3.0) == pytest.approx(3.0 + 4 * 0.5 * 4)
+    # 1 dB under each S21 target costs 2 per dB, at tt and at ss_hot apart
+    assert tune.cost(_figs(3.5, 12.0, 10.0), x, s21_tt=13.0) == pytest.approx(3.0 + 2.0)
+    assert tune.cost(_figs(3.5, 14.0, 8.5), x, s21_ss_hot=9.5) == pytest.approx(3.0 + 2.0)
+    assert tune.cost(_figs(3.5, 14.0, 10.0), x, s21_tt=15.0, s21_ss_hot=9.0) == pytest.approx(3.0 + 2.0)
+
+
+def test_a_garbled_bound_stops_the_tuner():
+    with pytest.raises(SystemExit):
+        tune.main(["--av1-max", "x"])

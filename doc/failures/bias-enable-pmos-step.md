@@ -8,4 +8,5 @@ after en while p2 slewed (settle bench on the schematic, `signoff sim --schemati
 spread and the delay trade against each other.
 
 **Fix.** 10 x 2 um units at 5 uA with 25 uA into p2 (about 7 pF of gate), as in the landed
-cascade: 1.40 us at ss_cold on the schematic.
+cascade: 1.40 us at ss_cold on the schematic. The design point itself was not kept
+(doc/failures/bias-stage2-own-replica.md).
