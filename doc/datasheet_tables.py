@@ -33,6 +33,7 @@ ROWS = [
     ("  its kind (1 compression, -1 expansion)", "p1db.p1db_kind", "", 0, None, "extracted"),
     ("  largest gain of the sweep", "p1db.g_max_db", "dB", 2, None, "extracted"),
     ("  at input level", "p1db.pin_gmax_dbm", "dBm", 0, None, "extracted"),
+    ("Supply power at -20 dBm of available input", "p1db.p_m20_mw", "mW", 2, "power_under_drive", "extracted"),
     ("IIP3 (tones 2.43, 2.45 GHz)", "iip3.iip3_dbm", "dBm", 2, "iip3", "extracted"),
     ("  IM3 slope of the levels used", "iip3.im3_slope", "", 2, None, "extracted"),
     ("Transient gain - S21", "tran.gain_err_db", "dB", 4, "tran_gain", "extracted"),

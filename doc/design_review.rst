@@ -3,7 +3,8 @@ Design review
 
 The plan and the design were reviewed in four rounds: the plan before any circuit was drawn
 (DR-1 to DR-11), the first schematic cut (DR-12 to DR-18), the drawn core with its model and
-datasheet (DR-19 to DR-25), and the plan of the current-reuse variant (DR-26 to DR-28). Each
+datasheet (DR-19 to DR-25), and the plan of the current-reuse variant (DR-26 to DR-28). A
+fifth round read a change of the bias that was then not adopted (BC-1 to BC-4). Each
 finding below has its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with the result of that run.
 
@@ -13,11 +14,14 @@ while every binding row still holds, and low for a defect of the documents alone
 
 Runs cited:
 
-* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of commit c6f73e3, made by ``.ci/run`` on a clean clone on 2026-12-23, on the extracted
+* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of commit 840f5d8, made by ``.ci/run`` on a clean clone on 2026-12-23, on the extracted
   netlist of the drawn core at every corner, with ``build/signoff/nestmatch_lna/spec/values.csv``
   and each bench's ``run.log`` of that run.
 * **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
 * **crossings run**: ``make crossings`` (doc/crossings.md names its run).
+* **seeds run**: ``signoff sim signoff/nestmatch_lna.toml idle --corner tt --samples 300 -j 8`` on
+  the extracted core of commit 840f5d8, the circuit of the sign-off run, seeds 1 to 300 (seed k
+  is sample k; the rows' 30 samples are seeds 1 to 30), from each sample's ``run.log``.
 
 .. list-table::
    :header-rows: 1
@@ -159,26 +163,43 @@ Runs cited:
      - p1db by coarse steps and a bisection of the first +/-1 dB crossing; the model's AM-AM
        from a short deck of its own; the model bench split into a short gain bench and a longer
        one; each bench's time-out three times its time under a full CI load.
-     - .ci/run on a clean clone: 12 min 7 s on 8 cores with no other work beside it, and 61 CPU minutes (59.5 user and 1.4 system), both configurations SIGNOFF PASS. Under that load p1db took 5.0 to 5.6 minutes a corner, iip3 7.3, model_ext 2.6 to 4.0 and model 0.3 minutes, and every time-out is at least three times its bench's time. A run beside three other simulations was not repeated.
+     - .ci/run on a clean clone (sign-off run): 12 min 50 s on 8 cores with no other work
+       beside it, and 63 CPU minutes (61.6 user and 1.5 system); the core's configuration SIGNOFF
+       PASS and the amplifier's SIGNOFF OPEN on power_under_drive (DR-23) alone. Under that load
+       p1db took 5.0 to 5.7 minutes a corner, iip3 7.6, model_ext 3.0 to 4.4 and model 0.3
+       minutes, and every time-out is at least three times its bench's time. A run beside three
+       other simulations was not repeated.
    * - DR-20
      - The extracted core's 2 um fingers carry about 1.3 times the schematic's threshold spread,
        sigma 3.39%, so a fresh 30-sample draw fails a mismatch row with a probability near 0.4.
      - high
      - Sigma <= 2.5% on the extracted core by design, so that +/-10% is four sigma.
-     - Open: the design point is unchanged. Rows stage1_current_mismatch and
-       stage2_current_mismatch at the locked seed (sign-off run): stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma 3.29%), both met, with sigma over the 2.5% target of DR-20.
+     - Open. Rows stage1_current_mismatch and stage2_current_mismatch at the locked seed
+       (sign-off run): stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma
+       3.29%), both met, with sigma over the 2.5% target. **seeds run**: seeds 31 to 60, 61 to 90
+       and 91 to 120 give stage-1 sigmas of 2.58, 2.51 and 3.58% and stage-2 sigmas of 3.47, 2.72
+       and 3.67%, and the third set reaches -11.05% at stage 1, outside the row. Over all 300
+       seeds the sigmas are 3.02% and 3.36%, with 3 and 1 samples outside +/-10% as designed and
+       7 and 3 with the inductors' DC resistance removed. Three design points that reached 2.12%
+       and 1.92% on the extracted core each missed another row
+       (doc/failures/bias-stage2-own-replica.md), so the circuit stays.
    * - DR-21
      - The bias branches take 230 of 890 uA at tt.
      - medium
      - Bias branches <= 120 uA and the freed current given to the stages.
-     - Open: the design point is unchanged. The idle bench prints i_bias_ua (sign-off run):
-       229.8 uA of 890 uA at tt.
+     - Open. The idle bench prints i_bias_ua (sign-off run): 229.8 uA of 890 uA at tt. With
+       stage 1 undegenerated (doc/failures/bias-degenerated-input-stage.md), its replica alone
+       needs about 155 uA for a sigma near 2.1%, so 120 uA was not reached by any design point
+       tried (doc/failures/bias-stage2-own-replica.md).
    * - DR-22
      - M2 at M1's density loads d1 with about 0.5 pF, so S21 is 10.6 dB at tt and LD1 and M2
        make a third of F - 1.
      - medium
      - M2 at a higher density on a replica of its own, the match closed again with Av1 <= 4.
-     - Open: the design point is unchanged. Rows s21 and nf (sign-off run): see DR-8 and DR-9.
+     - Open. Rows s21 and nf (sign-off run): see DR-8 and DR-9. M2 at 8.6 and 17.5 uA/um on a
+       replica of its own was built (doc/failures/bias-stage2-own-replica.md): a linear M2 gave
+       about 4 dB less gain at its current, and on the extracted core S21 reached 6.88 dB at
+       ss_hot, under the 7 dB limit, so the circuit stays.
    * - DR-23
      - In weak inversion the stages rectify: at ff_cold the supply reaches 3.03 mW at -23 dBm,
        over the specification's never above 3 mW, and P1dB reads an expansion point at every
@@ -186,8 +207,13 @@ Runs cited:
      - high
      - Stages at a higher density, and an own row on the supply power at -20 dBm of input at
        every corner.
-     - Open and listed in signoff/pending. The p1db bench prints the supply at -20 dBm at every
-       corner (sign-off run): 2.81 mW at tt, 2.21 mW at ss_hot and 2.43 mW at ss_cold. At ff_cold it reads 3.96 mW, at a level past the devices' range, and 3.29 mW at -22 dBm, the highest level in range.
+     - Open and listed in signoff/pending. Own row power_under_drive, the p1db bench's
+       p_m20_mw at every corner (sign-off run): 2.81 mW at tt, 2.21 mW at ss_hot, 2.43 mW at
+       ss_cold and 3.96 mW at ff_cold, where the level is past the devices' range (3.29 mW at
+       -22 dBm, the highest level in range). Design points that held it (2.53 to 2.67 mW at
+       ff_cold on the schematic) compressed early or lost gain
+       (doc/failures/bias-stage2-own-replica.md). tests/test_dr12_p1db_range.py checks p_m20_mw
+       against a network of known supply current (passes in .ci/run).
    * - DR-24
      - The tuner ran four corners at once in one folder and rewrote its simulator settings
        before each run, so one deck gave S21 10.71 dB with the kit's compatibility mode and
@@ -236,3 +262,30 @@ Runs cited:
      - medium
      - Only an AC-coupled series RC from m to vss where more damping is needed.
      - Open: the variant is not built.
+   * - BC-1
+     - A plan that degenerates stage 2 at DC through 700 ohm bypassed by 5 pF: below the series
+       resonance of LS2 and the bypass (1.61 GHz) M2's gate input is negative, -57 ohm at 1 GHz
+       and -25 ohm at 2.44 GHz at ff_cold, and with a rough re-tune K fell to 1.108 and Av1 rose
+       to 4.14 at ff_cold.
+     - medium
+     - A 10 pF bypass (K 1.235 and Av1 3.99 at ff_cold in that re-tune).
+     - Not adopted: the change was given up (doc/failures/bias-stage2-own-replica.md). The
+       design points built after this finding used 10 pF.
+   * - BC-2
+     - The plan's spread of 1.62% and 1.84% came from one instance with nf; with every finger
+       a device of its own, as extraction gives them, 150 seeds read 2.69% and 1.70%.
+     - low
+     - Judge mismatch on the extracted core.
+     - Not adopted. The last design point read 2.12% and 1.92% on its extracted core (30 samples
+       at tt, during the design).
+   * - BC-3
+     - The plan's enable time was 1.41 us at ss_cold, over the architecture's 1 us target.
+     - low
+     - A settling budget term by term.
+     - Not adopted. The landed circuit's enable_settle row reads 1.63 us at ss_cold (sign-off
+       run), and the target stays listed as missed in the README.
+   * - BC-4
+     - The plan's bias branches took 249 uA, more than the 230 uA it set out to cut.
+     - low
+     - State the floor that the spread allows, or cut the mirror's overhead.
+     - Not adopted. See DR-21.

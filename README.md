@@ -46,12 +46,13 @@ model M1's and M2's poly gate resistance, which the kit's model and a C-only ext
 ## Results
 
 All figures come from the sign-off run `signoff run signoff/nestmatch_lna.toml` made by .ci/run on
-a clean clone of commit c6f73e3 on 2026-12-23 (its spec/values.csv and each bench's run.log or
+a clean clone of commit 840f5d8 on 2026-12-23 (its spec/values.csv and each bench's run.log or
 command.log), on the extracted core at every corner. The model rows are the real-number model's,
 in Icarus Verilog and Verilator. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res
 and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res
-and cap low). Both configurations ended SIGNOFF PASS. signoff/pending lists what is not met or
-not built. The datasheet (doc/datasheet.md) holds every figure of that run at every corner,
+and cap low). signoff/lna_core.toml ended SIGNOFF PASS and signoff/nestmatch_lna.toml SIGNOFF OPEN:
+its one miss, own row power_under_drive at ff_cold, stands in signoff/pending, which lists what is
+not met or not built. The datasheet (doc/datasheet.md) holds every figure of that run at every corner,
 tagged, with the FoM and the plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
@@ -78,6 +79,7 @@ tagged, with the FoM and the plots.
 | off_current (uA, own row) | <= 1 | 0.0009 | 0.0026 | 0.0005 | 0.0007 | met (extracted) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
 | ringdown (own row) | <= 0.1 | 8.7e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
+| power_under_drive (mW, own row) | <= 3 | 2.81 | 2.21 | 2.43 | 3.96 | not met at ff_cold, a level past the devices' range (3.29 mW at -22 dBm); listed in signoff/pending |
 | loop_overshoot (%, own row) | <= 20 | 0.85 | 0.73 | 1.35 | 0.98 | met (extracted) |
 | model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |
 | model_gain (dB, own row) | >= 7 | 10.57 | 8.87 | 10.89 | 12.34 | met (model): its gain testbench on the composed gain |
@@ -96,7 +98,6 @@ Figures of the same run that gate nothing (each bench's run.log):
 | F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.39 / 0.25 / 0.09 / 0.011 / 0.77 | 0.46 / 0.35 / 0.13 / 0.014 / 1.11 | 0.30 / 0.17 / 0.05 / 0.008 / 0.49 | 0.30 / 0.16 / 0.05 / 0.008 / 0.47 |
 | small-signal gain and largest gain of the p1db sweep (dB) | 10.57, 11.96 at -20 dBm | 8.84, 10.59 at -16 dBm | 10.85, 12.32 at -16 dBm | 12.38, 14.46 at -20 dBm |
 | drains at the upper level of the ip1db bracket (V), p1db | d1 1.65-1.97, d2 1.45-2.13 | d1 1.45-1.81, d2 1.26-1.94 | d1 1.43-1.85, d2 1.11-2.08 | d1 1.85-2.12, d2 1.67-2.30 |
-| supply power at -20 dBm of available input (mW), p1db | 2.81 | 2.21 | 2.43 | 3.96, past the devices' range (3.29 at -22 dBm) |
 | stage currents, full DC resistance / none (uA), idle | 362.5, 297.7 / 383.1, 306.5 | 368.0, 301.4 / 386.8, 309.5 | 343.1, 282.8 / 365.4, 292.3 | 350.7, 289.2 / 373.9, 299.2 |
 
 Power at tt is 1.60 mW from 890 uA (idle bench): M1 362 uA, M2 298 uA, and 230 uA in the bias
@@ -110,14 +111,21 @@ The architecture's design targets that this run misses (no limit of the specific
 
 | target | figure | note |
 |---|---|---|
-| S21 >= 13.5 dB at tt, >= 11.5 dB at ss_hot | 10.57, 8.87 dB | M2 at M1's density loads d1 (DR-22); doc/failures/rf-gain-extracted-core.md |
+| S21 >= 13.5 dB at tt, >= 11.5 dB at ss_hot | 10.57, 8.87 dB | M2 at M1's density loads d1 (DR-22); doc/failures/rf-gain-extracted-core.md; a denser M2 gave less gain at its current (doc/failures/bias-stage2-own-replica.md) |
 | NF <= 3.5 dB at tt, <= 4.3 dB at ss_hot | 3.97, 4.86 dB | LD1 and M2 make a third of F - 1 (DR-22) |
 | input P1dB >= -25 dBm at every corner | -25.96 dBm at ff_cold | expansion first at every corner (DR-23) |
-| supply <= 3 mW at -20 dBm of input at every corner | 3.29 mW at -22 dBm at ff_cold | the stages rectify in weak inversion (DR-23); listed in signoff/pending |
+| M2 at a higher density on a replica of its own | not built | every design point tried missed a row on the extracted core or at ff_cold (DR-22, doc/failures/bias-stage2-own-replica.md) |
 | enable settling <= 1 us | 1.63 us at ss_cold | stage 2's gate, R_b2 into CD1 (doc/failures/bias-enable-settle.md) |
-| mismatch sigma <= 2.5% on the extracted core | 3.39% and 3.29% | 2 um fingers (DR-20); doc/failures/bias-mismatch-extracted.md |
-| bias branches <= 120 uA | 230 uA | the replica at half of M1's current (DR-21) |
+| mismatch sigma <= 2.5% on the extracted core, and three more seeds inside +/-10% | 3.39% and 3.29%; seeds 91 to 120 reach -11.05% | 2 um fingers (DR-20); doc/failures/bias-mismatch-extracted.md; 300 seeds in doc/design_review.rst, DR-20 |
+| bias branches <= 120 uA | 230 uA | the replica at half of M1's current (DR-21); an undegenerated stage 1 needs about 155 uA of replica (doc/failures/bias-degenerated-input-stage.md) |
 | S11 <= -10 dB and S22 <= -10 dB at the crossings | S11 -8.81 dB, S22 -9.59 dB at ff_hot_lv | doc/crossings.md; doc/failures/crossings-s22-fast-hot-low-caps.md; S22 listed in signoff/pending |
+
+A design point with M2 at a higher density on a replica of its own, degenerated at DC through a
+bypassed resistor, was drawn and tuned on its extracted core and not kept: it held the supply
+under drive on the schematic and a stage-current sigma near 2% on its extracted core, but missed
+S21 at ss_hot and S22 at ff_cold there.
+doc/failures/bias-stage2-own-replica.md gives its figures and those of the other points tried.
+The 300 seeds of the mismatch rows are recorded in doc/design_review.rst under DR-20.
 
 The noise figure comes from ngspice .noise with the kit's BSIM model, which omits induced gate
 noise. The layout is doc/layout.png (drawn by layout/png.py from build/gds/lna_core.gds). The
@@ -136,7 +144,7 @@ tones are Fourier integrals over whole periods of every tone.
 |---|---|---|
 | sp | .sp between two 50 ohm ports: 2.40-2.48 GHz at 5 MHz, 1-4 GHz at 5 MHz, 0.1-20 GHz at 200 points a decade; one .ac for Av1 | s21_db, s11_band_db, s22_band_db and s21_ripple_db over the band; f_s21_peak_ghz and bw_ghz; k_min, delta_max and where they lie; av1 = V(d1)/V(g1) |
 | noise | .noise at 2.44 GHz, then 2.30-2.60 GHz at 10 MHz, load noisy=0 | nf_db referred to 290 K, the shares of F - 1 of LG1 and LS1, RG1, RG2, LD1, LS2 and LD2, and the core; nf_band_max_db |
-| p1db | transients at 2.44 GHz, one for each available input level: -50, -40, -30, -26, -22, -20, -16 dBm and on in 4 dB steps until the first +/-1 dB crossing and -20 dBm are both passed, then a bisection of the crossing to 0.5 dB (9 or 10 transients a corner) | ip1db_dbm and p1db_kind (1 compression, -1 expansion), g_ss_db, g_max_db, the drains, gates and supply of each level and of the level past the crossing, pin_range_dbm |
+| p1db | transients at 2.44 GHz, one for each available input level: -50, -40, -30, -26, -22, -20, -16 dBm and on in 4 dB steps until the first +/-1 dB crossing and -20 dBm are both passed, then a bisection of the crossing to 0.5 dB (9 or 10 transients a corner) | ip1db_dbm and p1db_kind (1 compression, -1 expansion), g_ss_db, g_max_db, the drains, gates and supply of each level and of the level past the crossing, pin_range_dbm; p_m20_mw, the supply power at -20 dBm, and m20_in_range |
 | iip3 | two-tone transients at 2.43 and 2.45 GHz, -45, -40 and -35 dBm a tone | iip3_dbm, with the IM3 slope and the spread of the levels used |
 | tran | one -50 dBm tone and .sp between the same ports | gain_err_db = gain against S21 at 2.44 GHz |
 | idle | 3 us transient, averages over the last 1 us | p_mw, stage currents i1_ua and i2_ua and their deviation from the designed values, i_bias_ua, v_iref; the same with the inductors' series resistance removed (DR-16) |
@@ -177,23 +185,23 @@ A few choices need their reason:
 
 ## Sign-off time
 
-.ci/run of commit c6f73e3 took 12 min 7 s on 8 cores with no other work beside it, and 61 CPU
-minutes (59.5 user and 1.4 system, printed by .ci/run). On a 2-core machine that is about 31
-minutes of work a core (an estimate, not run there), within CI's 120. The longer benches' times in that run,
-each under the load of all the others, and their time-outs:
+.ci/run of commit 840f5d8 took 12 min 50 s on 8 cores with no other work beside it, and 63 CPU
+minutes (61.6 user and 1.5 system, printed by .ci/run). On a 2-core machine that is about 32
+minutes of work a core (an estimate, not run there), within CI's 120. The longer benches' times in
+that run, each under the load of all the others, and their time-outs:
 
 | bench | time under load (min) | time-out (min) |
 |---|---|---|
-| iip3 | 7.3 (tt) | 25 |
-| p1db | 5.0 to 5.6 a corner | 20 |
-| model_ext | 2.6 to 4.0 a corner | 15 |
-| tran | 1.0 to 1.1 a corner | 30, signoff's default |
-| ringdown | 0.7 a corner | 30, signoff's default |
+| iip3 | 7.6 (tt) | 25 |
+| p1db | 5.0 to 5.7 a corner | 20 |
+| model_ext | 3.0 to 4.4 a corner | 15 |
+| tran | 1.2 a corner | 30, signoff's default |
+| ringdown | 0.6 a corner | 30, signoff's default |
 | model | 0.3 a corner | 4 |
 
 Every other bench takes under 0.3 minutes a run, and the 30 idle samples of the mismatch rows
-take about 4 s each. The spec check took 564 s of the run, the four faults 86 s (71 s for the
-whole amplifier's three, 15 s for the core's one), and pytest about 60 s.
+take about 4 s each. The spec check took 601 s of the run, the four faults 88 s (72 s for the
+whole amplifier's three, 16 s for the core's one), and pytest about 62 s.
 
 ## Commands
 
@@ -234,7 +242,9 @@ ss_hot, 0.5*max(0, NF - 5) at ss_hot, 40*max(0, |f_peak - 2.44 GHz| - 0.015 GHz)
 evolution (seed 1, with the present values in the first population) and then Nelder-Mead. The
 result is rounded to 0.05 nH and 0.1 um and checked at the four corners. Every simulation runs in
 a folder of its own with its simulator settings written once, and a run whose log lacks the kit's
-compatibility mode is rejected with the run named (DR-24).
+compatibility mode is rejected with the run named (DR-24). The bound on Av1 and the two S21 targets
+are options (--av1-max, --s21-tt, --s21-ss-hot); a lower Av1 bound leaves stage 2 less swing and
+raises the input P1dB of a stage 2 whose mean current is held.
 
 ## Layout of the project
 

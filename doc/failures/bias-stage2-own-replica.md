@@ -5,7 +5,8 @@ branches of at most 120 uA with a stage-current sigma of at most 2.5% (DR-20, DR
 supply at -20 dBm of available input at most 3 mW at every corner (DR-23), all within 1.65 mW at
 tt. Three design points were built and measured, and a fourth was simulated. None holds every row, so the landed circuit
 (commit 7e9320f) stays. Every figure below comes from `signoff sim` runs during the design, one
-bench at one corner, on the schematic unless the extracted core is named.
+bench or scratch deck at one corner, on the schematic unless the extracted core is named. The
+scratch decks (each stage's mean current and gain under drive, K from 50 MHz) were not kept.
 
 **Attempt 1: a plain replica for a denser M2.** M2 of 21 fingers of 5 um at 2.9 uA/um on a replica
 of 3 fingers, sources at ground, gave a stage-2 sigma of 6.48% in 30 samples at tt. A stage's
@@ -34,7 +35,10 @@ reached only S21 9.14 dB at tt and 6.88 dB at ss_hot (against 7 dB), NF 5.30 dB 
 **A fourth point: the landed stage 2 with soft degeneration.** The landed M2 (120 fingers of 2 um)
 over 300 ohm bypassed by 10 pF on a diode replica of 12 fingers, the rest as landed: 1.80 mW at
 tt, and at ff_cold a gain already 2.1 dB down at -28 dBm and a supply of 3.29 mW at -20 dBm,
-since stage 1 also rectifies (350 to 729 uA on the schematic). It was not drawn.
+since stage 1 also rectifies (350 to 729 uA on the schematic). With 100 ohm instead (M1's
+replica cut to 70 fingers to pay for M2's, 1.65 mW), the gain at ff_cold was 0.76 dB down at
+-28 dBm and the supply about 3.8 mW at -20 dBm, and M2's diode replica, no longer divided by
+gm*R, put M2 about 60% over its replica's ratio through DIBL. Neither was drawn.
 
 **Cause.** Class-A output power is about I2^2*R_d2/2, so with the mean current held, the input
 P1dB falls with stage 1's gain and with gm2/I2, and a linear M2 gives about 4 dB less gain than
