@@ -48,5 +48,8 @@ up by about 8% from tt to ff_cold (MIM capacitance is 11.5% low there), so S22 f
 Stage 1's replica (155 uA for a sigma near 2.1%) leaves no current to buy the gain back within
 1.65 mW. A shunt MIM at d2 (CP2) was tuned to its least size.
 
-**Fix.** Open. The landed circuit stays, with its figures. The own row power_under_drive is
+**Fix.** Open. The landed circuit stays, with its figures. The output match exists only on the
+extracted core: the landed circuit's S22 on the schematic is -4.7 dB at 2.40 GHz at tt, so S22
+is judged after extraction. The drawing of attempt 3 (DRC, LVS and extraction clean, with
+one-finger arrays and 0.69 um resistor units) is layout/lna_core.py of commit 73d3948. The own row power_under_drive is
 added and stays in signoff/pending with its figure.
