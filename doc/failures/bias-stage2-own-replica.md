@@ -51,5 +51,5 @@ Stage 1's replica (155 uA for a sigma near 2.1%) leaves no current to buy the ga
 **Fix.** Open. The landed circuit stays, with its figures. The output match exists only on the
 extracted core: the landed circuit's S22 on the schematic is -4.7 dB at 2.40 GHz at tt, so S22
 is judged after extraction. The drawing of attempt 3 (DRC, LVS and extraction clean, with
-one-finger arrays and 0.69 um resistor units) is layout/lna_core.py of commit 73d3948. The own row power_under_drive is
-added and stays in signoff/pending with its figure.
+one-finger arrays and 0.69 um resistor units) is layout/lna_core.py of commit 73d3948. The own
+row power_under_drive is added and stays in signoff/pending with its figure.
