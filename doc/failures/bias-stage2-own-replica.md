@@ -38,7 +38,9 @@ tt, and at ff_cold a gain already 2.1 dB down at -28 dBm and a supply of 3.29 mW
 since stage 1 also rectifies (350 to 729 uA on the schematic). With 100 ohm instead (M1's
 replica cut to 70 fingers to pay for M2's, 1.65 mW), the gain at ff_cold was 0.76 dB down at
 -28 dBm and the supply about 3.8 mW at -20 dBm, and M2's diode replica, no longer divided by
-gm*R, put M2 about 60% over its replica's ratio through DIBL. Neither was drawn.
+gm*R, put M2 about 60% over its replica's ratio through DIBL. Neither was drawn. A plain 25 ohm in series
+with LS2, no bypass, on the landed extracted core (a scratch top cell): S21 7.06 dB at ss_hot and
+S11 -7.7 dB at ff_cold before any re-tune, and still 3.34 mW at -20 dBm at ff_cold.
 
 **Cause.** Class-A output power is about I2^2*R_d2/2, so with the mean current held, the input
 P1dB falls with stage 1's gain and with gm2/I2, and a linear M2 gives about 4 dB less gain than
