@@ -4,12 +4,12 @@
 RG1  rfin ng  0.357
 
 * inductors from `make tune` on the extracted core, ld1 trimmed from 5.55n to move s21's peak
-* off the band's edge
+* off the band's edge, ld2 from 7.05n to hold s22 at the crossings
 XLG1 ng   in  ind_q8 l=7.85n
 XLS1 s1   vss ind_q8 l=3.15n
 XLD1 vdd  d1  ind_q8 l=5.45n
 XLS2 s2   vss ind_q8 l=1.95n
-XLD2 vdd  d2  ind_q8 l=7.05n
+XLD2 vdd  d2  ind_q8 l=7.15n
 
 * in series with stage 2's input, between d1 and cd1
 RG2  d1   i2  0.446

@@ -16,9 +16,10 @@ begins between 2.255 and 2.405 GHz and ends between 2.555 and 2.810 GHz (the sp 
 sp_1_4ghz.txt at each crossing). S11's -8 dB stretch at ff_hot_lv begins at 2.390 GHz, so the
 input match moves the same way.
 
-**Fix.** Not made yet, because the passives stay as they are until their re-tune (DR-24). The
-output match must move down by about 40 MHz, which leaves about 35 MHz between the band and the
--10 dB stretch's ends at ff_hot_lv, ss_cold_hv and ff_cold_high if the whole stretch moves
-together. That is about 3% more inductance times capacitance in the output section, to be found by a re-tune whose
-objective holds S22 and S11 at ff_hot_lv and ss_cold_hv beside the four sign-off corners. Until
-then the case is listed in the crossings record (Crossings, section Misses).
+**Fix.** LD2 from 7.05 nH to 7.15 nH, which moves the output match down. The sp bench on the
+extracted core at LD2 7.05, 7.10 and 7.15 nH put the worst S22 at the six crossings at -9.59,
+-10.14 and -10.64 dB, and at the four corners at -11.57, about -11.1 and -10.70 dB (ss_cold), so
+7.15 nH holds the most margin at the worst case. `make crossings` at commit d67fa03 reads
+-10.73 dB at ff_hot_lv and -10.64 dB at ss_cold_hv, and meets every row that holds at every
+corner at all six crossings (doc/crossings.md). S11 at ff_hot_lv stays at -9.07 dB, inside its
+-8 dB limit and short of the -10 dB target.
