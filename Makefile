@@ -1,8 +1,9 @@
 CONFIG  := signoff/nestmatch_lna.toml
+CR_CONFIG := signoff/nestmatch_lna_cr.toml
 BENCHES := sp noise p1db iip3 tran idle settle off ringdown loop model model_ext
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest signoff sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc clean
+.PHONY: all benches test pytest tune-cr sizing-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean
 
 all: benches
 
@@ -13,10 +14,21 @@ benches: gds
 sizing:
 	$(PYTHON) -m sizing.run
 
+# the current-reuse variant's decks, from the cascade's
+cr-benches:
+	$(PYTHON) benches/generate_cr.py --out build/cr/benches
+
 # whole-chain tuning of the rf passives, fixed seed
 tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
+
+# the variant's passives, on its schematic until it is drawn
+tune-cr:
+	$(PYTHON) -m sizing.tune --top lna_cr --schematic --s21-tt 16 --s21-ss-hot 12
+
+sizing-cr:
+	$(PYTHON) -m sizing.run --top lna_cr
 
 # drawn core
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
@@ -62,30 +74,50 @@ CROSSINGS := ss_cold_low,ss,1.62,-40,low ss_hot_low,ss,1.62,85,low ss_cold_hv,ss
 CROSSING_BENCHES := sp noise idle settle off ringdown loop
 CROSSING_RUN := build/crossings/run
 CROSSING_LABEL ?= $(CROSSING_RUN)
+CR_CROSSING_BENCHES := sp noise idle settle off ringdown cr_loop
+CR_CROSSING_RUN := build/crossings_cr/run
+CR_CROSSING_LABEL ?= $(CR_CROSSING_RUN)
+# the crossings to run, all six unless narrowed for a trial (CROSSING_ONLY=ff_hot_lv)
+CROSSING_ONLY ?=
 
+# config, run folder, benches
 # signoff sim exits 1 when a row misses, so the runs are judged from their logs by doc/crossings.py
-crossings: gds
-	@rm -rf $(CROSSING_RUN) && mkdir -p $(CROSSING_RUN)
-	@{ echo 'include = "$(CONFIG)"'; \
+define run_crossings
+	@rm -rf $(2) && mkdir -p $(2)
+	@{ echo 'include = "$(1)"'; \
 	  for c in $(CROSSINGS); do \
 	    set -- $$(echo $$c | tr , ' '); \
 	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\n' $$1 $$2 $$3 $$4 $$5 $$5; \
-	  done; } > $(CROSSING_RUN)/crossings.toml
-	@date -u '+%Y-%m-%d %H:%M UTC' > $(CROSSING_RUN)/date
-	@echo '$(CROSSING_BENCHES)' > $(CROSSING_RUN)/benches
+	  done; } > $(2)/crossings.toml
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(2)/date
+	@echo '$(3)' > $(2)/benches
 	@for c in $(CROSSINGS); do \
 	  name=$${c%%,*}; \
+	  if [ -n "$(CROSSING_ONLY)" ] && ! echo " $(CROSSING_ONLY) " | grep -q " $$name "; then continue; fi; \
 	  echo "crossing $$name"; \
-	  signoff sim $(CROSSING_RUN)/crossings.toml $(CROSSING_BENCHES) --corner $$name --samples 0 -j 3 \
-	    --out $(CROSSING_RUN)/$$name > $(CROSSING_RUN)/$$name.log 2>&1; \
+	  signoff sim $(2)/crossings.toml $(3) --corner $$name --samples 0 -j 3 \
+	    --out $(2)/$$name > $(2)/$$name.log 2>&1; \
 	  rc=$$?; \
-	  if [ $$rc -gt 1 ]; then echo "make crossings: signoff sim stopped (exit $$rc) at $$name, see $(CROSSING_RUN)/$$name.log"; exit 1; fi; \
+	  if [ $$rc -gt 1 ]; then echo "make crossings: signoff sim stopped (exit $$rc) at $$name, see $(2)/$$name.log"; exit 1; fi; \
 	done
+endef
+
+crossings: gds
+	$(call run_crossings,$(CONFIG),$(CROSSING_RUN),$(CROSSING_BENCHES))
 	@$(MAKE) --no-print-directory crossings-doc
 
 crossings-doc:
 	$(PYTHON) doc/crossings.py --run $(CROSSING_RUN) --label "$(CROSSING_LABEL)" --notes doc/crossings_notes.toml \
 	  --out doc/crossings.md
+
+# the current-reuse variant on its schematic, the same crossings, its section of doc/crossings.md
+crossings-cr: cr-benches
+	$(call run_crossings,$(CR_CONFIG),$(CR_CROSSING_RUN),$(CR_CROSSING_BENCHES))
+	@$(MAKE) --no-print-directory crossings-cr-doc
+
+crossings-cr-doc:
+	$(PYTHON) doc/crossings.py --top lna_cr --run $(CR_CROSSING_RUN) --label "$(CR_CROSSING_LABEL)" \
+	  --notes doc/crossings_notes.toml --pending signoff/pending --out doc/crossings.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -94,7 +126,7 @@ pytest:
 # only signoff's last line counts: PASS, or OPEN with every miss on signoff/pending
 CORE_CONFIG := signoff/lna_core.toml
 define run_signoff
-	signoff run $(1) 2>&1 | tee build/$(2).log; \
+	signoff run $(1) $(3) 2>&1 | tee build/$(2).log; \
 	last=$$(tail -n 1 build/$(2).log); \
 	case "$$last" in \
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
@@ -102,11 +134,20 @@ define run_signoff
 	esac
 endef
 
-signoff: gds
+# both tops side by side, each log printed whole when its run ends
+# the variant's schematic run is light, so it is held to two cores to leave the rest to the cascade's long benches
+CR_JOBS ?= 2
+signoff: gds cr-benches
 	@mkdir -p build
 	@$(call run_signoff,$(CORE_CONFIG),signoff_core)
-	@$(call run_signoff,$(CONFIG),signoff)
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-cascade signoff-cr
 	@echo "--- signoff/pending ---"; cat signoff/pending
+
+signoff-cascade:
+	@$(call run_signoff,$(CONFIG),signoff)
+
+signoff-cr:
+	@$(call run_signoff,$(CR_CONFIG),signoff_cr,-j $(CR_JOBS))
 
 test: pytest signoff
 

@@ -17,14 +17,29 @@ BLOCKS = {
     "loop": "the replica's drain loop",
 }
 
+VARIANT = "lna_cr"
+VARIANT_HEADING = "## Current-reuse variant (lna_cr)"
+VARIANT_BLOCKS = dict(
+    BLOCKS,
+    idle="the stacked replica bias and the mid node m",
+    settle="the enable clamp, the bias and the start-up of m",
+    ringdown="the two RF stages and the mid node m",
+    cr_loop="the replica's drain loop, its joint-node loop and the mid node m",
+)
+PENDING_PREFIX = "crossing_cr_"
+FAILURE_NOTE_RE = re.compile(r"doc/failures/[\w.-]+\.md")
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_RE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER}))?$")
 FIGURE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 BENCH_RE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_RE = re.compile(r"^row (\w+), ([a-z][a-z ()]*?): (.*)$")
 JUDGED_RE = re.compile(rf"^({NUMBER})(?: (\S+))? \((.+)\) at (\w+)(?:;.*)?$")
+MORE_RE = re.compile(r" and (\d+) more$")
+LOG_FIGURE_RE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
 MEAS_RE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
 END = "Not a sign-off."
+SCHEMATIC = " on the schematic"
 
 
 class CrossingError(Exception):
@@ -63,6 +78,9 @@ def read_config(path, root, seen=()):
 
 
 def value(text, where):
+    # signoff prints none for a measure that its configuration lets fail (may_fail)
+    if text == "none":
+        return ()
     m = VALUE_RE.match(text)
     if not m:
         raise CrossingError(f"{where}: '{text}' is not a number")
@@ -70,7 +88,7 @@ def value(text, where):
 
 
 def shown(v):
-    return "..".join(f"{x:.4g}" for x in v)
+    return "..".join(f"{x:.4g}" for x in v) if v else "none"
 
 
 def read_corner_log(path, corner, benches):
@@ -84,12 +102,14 @@ def read_corner_log(path, corner, benches):
         m = ROW_RE.match(line)
         if m:
             row, verdict, rest = m.groups()
+            schematic = verdict.endswith(SCHEMATIC)
+            verdict = verdict.removesuffix(SCHEMATIC)
             if verdict != "not measured":
                 j = JUDGED_RE.match(rest)
                 if not j or j[4] != corner:
                     raise CrossingError(f"{where}: garbled row line '{line}'")
                 verdicts[row] = dict(verdict=verdict, value=float(j[1]), unit=j[2] or "",
-                                     limit=j[3])
+                                     limit=j[3], schematic=schematic)
             else:
                 verdicts[row] = dict(verdict=verdict, value=None, unit="", limit=rest)
             continue
@@ -102,17 +122,36 @@ def read_corner_log(path, corner, benches):
                 raise CrossingError(f"run {bench} at {corner} did not complete "
                                     f"({path.parent / corner / 'spec' / bench / corner}): {rest}")
             figures[bench] = {}
+            more = MORE_RE.search(rest)
+            if more:
+                rest = rest[:more.start()]
             for part in rest.split(", "):
                 f = FIGURE_RE.match(part)
                 if not f:
                     raise CrossingError(f"{where}: garbled figure '{part}' of bench {bench}")
                 figures[bench][f[1]] = value(f[2], where)
+            if more:
+                run_log = path.parent / corner / "spec" / bench / corner / "run.log"
+                figures[bench].update(left_out(run_log, figures[bench], int(more[1])))
     if not ended:
         raise CrossingError(f"{path}: signoff sim did not finish (no '{END}' line)")
     for bench in benches:
         if bench not in figures:
             raise CrossingError(f"{path}: no result line for bench {bench} at {corner}")
     return figures, verdicts
+
+
+def left_out(run_log, printed, count):
+    # signoff shortens a long result line, so the figures it left out are read from the run's own log
+    found = {}
+    for line in read_text(run_log).splitlines():
+        m = LOG_FIGURE_RE.match(line.strip())
+        if m and m[1] not in printed:
+            found.setdefault(m[1], []).append(float(m[2]))
+    if len(found) != count:
+        raise CrossingError(f"{run_log}: {len(found)} figures beyond the result line, where signoff "
+                            f"left out {count}")
+    return {k: (v[0],) if min(v) == max(v) else (min(v), max(v)) for k, v in found.items()}
 
 
 def read_values(path, corner):
@@ -181,15 +220,52 @@ def read_run(run, root):
             meas = measures(run / name / "spec" / bench / name / "run.sp")
             figures[bench] = {k: x for k, x in figures[bench].items() if k.lower() not in meas}
         results[name] = dict(figures=figures, verdicts=verdicts, values=values)
-    return dict(date=label_date, benches=benches, crossings=crossings, rows=rows, results=results)
+    views = {v["schematic"] for r in results.values() for v in r["verdicts"].values() if "schematic" in v}
+    if len(views) > 1:
+        raise CrossingError(f"{run}: some rows ran on the schematic and some on the extracted core")
+    return dict(date=label_date, benches=benches, crossings=crossings, rows=rows, results=results,
+                schematic=views == {True})
 
 
-def read_notes(path):
+def read_notes(path, top):
     notes = read_toml(path)
+    table = ""
+    if top == VARIANT:
+        notes, table = notes.get(VARIANT, {}), f"{VARIANT}."
+        if not isinstance(notes, dict):
+            raise CrossingError(f"{path}: [{VARIANT}] must hold a table for each row")
+    else:
+        notes = {row: v for row, v in notes.items() if row != VARIANT}
     for row, by_crossing in notes.items():
         if not isinstance(by_crossing, dict) or not all(isinstance(t, str) for t in by_crossing.values()):
-            raise CrossingError(f"{path}: [{row}] must map crossings to notes")
+            raise CrossingError(f"{path}: [{table}{row}] must map crossings to notes")
     return notes
+
+
+def read_pending(path):
+    rows = {}
+    for line in read_text(path).splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key:
+            rows[key] = reason.strip()
+    return rows
+
+
+def check_pending(misses, pending, pending_path, root):
+    # every miss needs its own pending row, and that row names a failure note that exists
+    wrong = []
+    for row, name, _ in misses:
+        key = f"{PENDING_PREFIX}{row}_{name}"
+        if key not in pending:
+            wrong.append(f"no row {key}")
+            continue
+        notes = FAILURE_NOTE_RE.findall(pending[key])
+        if not notes:
+            wrong.append(f"row {key} names no doc/failures/*.md")
+        wrong += [f"row {key} names {n}, which is missing" for n in notes if not (root / n).is_file()]
+    if wrong:
+        raise CrossingError(f"{pending_path}: a miss of {VARIANT} at a crossing is not on the list: "
+                            + "; ".join(wrong))
 
 
 def limit_text(verdicts, row):
@@ -204,10 +280,19 @@ def own_corners(spec):
     return where
 
 
+def crossing_table(data):
+    out = ["| crossing | process | supply (V) | temperature (C) | resistors and capacitors | crosses |",
+           "|---|---|---|---|---|---|"]
+    for c in data["crossings"]:
+        out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c['res']} | "
+                   f"{crosses(c)} |")
+    return out
+
+
 def write_doc(data, run, label, notes, notes_path):
-    names = [c["name"] for c in data["crossings"]]
-    res = data["results"]
-    rows = data["rows"]
+    if data["schematic"]:
+        raise CrossingError(f"{run}: the rows ran on the schematic, and the cascade's crossings are "
+                            "read on the extracted core")
     out = ["# Crossings", ""]
     out += [f"Generated by {SCRIPT} from the run {label} (folder {run}, started {data['date']}). "
             "Edit the script, not this file.", ""]
@@ -226,13 +311,39 @@ def write_doc(data, run, label, notes, notes_path):
         "`--corner` judges every row of a bench at the crossing, including rows that the "
         "specification sets at one corner only or as stretch goals. Those are marked in the "
         "tables and listed apart from the misses.", "",
-        "| crossing | process | supply (V) | temperature (C) | resistors and capacitors | crosses |",
-        "|---|---|---|---|---|---|",
     ]
-    for c in data["crossings"]:
-        out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c['res']} | "
-                   f"{crosses(c)} |")
-    out.append("")
+    out += crossing_table(data) + [""]
+    body, _ = doc_body(data, notes, notes_path, "##", BLOCKS)
+    return "\n".join(out + body)
+
+
+def write_variant(data, run, label, notes, notes_path, cascade, pending, pending_path, root):
+    table = crossing_table(data)
+    out = [VARIANT_HEADING, ""]
+    out += [f"Generated by {SCRIPT} from the run {label} (folder {run}, started {data['date']}).", ""]
+    view = ("the schematic of the variant's leaves with estimated wire loads" if data["schematic"]
+            else "the extracted core")
+    out += [
+        f"The current-reuse variant {VARIANT} is taken to the crossings with the same short "
+        "testbenches, its own loop testbench cr_loop in place of loop. Every run is on "
+        f"{view}, with the lumped inductors and without mismatch samples. Each miss of a row "
+        f"that holds at every corner has its own row in {pending_path} and a failure note.", "",
+    ]
+    if "\n".join(table) in cascade:
+        out += ["The crossings are those of the cascade's table above.", ""]
+    else:
+        out += table + [""]
+    body, misses = doc_body(data, notes, notes_path, "###", VARIANT_BLOCKS, pending_path,
+                            PENDING_PREFIX)
+    check_pending(misses, pending, pending_path, root)
+    return "\n".join(out + body)
+
+
+def doc_body(data, notes, notes_path, level, blocks, pending_path=None, pending_prefix=None):
+    names = [c["name"] for c in data["crossings"]]
+    res = data["results"]
+    rows = data["rows"]
+    out = []
     left = [r for r, spec in rows.items() if spec["figure"].split(".")[0] not in data["benches"]]
     if left:
         out += ["These rows are not judged at the crossings, because no testbench of the "
@@ -244,9 +355,9 @@ def write_doc(data, run, label, notes, notes_path):
 
     misses, noted = [], []
     for bench in data["benches"]:
-        out += [f"## {bench}", ""]
-        if bench in BLOCKS:
-            out += [f"The {bench} testbench serves {BLOCKS[bench]}.", ""]
+        out += [f"{level} {bench}", ""]
+        if bench in blocks:
+            out += [f"The {bench} testbench serves {blocks[bench]}.", ""]
         out += ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
         judged = [r for r, s in rows.items() if s["figure"].split(".")[0] == bench
                   and any(r in res[n]["verdicts"] for n in names)]
@@ -282,11 +393,14 @@ def write_doc(data, run, label, notes, notes_path):
             out.append(f"| {k} | " + " | ".join(cells) + " |")
         out.append("")
 
-    out += ["## Misses", ""]
+    out += [f"{level} Misses", ""]
     if misses:
         out += ["These rows hold at every corner and were missed at a crossing:", ""]
         for row, name, v in misses:
-            out.append(miss_line(row, name, v, rows, res) + note_for(notes, row, name))
+            line = miss_line(row, name, v, rows, res) + note_for(notes, row, name)
+            if pending_prefix:
+                line += f" It stands in {pending_path} as {pending_prefix}{row}_{name}."
+            out.append(line)
     else:
         out.append("No row that holds at every corner was missed at a crossing.")
     out.append("")
@@ -301,7 +415,13 @@ def write_doc(data, run, label, notes, notes_path):
             if (row, name) not in {(r, n) for r, n, _ in misses + noted}:
                 raise CrossingError(f"{notes_path}: a note on {row} at {name}, which was not missed "
                                     "in this run")
-    return "\n".join(out)
+    return out, misses
+
+
+def split_doc(text):
+    # the variant's section follows the cascade's, after one blank line
+    at = text.find(f"\n\n{VARIANT_HEADING}\n")
+    return (text, "") if at < 0 else (text[:at + 1], text[at + 2:])
 
 
 def about(spec):
@@ -346,17 +466,31 @@ def main(argv=None):
     ap.add_argument("--out", required=True, type=Path)
     ap.add_argument("--root", default=Path("."), type=Path)
     ap.add_argument("--notes", type=Path)
+    ap.add_argument("--top", choices=["lna", VARIANT], default="lna",
+                    help=f"{VARIANT} rewrites the variant's section of --out and keeps the cascade's")
+    ap.add_argument("--pending", type=Path, help=f"with --top {VARIANT}: each miss must have its row here")
     a = ap.parse_args(argv)
     try:
         if not a.run.is_dir():
             raise CrossingError(f"{a.run}: no such run folder")
-        notes = read_notes(a.notes) if a.notes else {}
-        text = write_doc(read_run(a.run, a.root), a.run, a.label, notes, a.notes)
+        notes = read_notes(a.notes, a.top) if a.notes else {}
+        if (a.top == VARIANT) != (a.pending is not None):
+            raise CrossingError(f"--pending goes with --top {VARIANT}, and only there")
+        data = read_run(a.run, a.root)
+        cascade, variant = split_doc(a.out.read_text()) if a.out.is_file() else ("", "")
+        if a.top == VARIANT:
+            if not cascade.startswith("# Crossings\n"):
+                raise CrossingError(f"{a.out}: the cascade's crossings must be written first "
+                                    "(make crossings-doc)")
+            variant = write_variant(data, a.run, a.label, notes, a.notes, cascade,
+                                    read_pending(a.pending), a.pending, a.root)
+        else:
+            cascade = write_doc(data, a.run, a.label, notes, a.notes)
     except CrossingError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 1
-    a.out.write_text(text)
-    print(f"crossings: wrote {a.out} from {a.run}")
+    a.out.write_text(cascade + ("\n" + variant if variant else ""))
+    print(f"crossings: wrote {a.out} from {a.run}" + (f" ({VARIANT}'s section)" if a.top == VARIANT else ""))
     return 0
 
 

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan and the design were reviewed in four rounds: the plan before any circuit was drawn
+The plan and the design were reviewed in rounds: the plan before any circuit was drawn
 (DR-1 to DR-11), the first schematic cut (DR-12 to DR-18), the drawn core with its model and
-datasheet (DR-19 to DR-25), and the plan of the current-reuse variant (DR-26 to DR-28). A
-fifth round read a change of the bias that was then not adopted (BC-1 to BC-4). Each
+datasheet (DR-19 to DR-25), the plan of the current-reuse variant (DR-26 to DR-28), its review against the landed cascade
+(DR-29 to DR-33) and the cascade's noise match and spread (DR-34, DR-35). A
+further round read a change of the bias that was then not adopted (BC-1 to BC-4). Each
 finding below has its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with the result of that run.
 
@@ -247,21 +248,79 @@ Runs cited:
      - In the current-reuse variant two stacked diode replicas put M2's gate at 1.57 V at
        ss_cold, 1.62 V, and starve the PMOS mirror.
      - high
-     - The mid node held near 0.40 V, M2's gate from a replica with its source at that level,
-       M1's replica drain held at m by a loop.
-     - Open: the variant is not built, and signoff/pending lists it.
+     - The mid node held near 0.44 V by a vb2 diode of three M2 fingers whose source sits on a
+       resistor at m's level; a stacked replica (M2's finger over M1's) whose joint node follows
+       vb2 as m does, and whose upper drain the drain loop holds near vdd.
+     - Variant run: v_m 0.390 to 0.479 V over the four corners, the same 4 to 5 us after en
+       rises; with vdd 100 mV low the stack moves at most -2.0% and V(m) -14.2 mV (ss_cold, 1.52
+       V).
    * - DR-27
      - In the variant both stage currents are one current, with LS1's DC drop lowering it by
        7.2% at tt, so the worst of 30 samples lands near -10.7%.
      - high
-     - The offset and the spread budgeted together, sigma <= 2.5% on the extracted core.
-     - Open: the variant is not built.
+     - The designed current centred over the corners, 28 separate 5 um fingers of replica at
+       about 225 uA; a copy of LS1's drop under the replica was tried and cannot narrow the gap
+       between the DC cases (doc/failures/cr-replica-source-resistor.md,
+       doc/failures/cr-inductor-dc-cases.md).
+     - Variant run: both mismatch rows met, -2.4 to +8.2% at tt; 30 samples at each corner
+       (lead's runs on the same cells) -7.4 to +8.1% with sigma 2.1 to 2.7%. With the inductors'
+       resistance removed the samples reach +17.5% at ff_cold: not met, listed in
+       signoff/pending.
    * - DR-28
      - A resistive damper at the variant's mid node either steals the stack's current or lifts
        the node's impedance in the band.
      - medium
-     - Only an AC-coupled series RC from m to vss where more damping is needed.
-     - Open: the variant is not built.
+     - No damper: CM of 22 pF alone. The mid node's low-frequency ringing came from g2 following
+       m through CD1 and LD1, and was cut with RB2 near 720 ohm, CD1 at most 1.3 pF and 8 pF on
+       vb2 (doc/failures/cr-mid-node-follower.md); a series RC changed it by less than 2%.
+     - Variant run: k_min 2.08 to 2.67 from 0.1 GHz, ringdown with a fifth pulse into m at most
+       0.0011, the 1 uA step into m overshoots 14.9 to 18.5%.
+   * - DR-29
+     - The model's two-port cut between the stages misses the coupling through m.
+     - medium
+     - The variant's model is cut with m inside one block or as a third port.
+     - Open: the variant's model is not built; its model rows are listed in signoff/pending.
+   * - DR-30
+     - The cascade's bias decks know two currents and the cascade's names.
+     - high
+     - The variant's port-reading decks are generated from the cascade's by ``make cr-benches``
+       (benches/generate_cr.py), with the top, the stated stack current and the probes
+       substituted; the stack probed at LS1 and LD2; bias = supply less stack; the tuner takes
+       the top and refuses an unknown one.
+     - tests/test_generate_cr.py and tests/test_tune.py; variant run: the stack at LS1 and LD2
+       differs by 0.02 uA at tt, and the supply equals bias plus stack.
+   * - DR-31
+     - Headroom read from operating points cannot be judged on an extracted core.
+     - medium
+     - The idle deck reruns with vdd and en 100 mV lower and prints the change of the stack
+       current and of V(m); own rows on both and on V(m).
+     - Variant run: -0.3 to -2.0% and -4.1 to -14.2 mV, met at every corner.
+   * - DR-32
+     - Sigma and 1.65 mW together fix the replica's current first.
+     - high
+     - One stacked replica at about 225 uA, sized before the passives were tuned; the stack
+       takes what is left (about 575 uA at tt).
+     - Variant run: power 1.63 mW at tt; sigma as under DR-27.
+   * - DR-33
+     - The variant's bias loops need their own stability rows.
+     - medium
+     - benches/cr_loop.sp steps 1 uA into dr, jr and m and reads vb1, vb2 and V(m); the settle
+       deck reads V(m) after en rises.
+     - Variant run: dr and jr steps overshoot 2.3 to 4.0%, the m step 14.9 to 18.5%, all
+       under 20%; enable 1.44 us at ss_cold.
+   * - DR-34
+     - The input is matched for power, not for noise as well.
+     - medium
+     - benches/noisepar.sp and the own row nf_excess on both tops; the tuner holds NF - NFmin
+       with S11. The cascade's CEX1 went from 4.5 to 3.5 um square with LG1 7.85 to 8.9 nH, LS1
+       3.2 nH, LD1 5.35 nH and LS2 1.8 nH, redrawn and extracted.
+     - Sign-off run: see the nf_excess row of the README. Variant run: 0.066 to 0.167 dB.
+   * - DR-35
+     - Sigma <= 2.5% and a bias of 120 uA cannot both hold with a replica bias.
+     - medium
+     - The variant's fingers are 5 um on M1, M2 and the replica, each a separate device in the
+       schematic as extraction gives them; the target is sigma <= 3.0%.
+     - Variant run and the lead's 30-sample runs at each corner: sigma 2.1 to 2.7%.
    * - BC-1
      - A plan that degenerates stage 2 at DC through 700 ohm bypassed by 5 pF: below the series
        resonance of LS2 and the bypass (1.61 GHz) M2's gate input is negative, -57 ohm at 1 GHz

@@ -26,7 +26,7 @@ DEVICES = [
     ("MIN",  "nfet", 0.5,   0.15,  1),
     ("MCL",  "nfet", 2,     0.15,  1),
     ("CIN",  "mim",  34.7,  34.7,  1),    # top plate g1, bottom in
-    ("CEX1", "mim",  4.5,   4.5,   1),    # top g1, bottom s1
+    ("CEX1", "mim",  3.5,   3.5,   1),    # top g1, bottom s1
     ("CD1",  "mim",  40.0,  40.0,  1),    # top g2, bottom i2
     ("CEX2", "mim",  4.8,   4.8,   1),    # top g2, bottom s2
     ("CD2",  "mim",  13.7,  13.7,  1),    # top d2, bottom out

@@ -20,19 +20,16 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import kit, rf, spice
-from .sweep import M_INT, VDS, dc_bias
+from .sweep import CASCADE, M_INT, dc_bias, fet_lines, op_path
 
 AV1 = 4.0
 
 
-def _core(rl, cex, cin, gate_in="in"):
-    return (f"Vg vg 0 dc 0.5\nVd vd 0 dc {VDS:g}\nLbg vg g1 1\nLbd vd d1 1\n"
+def _core(rl, cex, cin, m1, gate_in="in", vds=CASCADE.vds):
+    return (f"Vg vg 0 dc 0.5\nVd vd 0 dc {vds:g}\nLbg vg g1 1\nLbd vd d1 1\n"
             f"CIN {gate_in} g1 {cin:.6g}\nCEX1 g1 s1 {cex:.6g}\n"
-            f"{kit.nfet_line('M1', 'd1', 'g1', 's1', '0', WF, NF)}\n"
+            f"{m1}\n"
             f"Cbd d1 dl 1\nRL dl 0 {rl:.6g} noisy=0\n")
-
-
-WF, NF = 2, 81
 
 
 def zin_with_ls(z, ls):
@@ -59,29 +56,34 @@ def solve_match(z, rg1, r0=50.0):
     return None
 
 
-def cex1_curve(build, cex_list, current=450e-6, wf=2, nf=81):
-    """NF against CEX1 for M1 = nf x wf um at `current`. Returns (info, rows)."""
-    global WF, NF
-    WF, NF = wf, nf
+def cex1_curve(build, cex_list, current=450e-6, wf=2, nf=81, bias=CASCADE):
+    """NF against CEX1 for M1 = nf x wf um at `current` with its drain at bias.vds. Returns
+    (info, rows)."""
     os.makedirs(build, exist_ok=True)
-    vg = dc_bias(os.path.join(build, "dc"), wf, [nf], [(nf, current)])[(nf, current)]
+    vds, separate = bias.vds, bias.separate
+    if bias.vbs:
+        raise ValueError("the input stage's bulk is at its source: bias.vbs must be 0")
+    vg = dc_bias(os.path.join(build, "dc"), wf, [nf], [(nf, current)], bias=bias)[(nf, current)]
     rg1 = kit.rg_estimate(wf, nf)
+    m1 = fet_lines("M1", "d1", "g1", "s1", "0", wf, nf, separate)
+    op = op_path(bias)
     # operating point: gm1 (for RL) and Cgs1 (from the bare device's Y matrix)
-    body = (f"Vg vg 0 dc {vg:.6f}\nVd vd 0 dc {VDS:g}\nLbg vg g 1\nLbd vd d 1\n"
-            f"Cbg p1 g 1\nCbd p2 d 1\n{kit.nfet_line('M1', 'd', 'g', '0', '0', wf, nf)}\n"
+    body = (f"Vg vg 0 dc {vg:.6f}\nVd vd 0 dc {vds:g}\nLbg vg g 1\nLbd vd d 1\n"
+            f"Cbg p1 g 1\nCbd p2 d 1\n{fet_lines('M1', 'd', 'g', '0', '0', wf, nf, separate)}\n"
             "V1 p1 0 dc 0 ac 1 portnum 1 z0 50\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n"
-            f".control\nop\nlet idd = -i(vd)\necho \"@@ op\"\nprint idd @{M_INT}[gm]\n"
+            f".control\nop\nlet idd = -i(vd)\necho \"@@ op\"\nprint idd @{op}[gm]\n"
             f"sp lin 1 {kit.F0:g} {kit.F0:g}\necho \"@@ sp\"\nprint y_1_1 y_1_2\n.endc\n.end\n")
     res = spice.run_deck(build, "op", body)
-    idd, gm = spice.need(res, "op", ["idd", f"@{M_INT}[gm]"], "op")
+    idd, gm = spice.need(res, "op", ["idd", f"@{op}[gm]"], "op")
+    gm *= nf if separate else 1
     y11, y12 = spice.need(res, "sp", ["y_1_1", "y_1_2"], "op")
     cgs1 = (complex(y11) + complex(y12)).imag / kit.W0
     cgd1 = -complex(y12).imag / kit.W0
     rl = AV1 / gm
     info = dict(wf=wf, nf=nf, current=current, vg=vg, id=idd, gm=gm, cgs1=cgs1, cgd1=cgd1,
-                rl=rl, rg1=rg1)
+                rl=rl, rg1=rg1, vds=vds, separate=separate)
     # core two-port at each CEX1
-    body = _core(rl, cex_list[0], 10 * (cgs1 + cex_list[0]), gate_in="q1")
+    body = _core(rl, cex_list[0], 10 * (cgs1 + cex_list[0]), m1, gate_in="q1", vds=vds)
     body += ("Cb1 p1 q1 1\nLq1 q1 0 1\n"       # port 1 at LG1's core end, DC-held by a 1 H
              "Lbs s1 0 1\nCbs p2 s1 1\n"       # port 2 at s1, s1 DC-grounded by a 1 H
              "V1 p1 0 dc 0 ac 1 portnum 1 z0 50\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n.control\n")
@@ -111,23 +113,28 @@ def cex1_curve(build, cex_list, current=450e-6, wf=2, nf=81):
     body = (f"Vsrc src 0 dc 0 ac 1\nRsrc src rfin 50 dtemp={kit.dtemp_290():.4f}\n"
             f"RG1 rfin ng {rg1:.6g}\nLG1 ng xg {r0['lg1']:.6g}\nRLG1 xg in {kit.ind_r(r0['lg1']):.6g}\n"
             f"LS1 s1 xs {r0['ls1']:.6g}\nRLS1 xs 0 {kit.ind_r(r0['ls1']):.6g}\n")
-    body += _core(rl, r0["cex1"], r0["cin"]).replace("Vg vg 0 dc 0.5", f"Vg vg 0 dc {vg:.6f}")
+    body += _core(rl, r0["cex1"], r0["cin"], m1, vds=vds).replace("Vg vg 0 dc 0.5",
+                                                                   f"Vg vg 0 dc {vg:.6f}")
     body += ".control\n"
+    # each finger's own noise vector when the fingers are separate
+    m_noise = ([f"onoise.{M_INT}"] if not separate else
+               [f"onoise.m.xm1_{k + 1}.msky130_fd_pr__nfet_01v8" for k in range(nf)])
     for k, r in enumerate(ok):
         body += (f"alter cex1 = {r['cex1']:.6g}\nalter cin = {r['cin']:.6g}\n"
                  f"alter lg1 = {r['lg1']:.6g}\nalter rlg1 = {kit.ind_r(r['lg1']):.6g}\n"
                  f"alter ls1 = {r['ls1']:.6g}\nalter rls1 = {kit.ind_r(r['ls1']):.6g}\n"
                  f"noise v(dl) vsrc lin 1 {kit.F0:g} {kit.F0:g} 1\necho \"@@ nz{k}\"\n"
                  f"print onoise_spectrum onoise_rsrc onoise_rg1 onoise_rlg1 onoise_rls1 "
-                 f"onoise.{M_INT}\n"
+                 f"{' '.join(m_noise)}\n"
                  f"ac lin 1 {kit.F0:g} {kit.F0:g}\nlet iin = (v(src) - v(rfin))/50\n"
                  f"let zin = v(rfin)/iin\necho \"@@ ac{k}\"\nprint zin\n")
     body += ".endc\n.end\n"
     res = spice.run_deck(build, "stage_noise", body)
     for k, r in enumerate(ok):
-        tot, src, n_rg, n_lg, n_ls, n_m = spice.need(
+        tot, src, n_rg, n_lg, n_ls, *n_fingers = spice.need(
             res, f"nz{k}", ["onoise_spectrum", "onoise_rsrc", "onoise_rg1", "onoise_rlg1",
-                            "onoise_rls1", f"onoise.{M_INT}"], "stage_noise")
+                            "onoise_rls1"] + m_noise, "stage_noise")
+        n_m = math.sqrt(sum(n * n for n in n_fingers))
         (zin,) = spice.need(res, f"ac{k}", ["zin"], "stage_noise")
         f = rf.f_from_noise(tot, src)
         zin = complex(zin)

@@ -1,6 +1,7 @@
 import math
 import os
 from concurrent.futures import ProcessPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,26 +12,63 @@ VDS = 1.8
 N_SRC = 8
 
 
-def _bias_tees(gate_port, drain_port):
+class Bias(NamedTuple):
+    """DC conditions of a swept device: drain-source and bulk-source voltages, and whether its
+    fingers are separate instances. prefix names its run folders."""
+    vds: float = VDS
+    vbs: float = 0.0
+    separate: bool = False
+    prefix: str = ""
+
+
+CASCADE = Bias()
+
+
+def fet_lines(name, d, g, s, b, wf, nf, separate=False):
+    """nf fingers of wf um as one instance, or as nf instances of one finger each (as extraction
+    gives them)."""
+    if not separate:
+        return kit.nfet_line(name, d, g, s, b, wf, nf)
+    return "\n".join(kit.nfet_line(f"{name}_{k + 1}", d, g, s, b, wf, 1) for k in range(nf))
+
+
+def op_path(bias):
+    """The BSIM instance whose operating point is read: the device, or its first finger."""
+    return "m.xm1_1.msky130_fd_pr__nfet_01v8" if bias.separate else M_INT
+
+
+def _bulk(bias):
+    return (f"Vb bk 0 dc {bias.vbs:g}\n", "bk") if bias.vbs else ("", "0")
+
+
+def _bias_tees(gate_port, drain_port, bias=CASCADE):
     """Ideal bias tees (1 H feeds, 1 F blocks: noiseless, open and short at 2.44 GHz). A gate
     port of None leaves the gate's DC block to the source network."""
     block = f"Cbg {gate_port} g 1\n" if gate_port else ""
-    return (f"Vg vg 0 dc 0.5\nVd vd 0 dc {VDS:g}\n"
+    return (f"Vg vg 0 dc 0.5\nVd vd 0 dc {bias.vds:g}\n{_bulk(bias)[0]}"
             f"Lbg vg g 1\nLbd vd d 1\n{block}Cbd {drain_port} d 1\n")
 
 
-def _dut(wf, nf, rg):
-    return f"RG g gi {rg:.6g}\n" + kit.nfet_line("M1", "d", "gi", "0", "0", wf, nf) + "\n"
+def _dut(wf, nf, rg, bias=CASCADE):
+    return (f"RG g gi {rg:.6g}\n"
+            + fet_lines("M1", "d", "gi", "0", _bulk(bias)[1], wf, nf, bias.separate) + "\n")
 
 
-def dc_bias(folder, wf, nfs, targets, vmin=0.2, vmax=1.8, step=0.001):
-    """Gate bias for each (nf, current) in targets, at Vds = 1.8 V, from one .dc sweep of all nfs
-    in parallel. Returns {(nf, i): vg}. A current outside the sweep raises SpiceError."""
-    nfs = sorted(set(nfs))
-    body = f"Vg g 0 dc 0.5\n"
+def dc_bias(folder, wf, nfs, targets, vmin=0.2, vmax=1.8, step=0.001, bias=CASCADE):
+    """Gate bias for each (nf, current) in targets, at the bias's Vds (1.8 V by default), from one
+    .dc sweep of all nfs in parallel. Returns {(nf, i): vg}. A current outside the sweep raises
+    SpiceError. Separate fingers share the current evenly, so one finger is swept for them."""
+    if bias.separate:
+        targets = [(nf, i, 1, i / nf) for nf, i in targets]
+        nfs = [1]
+    else:
+        targets = [(nf, i, nf, i) for nf, i in targets]
+        nfs = sorted(set(nfs))
+    bulk_src, bulk = _bulk(bias)
+    body = f"Vg g 0 dc 0.5\n" + bulk_src
     for k, nf in enumerate(nfs):
-        body += f"Vd{k} d{k} 0 dc {VDS:g}\n" + kit.nfet_line(f"M{k}", f"d{k}", "g", "0", "0",
-                                                             wf, nf) + "\n"
+        body += f"Vd{k} d{k} 0 dc {bias.vds:g}\n" + kit.nfet_line(f"M{k}", f"d{k}", "g", "0",
+                                                                  bulk, wf, nf) + "\n"
     cur = " ".join(f"i{k}" for k in range(len(nfs)))
     lets = "\n".join(f"let i{k} = -i(vd{k})" for k in range(len(nfs)))
     body += (f".control\ndc vg {vmin} {vmax} {step}\n{lets}\nwrdata dc.txt {cur}\n"
@@ -40,26 +78,32 @@ def dc_bias(folder, wf, nfs, targets, vmin=0.2, vmax=1.8, step=0.001):
     spice.need(res, "done", [], name)
     vg, ids = spice.read_wrdata(os.path.join(folder, name, "dc.txt"), len(nfs))
     out = {}
-    for nf, i_tgt in targets:
-        idv = ids[nfs.index(nf)]
+    for nf, i, nf_run, i_tgt in targets:
+        idv = ids[nfs.index(nf_run)]
         if not (idv.min() < i_tgt < idv.max()):
             raise spice.SpiceError(f"run {folder}/{name}: {i_tgt * 1e6:g} uA outside the sweep "
-                                   f"of wf={wf} nf={nf}")
+                                   f"of wf={wf} nf={nf_run}")
         ok = np.where(np.diff(idv) > 0)[0]
-        out[(nf, i_tgt)] = float(np.interp(math.log(i_tgt), np.log(idv[ok + 1]), vg[ok + 1]))
+        out[(nf, i)] = float(np.interp(math.log(i_tgt), np.log(idv[ok + 1]), vg[ok + 1]))
     return out
 
 
 SP_PORTS = "V1 p1 0 dc 0 ac 1 portnum 1 z0 50\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n"
 
 
-def sp_deck(wf, nf, rg, vgs):
-    body = _bias_tees("p1", "p2") + _dut(wf, nf, rg)
+def _op_names(bias):
+    p = op_path(bias)
+    names = [f"@{p}[{q}]" for q in ("gm", "gds", "cgg", "cgs", "cgd")]
+    return names + ([f"@{p}[vdsat]"] if bias != CASCADE else [])
+
+
+def sp_deck(wf, nf, rg, vgs, bias=CASCADE):
+    body = _bias_tees("p1", "p2", bias) + _dut(wf, nf, rg, bias)
     # the RG of the DUT sits inside port 1; Y's capacitances therefore see RG in series (small)
     body += "V1 p1 0 dc 0 ac 1 portnum 1 z0 50\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n.control\n"
     for k, vg in enumerate(vgs):
         body += (f"alter vg dc = {vg:.6f}\nop\nlet idd = -i(vd)\necho \"@@ op{k}\"\n"
-                 f"print idd @{M_INT}[gm] @{M_INT}[gds] @{M_INT}[cgg] @{M_INT}[cgs] @{M_INT}[cgd]\n"
+                 f"print idd {' '.join(_op_names(bias))}\n"
                  f"sp lin 1 {kit.F0:g} {kit.F0:g} 1\necho \"@@ sp{k}\"\n"
                  "print S_1_1 S_1_2 S_2_1 S_2_2 nfmin rn sopt\n")
     return body + ".endc\n.end\n"
@@ -94,32 +138,34 @@ def fit_from_noise(res, name, k, zs_k):
     return rf.fit_noise_params([1 / z for z in zs_k], fs)
 
 
-def noise_deck(wf, nf, rg, vgs, zss):
+def noise_deck(wf, nf, rg, vgs, zss, bias=CASCADE):
     """zss[k] is the list of source impedances for bias k."""
-    dut = (f"Vg vg 0 dc 0.5\nVd vd 0 dc {VDS:g}\nLbg vg g 1\nLbd vd d 1\n"
-           + _dut(wf, nf, rg))
+    dut = (f"Vg vg 0 dc 0.5\nVd vd 0 dc {bias.vds:g}\n{_bulk(bias)[0]}Lbg vg g 1\nLbd vd d 1\n"
+           + _dut(wf, nf, rg, bias))
     return noise_body(dut, zss, [f"alter vg dc = {vg:.6f}\n" for vg in vgs])
 
 
-def device_points(folder, wf, nf, biases, rg=None):
+def device_points(folder, wf, nf, biases, rg=None, bias=CASCADE):
     """Run .sp and the noise fit at each bias of one device. biases: list of (vg, tag).
     Returns one dict per bias."""
     rg = kit.rg_estimate(wf, nf) if rg is None else rg
     vgs = [b[0] for b in biases]
     name = f"sp_wf{wf:g}_nf{nf}"
-    res = spice.run_deck(folder, name, sp_deck(wf, nf, rg, vgs))
+    res = spice.run_deck(folder, name, sp_deck(wf, nf, rg, vgs, bias))
     rows, zss = [], []
+    scale = nf if bias.separate else 1
     for k, (vg, tag) in enumerate(biases):
-        idd, gm, gds, cgg, cgs, cgd = spice.need(
-            res, f"op{k}", ["idd", f"@{M_INT}[gm]", f"@{M_INT}[gds]", f"@{M_INT}[cgg]",
-                            f"@{M_INT}[cgs]", f"@{M_INT}[cgd]"], name)
+        op = spice.need(res, f"op{k}", ["idd"] + _op_names(bias), name)
+        idd = op[0]
+        gm, gds = op[1] * scale, op[2] * scale
         s11, s12, s21, s22, nfmin_sp, rn_sp, sopt = spice.need(
             res, f"sp{k}", ["s_1_1", "s_1_2", "s_2_1", "s_2_2", "nfmin", "rn", "sopt"], name)
         nfmin_sp, rn_sp = complex(nfmin_sp).real, complex(rn_sp).real
         s = np.array([[s11, s12], [s21, s22]], dtype=complex)
         path = os.path.join(folder, f"wf{wf:g}_nf{nf}_b{k}.s2p")
-        rf.write_s2p(path, [kit.F0], s[None], comment=f"nfet_01v8 wf={wf} nf={nf} vg={vg:.4f} "
-                     f"with RG={rg:.4g} ohm; written by sizing/sweep.py")
+        shape = " as separate fingers" if bias.separate else ""
+        rf.write_s2p(path, [kit.F0], s[None], comment=f"nfet_01v8 wf={wf} nf={nf}{shape} "
+                     f"vg={vg:.4f} with RG={rg:.4g} ohm; written by sizing/sweep.py")
         net = rf.read_s2p(path)
         s = net.s[0]
         g, k_st, kind = rf.gmax(s)
@@ -142,14 +188,17 @@ def device_points(folder, wf, nf, biases, rg=None):
                          nfmin_sp_db=rf.db(rf.sp_f_to_290(rf.undb(nfmin_sp))),
                          rn_sp=rf.sp_rn_to_290(rn_sp),
                          zopt_sp=zopt_sp))
+        if bias != CASCADE:
+            rows[-1].update(vds=bias.vds, vbs=bias.vbs, separate=bias.separate, vdsat=op[6])
     name = f"nz_wf{wf:g}_nf{nf}"
-    res = spice.run_deck(folder, name, noise_deck(wf, nf, rg, vgs, zss))
+    res = spice.run_deck(folder, name, noise_deck(wf, nf, rg, vgs, zss, bias))
     for k, row in enumerate(rows):
         fit = fit_from_noise(res, name, k, zss[k])
         row.update(fmin=fit["fmin"], nfmin_db=rf.db(fit["fmin"]), rn=fit["rn"],
                    zopt=1 / fit["yopt"], fit_rms=fit["rms"])
         row["m"] = rf.noise_measure(row["nfmin_db"], row["g_db"])
-        row["sigma_i"] = sigma_i_dr1(row["gm_id"], row["w"])
+        if bias == CASCADE:
+            row["sigma_i"] = sigma_i_dr1(row["gm_id"], row["w"])
     return rows
 
 
@@ -162,8 +211,8 @@ def sigma_i_dr1(gm_id, w, l=kit.L_NM, replica_share=0.5):
 
 
 def _device_job(args):
-    folder, wf, nf, biases = args
-    return device_points(folder, wf, nf, biases)
+    folder, wf, nf, biases, bias = args
+    return device_points(folder, wf, nf, biases, bias=bias)
 
 
 def plan(currents=(450e-6, 500e-6), wfs=(1, 2, 3, 4),
@@ -184,10 +233,15 @@ def plan(currents=(450e-6, 500e-6), wfs=(1, 2, 3, 4),
             pts[wf].append((nf_b, jd * 1e-6 * wf * nf_b, "bias"))
     for wf, nf, i in extra:
         pts.setdefault(wf, []).append((nf, i, "stage"))
-    for wf in pts:  # one point per (nf, current)
+    return _unique(pts)
+
+
+def _unique(pts):
+    """One point per (tag's bias conditions, nf, current): the cascade's two tags share theirs."""
+    for wf in pts:
         seen, uniq = set(), []
         for p in pts[wf]:
-            key = (p[0], round(p[1] * 1e9))
+            key = (p[0], round(p[1] * 1e9)) + ((p[2],) if p[2] not in ("stage", "bias") else ())
             if key not in seen:
                 seen.add(key)
                 uniq.append(p)
@@ -195,22 +249,44 @@ def plan(currents=(450e-6, 500e-6), wfs=(1, 2, 3, 4),
     return pts
 
 
-def run_sweep(build, pts, workers=3):
-    """Run the plan under build/ with at most `workers` ngspice processes. Returns all rows."""
+def plan_stack(current, stages=("M1", "M2"), wfs=(5, 6, 8, 10),
+               densities=(0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 13, 17, 22, 30, 40, 60),
+               extra=()):
+    """Points of the stacked stages, all at one current: {wf: [(nf, current, stage)]}. Each
+    stage sweeps the finger count at every finger width; 'extra' adds (stage, wf, nf) points."""
+    pts = {wf: [] for wf in wfs}
+    for stage in stages:
+        for wf in wfs:
+            for jd in densities:
+                pts[wf].append((max(1, round(current / (jd * 1e-6 * wf))), current, stage))
+    for stage, wf, nf in extra:
+        pts.setdefault(wf, []).append((nf, current, stage))
+    return _unique(pts)
+
+
+def run_sweep(build, pts, workers=3, conds=None):
+    """Run the plan under build/ with at most `workers` ngspice processes. conds maps a tag to
+    its Bias (the cascade's by default). Returns all rows."""
+    conds = conds or {}
+    groups = {}
+    for wf, pl in pts.items():
+        for p in pl:
+            groups.setdefault((wf, conds.get(p[2], CASCADE)), []).append(p)
     os.makedirs(build, exist_ok=True)
     with ProcessPoolExecutor(max_workers=workers) as ex:
-        dc_jobs = {wf: ex.submit(dc_bias, os.path.join(build, f"dc_wf{wf:g}"), wf,
-                                 [p[0] for p in pl], [(p[0], p[1]) for p in pl])
-                   for wf, pl in pts.items()}
-        vgmap = {wf: j.result() for wf, j in dc_jobs.items()}
+        dc_jobs = {key: ex.submit(dc_bias, os.path.join(build, f"{key[1].prefix}dc_wf{key[0]:g}"),
+                                  key[0], [p[0] for p in pl], [(p[0], p[1]) for p in pl],
+                                  bias=key[1])
+                   for key, pl in groups.items()}
+        vgmap = {key: j.result() for key, j in dc_jobs.items()}
         jobs = []
-        for wf, pl in pts.items():
+        for (wf, bias), pl in groups.items():
             by_nf = {}
             for nf, i, tag in pl:
-                by_nf.setdefault(nf, []).append((vgmap[wf][(nf, i)], tag))
+                by_nf.setdefault(nf, []).append((vgmap[(wf, bias)][(nf, i)], tag))
             for nf, biases in sorted(by_nf.items()):
-                jobs.append(ex.submit(_device_job, (os.path.join(build, f"wf{wf:g}_nf{nf}"),
-                                                    wf, nf, biases)))
+                folder = os.path.join(build, f"{bias.prefix}wf{wf:g}_nf{nf}")
+                jobs.append(ex.submit(_device_job, (folder, wf, nf, biases, bias)))
         rows = []
         for j in jobs:
             rows.extend(j.result())

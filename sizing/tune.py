@@ -12,8 +12,19 @@ from scipy.optimize import differential_evolution, minimize
 from . import kit, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP_FILES = ["ind_q8", "lna"]
-CORE_FILES = ["lna_stage1", "lna_stage2", "lna_output", "lna_bias", "lna_enable", "lna_core"]
+
+# each top's core and the core's leaves, in the order they are written
+TOPS = {
+    "lna": ("lna_core", ["lna_stage1", "lna_stage2", "lna_output", "lna_bias", "lna_enable"]),
+    "lna_cr": ("lna_cr_core", ["lna_cr_stage1", "lna_cr_stage2", "lna_output", "lna_cr_bias",
+                               "lna_enable"]),
+}
+
+# PARAMS name the cascade's cells, and the variant holds the same instances in its own cells
+RENAME = {
+    "lna": {},
+    "lna_cr": {"lna": "lna_cr", "lna_stage1": "lna_cr_stage1", "lna_stage2": "lna_cr_stage2"},
+}
 
 # name, cell, instance, MIM plates on the extracted core, unit, lower and upper bound, step
 PARAMS = [
@@ -22,7 +33,7 @@ PARAMS = [
     ("ld1", "lna", "XLD1", None, "n", 3.0, 16.0, 0.05),
     ("ls2", "lna", "XLS2", None, "n", 0.3, 6.0, 0.05),
     ("ld2", "lna", "XLD2", None, "n", 3.0, 16.0, 0.05),
-    ("a_cex1", "lna_stage1", "XCEX1", ("g1", "s1"), "", 4.0, 20.0, 0.1),
+    ("a_cex1", "lna_stage1", "XCEX1", ("g1", "s1"), "", 2.0, 20.0, 0.1),
     ("a_cin", "lna_stage1", "XCIN", ("g1", "in"), "", 28.0, 36.0, 0.1),
     ("a_cd1", "lna_stage2", "XCD1", ("g2", "i2"), "", 6.0, 40.0, 0.1),
     ("a_cex2", "lna_stage2", "XCEX2", ("g2", "s2"), "", 2.0, 20.0, 0.1),
@@ -31,7 +42,7 @@ PARAMS = [
 
 S21_TARGET = 13.5
 FIGURES = ["s21_db", "s11_band_db", "s22_band_db", "s21_ripple_db", "f_peak_ghz", "bw_ghz",
-           "k_min", "delta_max", "av1", "nf_db"]
+           "k_min", "delta_max", "av1", "nf_db", "nf_excess_db"]
 
 # corner check
 TARGETS = [
@@ -39,6 +50,7 @@ TARGETS = [
     ("s11_band_db", "<=", -10.0, "target (-8 locked)"), ("s22_band_db", "<=", -10.0, "own row"),
     ("s21_ripple_db", "<=", 1.0, "own row"), ("k_min", ">=", 1.05, "target (1.001 locked)"),
     ("delta_max", "<=", 0.999, "locked limit"), ("av1", "<=", 4.0, "target (DR-7)"),
+    ("nf_excess_db", "<=", 0.2, "own row"),
 ]
 
 
@@ -46,10 +58,23 @@ class TuneError(RuntimeError):
     pass
 
 
-def read_cells(core=None):
+def check_top(top):
+    if top not in TOPS:
+        raise TuneError(f"unknown top '{top}': the tuner knows {', '.join(sorted(TOPS))}")
+
+
+def cell_of(top, cell):
+    """The name in `top` of the cascade's cell `cell`."""
+    check_top(top)
+    return RENAME[top].get(cell, cell)
+
+
+def read_cells(core=None, top="lna"):
     """The netlists' text: the top cell's files, and the core's (the cells, or an extracted
     netlist), each checked to exist. Returns (texts by name, the order to write them)."""
-    names = TOP_FILES + (CORE_FILES if core is None else [])
+    check_top(top)
+    core_cell, leaves = TOPS[top]
+    names = ["ind_q8", top] + (leaves + [core_cell] if core is None else [])
     out = {}
     for c in names:
         p = os.path.join(ROOT, "cells", c + ".spice")
@@ -59,16 +84,16 @@ def read_cells(core=None):
             out[c] = f.read()
     if core is not None:
         if not os.path.isfile(core):
-            raise TuneError(f"extracted core missing: {core} (make it with `signoff extract "
-                            "signoff/lna_core.toml`)")
+            raise TuneError(f"extracted core missing: {core} (make it with `signoff extract` "
+                            "of the core's configuration, or tune the schematic with --schematic)")
         with open(core) as f:
             text = f.read()
-        if not re.search(r"^\.subckt lna_core\s", text, re.M):
-            raise TuneError(f"{core}: no .subckt lna_core")
+        if not re.search(rf"^\.subckt {core_cell}\s", text, re.M):
+            raise TuneError(f"{core}: no .subckt {core_cell}")
         out["core"] = text
-        names = ["ind_q8", "core", "lna"]
+        names = ["ind_q8", "core", top]
     else:
-        names = ["ind_q8"] + CORE_FILES + ["lna"]
+        names = ["ind_q8"] + leaves + [core_cell, top]
     return out, names
 
 
@@ -84,11 +109,12 @@ def _cell_line(cells, cell, inst):
     return m.group(1)
 
 
-def parametrise(cells):
+def parametrise(cells, top="lna"):
     """Return (texts with {param} in place of each tuned value, the present values)."""
     cells = dict(cells)
     x0 = {}
     for name, cell, inst, nets, unit, lo, hi, step in PARAMS:
+        cell = cell_of(top, cell)
         if unit == "n":
             where = cell
             line = _cell_line(cells, cell, inst)
@@ -139,13 +165,15 @@ Xdut rfin rfout iref en vdd 0 lna
 
 # measurements of candidate $k
 SP_BODY = """echo "@@ c$k"
-sp lin 17 2.40e9 2.48e9
+sp lin 17 2.40e9 2.48e9 1
 let g = real(db(S_2_1))
 let s21_db = g[8]
 let s11_band_db = vecmax(real(db(S_1_1)))
 let s22_band_db = vecmax(real(db(S_2_2)))
 let s21_ripple_db = vecmax(g) - vecmin(g)
-print s21_db s11_band_db s22_band_db s21_ripple_db
+let ks = $tk/290
+let nf_excess_db = 10*log10(1 + (10^(real(NF[8])/10) - 1)*ks) - 10*log10(1 + (10^(real(NFmin[8])/10) - 1)*ks)
+print s21_db s11_band_db s22_band_db s21_ripple_db nf_excess_db
 sp lin 151 1e9 4e9
 let gw = real(db(S_2_1))
 let fw = real(frequency)
@@ -211,17 +239,18 @@ print nf_db
 """
 
 
-def _deck(cells, order, fixture, body, cands, corner, noise):
+def _deck(cells, order, fixture, body, cands, corner, top="lna"):
     proc, vdd, temp = kit.SPEC_CORNERS[corner]
     names = [p[0] for p in PARAMS]
     text = [f".param vdd={vdd:g}"]
     text += [".param " + " ".join(f"{n}={v:.6g}" for n, v in zip(names, cands[0]))]
     text += [cells[c] for c in order]
-    text.append(fixture)
+    text.append(fixture.replace(" lna\n", f" {top}\n"))
     text.append(".control")
     text.append("set noaskquit")
-    if noise:
-        text.append(f'set tk = "{temp + 273.15:.6g}"')
+
+    # ngspice refers its noise to the circuit temperature, the figures to 290 k
+    text.append(f'set tk = "{temp + 273.15:.6g}"')
     for k, x in enumerate(cands):
         for n, v in zip(names, x):
             text.append(f"alterparam {n} = {v:.6g}")
@@ -233,14 +262,13 @@ def _deck(cells, order, fixture, body, cands, corner, noise):
     return "\n".join(text) + "\n"
 
 
-def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
+def evaluate(folder, cells, order, cands, corner="tt", tag="batch", top="lna"):
     """Figures of each candidate (a list of dicts, None where a figure is missing). Each of the
     two simulations runs in its own folder under `folder`."""
     proc, vdd, temp = kit.SPEC_CORNERS[corner]
     out = [dict() for _ in cands]
-    for kind, fixture, body, noise in (("sp", FIXTURE_SP, SP_BODY, False),
-                                       ("noise", FIXTURE_NOISE, NOISE_BODY, True)):
-        deck = _deck(cells, order, fixture, body, cands, corner, noise)
+    for kind, fixture, body in (("sp", FIXTURE_SP, SP_BODY), ("noise", FIXTURE_NOISE, NOISE_BODY)):
+        deck = _deck(cells, order, fixture, body, cands, corner, top)
         name = f"{tag}_{kind}"
         try:
             res = spice.run_deck(folder, name, deck, timeout=60 + 20 * len(cands), corner=proc,
@@ -255,7 +283,7 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch"):
     return [o if all(f in o for f in FIGURES) else None for o in out]
 
 
-def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
+def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5, excess_tt=0.08, excess_max=0.15):
     """Tuning objective; figs maps each corner to its figures (or None)."""
     if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
         return 1e3
@@ -269,6 +297,7 @@ def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
         c += 4 * max(0.0, f["s21_ripple_db"] - 0.8)
         c += 20 * max(0.0, 1.1 - f["k_min"])
         c += 4 * max(0.0, f["av1"] - av1_max)
+        c += 10 * max(0.0, f["nf_excess_db"] - (excess_tt if corner == "tt" else excess_max))
     c += 2 * max(0.0, s21_tt - tt["s21_db"])
     c += 2 * max(0.0, s21_ss_hot - sh["s21_db"])
     c += 0.5 * max(0.0, sh["nf_db"] - 5.0)
@@ -280,9 +309,11 @@ def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
 class Evaluator:
     """Counts candidates and splits each population into `workers` runs a corner."""
 
-    def __init__(self, folder, cells, order, workers, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5):
+    def __init__(self, folder, cells, order, workers, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5,
+                 excess_tt=0.08, excess_max=0.15, top="lna"):
         self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
-        self.targets = (av1_max, s21_tt, s21_ss_hot)
+        self.targets = (av1_max, s21_tt, s21_ss_hot, excess_tt, excess_max)
+        self.top = top
         self.n = 0
         self.batches = 0
         self.best = (math.inf, None, None)
@@ -298,8 +329,7 @@ class Evaluator:
         def job(j):
             corner, i, part = j
             return evaluate(os.path.join(self.folder, f"w{i}"), self.cells, self.order, part,
-                            corner=corner,
-                            tag=f"{corner}_b{b}")
+                            corner=corner, tag=f"{corner}_b{b}", top=self.top)
 
         with ThreadPoolExecutor(max_workers=self.workers) as ex:
             res = list(ex.map(job, jobs))
@@ -355,27 +385,38 @@ def _run(argv):
     ap.add_argument("--popsize", type=int, default=6, help="population per parameter")
     ap.add_argument("--polish", type=int, default=300, help="Nelder-Mead evaluations")
     ap.add_argument("--workers", type=int, default=4, help="parallel ngspice runs (<= 4)")
-    ap.add_argument("--core", default="build/extracted/lna_core.spice",
-                    help="the extracted core's netlist (signoff extract signoff/lna_core.toml)")
+    ap.add_argument("--top", default="lna",
+                    help=f"the top cell to tune: {', '.join(sorted(TOPS))} (default lna)")
+    ap.add_argument("--core", default=None,
+                    help="the extracted core's netlist (default build/extracted/CORE.spice, "
+                         "from signoff extract of the core's configuration)")
     ap.add_argument("--schematic", action="store_true",
-                    help="tune on cells/lna_core.spice and its leaves, not the extracted core")
+                    help="tune on the core's schematic cells, not the extracted core")
     ap.add_argument("--av1-max", type=float, default=3.9,
                     help="stage 1's gain V(d1)/V(g1) above which the cost grows: less of it before M2 "
                          "raises the input P1dB")
     ap.add_argument("--s21-tt", type=float, default=13.0, help="S21 at tt under which the cost grows, dB")
     ap.add_argument("--s21-ss-hot", type=float, default=9.5, help="S21 at ss_hot under which the cost grows, dB")
+    ap.add_argument("--nf-excess-tt", type=float, default=0.08,
+                    help="NF - NFmin at tt above which the cost grows, dB")
+    ap.add_argument("--nf-excess-max", type=float, default=0.15,
+                    help="NF - NFmin at the other corners above which the cost grows, dB")
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
     a = ap.parse_args(argv)
     if not 1 <= a.workers <= 4:
         ap.error("--workers must be 1 to 4")
+    if a.top not in TOPS:
+        ap.error(f"unknown top '{a.top}': the tuner knows {', '.join(sorted(TOPS))}")
+    core_cell = TOPS[a.top][0]
+    core = a.core or os.path.join("build", "extracted", core_cell + ".spice")
     now = datetime.datetime.now()
     run = os.path.join(a.build, "run-" + now.strftime("%Y%m%d-%H%M%S"))
     os.makedirs(run, exist_ok=True)
     try:
         kit.header()
-        texts, order = read_cells(None if a.schematic else a.core)
-        cells, x0d = parametrise(texts)
+        texts, order = read_cells(None if a.schematic else core, a.top)
+        cells, x0d = parametrise(texts, a.top)
     except (kit.KitError, TuneError) as e:
         print(f"tune: FAILED: {e}", file=sys.stderr)
         return 1
@@ -385,8 +426,10 @@ def _run(argv):
     x0 = [x0d[p[0]] for p in PARAMS]
     print(f"tune: run folder {run}")
     print("tune: present values: " + "; ".join(fmt_values(x0)))
-    print(f"tune: core: {'cells/lna_core.spice and its leaves' if a.schematic else a.core}")
-    ev = Evaluator(run, cells, order, a.workers, a.av1_max, a.s21_tt, a.s21_ss_hot)
+    print(f"tune: top {a.top}, core: "
+          + (f"cells/{core_cell}.spice and its leaves" if a.schematic else core))
+    ev = Evaluator(run, cells, order, a.workers, a.av1_max, a.s21_tt, a.s21_ss_hot,
+                   a.nf_excess_tt, a.nf_excess_max, a.top)
     ev.many([x0])
     c0, _x, f0 = ev.best
     print(f"tune: present values, cost {c0:.4f}")
@@ -431,7 +474,8 @@ def _run(argv):
                  options={"maxfev": a.polish, "xatol": 1e-3, "fatol": 1e-4})
         print(f"tune: polish done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
         xr = rounded(ev.best[1])
-    fin = Evaluator(os.path.join(run, "final"), cells, order, a.workers)
+    fin = Evaluator(os.path.join(run, "final"), cells, order, a.workers, a.av1_max, a.s21_tt,
+                    a.s21_ss_hot, a.nf_excess_tt, a.nf_excess_max, a.top)
     fin.many([xr])
     cr, _x, fr = fin.best
     print("tune: result (rounded): " + "; ".join(fmt_values(xr)))

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from sizing import kit, rf, spice, sweep  # noqa: E402
+from sizing import kit, rf, run, spice, sweep  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -136,3 +136,59 @@ def test_m_rises_with_finger_width_at_fixed_total_width(tmp_path):
         ms0[wf] = row0["m"]
     assert ms[4] > ms[2] * 1.1
     assert ms0[4] == pytest.approx(ms0[2], rel=0.1)
+
+
+def test_unknown_top_is_refused(capsys):
+    with pytest.raises(ValueError, match="unknown top 'nosuch'.*lna_cr"):
+        run.top_plan("nosuch")
+    with pytest.raises(SystemExit) as e:
+        run.main(["--top", "nosuch"])
+    assert e.value.code == 2
+    err = capsys.readouterr().err
+    assert "nosuch" in err and "lna, lna_cr" in err
+
+
+def test_cascade_plan_is_the_default():
+    pts, conds = run.top_plan("lna")
+    assert conds == {}
+    assert pts == sweep.plan(currents=run.CURRENTS, extra=tuple(run.DESIGN.values()))
+
+
+def test_variant_plan_has_wide_fingers_at_the_stack_current():
+    pts, conds = run.top_plan("lna_cr")
+    points = [(wf, nf, i, tag) for wf, pl in pts.items() for nf, i, tag in pl]
+    assert run.STACK == pytest.approx(600e-6)
+    assert all(wf >= 5 for wf, _, _, _ in points)
+    assert all(i == run.STACK for _, _, i, _ in points)
+    for stage in ("M1", "M2"):
+        wfs = {wf for wf, _, _, tag in points if tag == stage}
+        assert {5, 10} <= wfs
+        assert len({nf for wf, nf, _, tag in points if tag == stage and wf == 5}) >= 10
+        assert conds[stage].separate
+    assert (5, 80, run.STACK, "M1") in points
+    assert (5, 40, run.STACK, "M2") in points
+    # m near 0.40 V: M1's drain there, M2's source there above its bulk
+    assert conds["M1"].vds == pytest.approx(0.40) and conds["M1"].vbs == 0
+    assert conds["M2"].vds == pytest.approx(1.40) and conds["M2"].vbs == pytest.approx(-0.40)
+
+
+def test_separate_fingers_are_one_instance_each():
+    lines = sweep.fet_lines("M1", "d", "g", "0", "0", 5, 4, separate=True).splitlines()
+    assert len(lines) == 4 and len({line.split()[0] for line in lines}) == 4
+    assert all(" w=5 " in line and " nf=1 " in line for line in lines)
+    one = sweep.fet_lines("M1", "d", "g", "0", "0", 5, 4)
+    assert len(one.splitlines()) == 1 and " w=20 " in one and " nf=4 " in one
+
+
+def test_separate_fingers_share_the_current_evenly(tmp_path):
+    # the bias of separate fingers comes from one finger at its share: it must match a .dc
+    # sweep of all of them
+    nf, i = 8, 240e-6
+    bias = sweep.Bias(0.40, 0.0, True, "")
+    vg = sweep.dc_bias(str(tmp_path / "one"), 5, [nf], [(nf, i)], bias=bias)[(nf, i)]
+    body = (f"Vg g 0 dc {vg:.6f}\nVd d 0 dc 0.4\n"
+            + sweep.fet_lines("M1", "d", "g", "0", "0", 5, nf, separate=True)
+            + "\n.control\nop\nlet idd = -i(vd)\necho \"@@ op\"\nprint idd\n.endc\n.end\n")
+    res = spice.run_deck(str(tmp_path), "all", body)
+    (idd,) = spice.need(res, "op", ["idd"], "all")
+    assert idd == pytest.approx(i, rel=2e-3)

@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 import sys
 
@@ -51,6 +52,41 @@ def test_core_netlist_missing_a_mim_is_refused():
     texts, _order = tune.read_cells(path)
     with pytest.raises(tune.TuneError, match="d2 to out"):
         tune.parametrise(texts)
+
+
+# tops (DR-30)
+
+def test_unknown_top_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        tune.main(["--top", "lna_x", "--check-only"])
+    assert "unknown top 'lna_x'" in capsys.readouterr().err
+    with pytest.raises(tune.TuneError, match="unknown top 'lna_x'"):
+        tune.read_cells(None, top="lna_x")
+
+
+def test_variant_cells_give_every_parameter():
+    texts, order = tune.read_cells(None, top="lna_cr")
+    cells, x0 = tune.parametrise(texts, top="lna_cr")
+    assert sorted(x0) == sorted(p[0] for p in tune.PARAMS)
+    for name, cell, *_ in tune.PARAMS:
+        assert "{" + name in cells[tune.cell_of("lna_cr", cell)]
+    assert order[-2:] == ["lna_cr_core", "lna_cr"]
+    assert "lna_core" not in order and "lna" not in order
+
+
+def test_deck_instantiates_the_top_asked():
+    texts, order = tune.read_cells(None, top="lna_cr")
+    cells, x0 = tune.parametrise(texts, top="lna_cr")
+    x = [x0[p[0]] for p in tune.PARAMS]
+    for fixture in (tune.FIXTURE_SP, tune.FIXTURE_NOISE):
+        deck = tune._deck(cells, order, fixture, tune.SP_BODY, [x], "tt", top="lna_cr")
+        assert "Xdut rfin rfout iref en vdd 0 lna_cr\n" in deck
+        assert not re.search(r"^Xdut .* lna$", deck, re.M)
+
+
+def test_variant_without_its_extracted_core_names_the_file(tmp_path):
+    with pytest.raises(tune.TuneError, match="lna_cr_core.spice.*--schematic"):
+        tune.read_cells(str(tmp_path / "lna_cr_core.spice"), top="lna_cr")
 
 
 # runs at once (DR-24)
@@ -127,7 +163,8 @@ def test_run_with_the_mode_is_read(tmp_path):
 
 def _figs(av1, s21_tt, s21_ss_hot):
     f = {"s21_db": 12.0, "s11_band_db": -20.0, "s22_band_db": -20.0, "s21_ripple_db": 0.1,
-         "f_peak_ghz": 2.44, "bw_ghz": 0.5, "k_min": 2.0, "delta_max": 0.99, "av1": av1, "nf_db": 3.0}
+         "f_peak_ghz": 2.44, "bw_ghz": 0.5, "k_min": 2.0, "delta_max": 0.99, "av1": av1, "nf_db": 3.0,
+         "nf_excess_db": 0.05}
     figs = {c: dict(f) for c in kit.SPEC_CORNERS}
     figs["tt"]["s21_db"] = s21_tt
     figs["ss_hot"]["s21_db"] = s21_ss_hot
@@ -144,6 +181,16 @@ def test_cost_bounds_av1_and_s21_as_asked():
     assert tune.cost(_figs(3.5, 12.0, 10.0), x, s21_tt=13.0) == pytest.approx(3.0 + 2.0)
     assert tune.cost(_figs(3.5, 14.0, 8.5), x, s21_ss_hot=9.5) == pytest.approx(3.0 + 2.0)
     assert tune.cost(_figs(3.5, 14.0, 10.0), x, s21_tt=15.0, s21_ss_hot=9.0) == pytest.approx(3.0 + 2.0)
+
+
+def test_cost_holds_nf_excess_at_every_corner():
+    x = [1.0] * len(tune.PARAMS)
+    figs = _figs(3.5, 14.0, 10.0)
+    figs["tt"]["nf_excess_db"] = 0.18
+    figs["ff_cold"]["nf_excess_db"] = 0.25
+    # 10 per dB over 0.08 at tt and over 0.15 elsewhere
+    assert tune.cost(figs, x) == pytest.approx(3.0 + 10 * 0.10 + 10 * 0.10)
+    assert tune.cost(figs, x, excess_tt=0.2, excess_max=0.3) == pytest.approx(3.0)
 
 
 def test_a_garbled_bound_stops_the_tuner():

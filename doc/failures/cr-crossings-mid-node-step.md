@@ -1,0 +1,12 @@
+# Current-reuse variant: the 1 uA step into m overshoots 21.6% at ff_cold_high
+
+**What failed.** The cr_loop bench at ff_cold_high (ff, 1.98 V, -40 C, passives high) read an
+overshoot of V(m) of 21.6% after the 1 uA step into m, against 20%; the corners read 14.9 to
+18.5%.
+
+**Cause.** The step's overshoot comes from g2 following m through CD1 and LD1 below the band
+(doc/failures/cr-mid-node-follower.md). High resistors raise RB2, and high capacitors raise CD1,
+so the time constant RB2 C that sets the ringing is longest there, and fast devices raise gm2.
+
+**Status.** A lower RB2 or a smaller CD1 costs S21 at every corner; not changed, listed in
+signoff/pending.
