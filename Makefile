@@ -1,6 +1,6 @@
 CONFIG  := signoff/nestmatch_lna.toml
 CR_CONFIG := signoff/nestmatch_lna_cr.toml
-BENCHES := sp noise p1db iip3 tran idle settle off ringdown loop model model_ext
+BENCHES := sp noise noisepar p1db iip3 tran idle settle off ringdown loop model model_ext
 PYTHON  ?= python3
 
 .PHONY: all benches test pytest tune-cr sizing-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean

@@ -29,6 +29,7 @@ ROWS = [
     ("Stage 1 voltage gain Av1", "sp.av1", "", 2, None, "extracted"),
     ("NF at 2.44 GHz", "noise.nf_db", "dB", 2, "nf", "extracted"),
     ("NF, worst over 2.40-2.48 GHz", "noise.nf_band_max_db", "dB", 2, None, "extracted"),
+    ("NF - NFmin at 2.44 GHz (noise-enabled sp)", "noisepar.nf_excess_db", "dB", 3, "nf_excess", "extracted"),
     ("Input P1dB (first +/-1 dB level)", "p1db.ip1db_dbm", "dBm", 2, "ip1db", "extracted"),
     ("  its kind (1 compression, -1 expansion)", "p1db.p1db_kind", "", 0, None, "extracted"),
     ("  largest gain of the sweep", "p1db.g_max_db", "dB", 2, None, "extracted"),

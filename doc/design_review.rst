@@ -15,14 +15,20 @@ while every binding row still holds, and low for a defect of the documents alone
 
 Runs cited:
 
-* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of commit 840f5d8, made by ``.ci/run`` on a clean clone on 2026-12-23, on the extracted
-  netlist of the drawn core at every corner, with ``build/signoff/nestmatch_lna/spec/values.csv``
-  and each bench's ``run.log`` of that run.
+* **sign-off run**: ``signoff run signoff/nestmatch_lna.toml`` of commit 55caeef, made by
+  ``.ci/run`` on a clean clone on 2026-12-23, on the extracted netlist of the drawn core at every
+  corner, with ``build/signoff/nestmatch_lna/spec/values.csv`` and each bench's ``run.log`` of
+  that run.
+* **variant run**: ``signoff run signoff/nestmatch_lna_cr.toml`` of the same ``.ci/run``, on the
+  schematic of the variant's leaves at every corner, with
+  ``build/signoff/nestmatch_lna_cr/spec/values.csv`` and each bench's ``run.log``.
 * **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
-* **crossings run**: ``make crossings`` (doc/crossings.md names its run).
+* **crossings run**: ``make crossings`` and ``make crossings-cr`` (doc/crossings.md names their
+  runs).
 * **seeds run**: ``signoff sim signoff/nestmatch_lna.toml idle --corner tt --samples 300 -j 8`` on
-  the extracted core of commit 840f5d8, the circuit of the sign-off run, seeds 1 to 300 (seed k
-  is sample k; the rows' 30 samples are seeds 1 to 30), from each sample's ``run.log``.
+  the extracted core of commit 840f5d8, before DR-34 retuned CEX1 and the inductors, seeds 1 to
+  300 (seed k is sample k, and the rows' 30 samples are seeds 1 to 30), from each sample's
+  ``run.log``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +46,10 @@ Runs cited:
      - Large M1 and M2 at moderate inversion, a replica carrying about half of M1's current, long
        mirror devices.
      - Rows stage1_current_mismatch and stage2_current_mismatch, 30 samples at tt (sign-off run):
-       stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma 3.29%), both met, with sigma over the 2.5% target of DR-20. Fault dr1_small_replica (replica at a fifth of M1) turns stage1_current_mismatch
-       from met to missed (sign-off run, faults check).
+       stage 1 -5.63 to +6.32% (sigma 3.10%), stage 2 -4.71 to +7.78% (sigma 2.85%), both met.
+       Stage 1's sigma is over the 3.0% target (DR-35) and both are over the 2.5% of DR-20. Fault
+       dr1_small_replica (replica at a fifth of M1) turns stage1_current_mismatch from met to
+       missed (sign-off run, faults check).
    * - DR-2
      - The replica current of DR-1 and the second stage cannot fit about 1.5 mW.
      - medium
@@ -69,7 +77,8 @@ Runs cited:
      - A linear 2.40 to 2.48 GHz sweep at 5 MHz with 2.44 GHz on the grid, and 200 points a
        decade for K and Delta.
      - ``make dr5-grid`` at tt on the extracted core: k_min 2.00439 at 200 points a decade and
-       2.00428 at 2000, within 0.01 (run at commit 5ed3e2f, whose devices and passives are those of the sign-off run).
+       2.00428 at 2000, within 0.01 (run at commit 5ed3e2f). It was not repeated after DR-34
+       retuned CEX1 and the inductors, and the sign-off run reads k_min 1.923 at tt.
    * - DR-6
      - V(rfout)/V(rfin) is S21/(1 + S11), up to 4.4 dB off at S11 = -8 dB.
      - high
@@ -81,22 +90,26 @@ Runs cited:
      - M1's Cgd multiplied by (1 + Av1) adds 60 to 300 fF at g1 and moves Zin but not Zopt.
      - high
      - Av1 budgeted at 4 and the match closed with the whole amplifier attached.
-     - The sp bench prints av1 (sign-off run): 3.05 at tt, 2.58 at ss_hot, 2.88 at ss_cold and 3.69 at ff_cold, every corner within 4. Rows s11 and nf
-       on the whole amplifier.
+     - The sp bench prints av1 (sign-off run): 2.90 at tt, 2.46 at ss_hot, 2.77 at ss_cold and
+       3.53 at ff_cold, every corner within 4. Rows s11 and nf on the whole amplifier.
    * - DR-8
      - With 13 ohm of input loss, Ct must be at least 0.63 pF, and the plan's point exceeds
        5.5 dB of NF at ss_hot.
      - high
      - LG1 cancels the imaginary parts of Zin and Zopt, LS1 sets Re(Zin), CEX1 for least NF at
        50 ohm with the Q = 8 losses counted; CIN >= 10*Ct; R_b >= 40 kohm.
-     - Row nf at every corner (sign-off run): met, from 2.96 dB (ff_cold) to 4.86 dB (ss_hot) and 3.97 dB at tt. At tt F - 1 = 1.50, of which LG1 and LS1 give 0.39, LD1 0.25, LS2 and LD2 0.09, RG1 and RG2 0.011 and the core 0.77. The noise bench prints each share of
-       F - 1; doc/sizing.md has the NF against CEX1 curve.
+     - Row nf at every corner (sign-off run): met, from 2.93 dB (ff_cold) to 4.84 dB (ss_hot) and
+       3.95 dB at tt. At tt F - 1 = 1.48, of which LG1 and LS1 give 0.42, LD1 0.23, LS2 and LD2
+       0.08, RG1 and RG2 0.011 and the core 0.74. The noise bench prints each share of F - 1, and
+       doc/sizing.md has the NF against CEX1 curve.
    * - DR-9
      - With the currents held by the reference, S21 falls about 5 to 6 dB from tt to ss_hot and
        a 300 uA second stage caps P1dB near -30 dBm at ff_cold.
      - high
      - Gain at tt with margin for ss_hot, M2 current for P1dB at ff_cold.
-     - Rows s21 and ip1db at every corner (sign-off run): S21 from 8.87 dB (ss_hot) to 12.34 dB (ff_cold), 10.57 dB at tt, met; input P1dB from -25.96 dBm (ff_cold) to -18.86 dBm (ss_cold), met, by expansion at every corner.
+     - Rows s21 and ip1db at every corner (sign-off run): S21 from 8.83 dB (ss_hot) to 12.33 dB
+       (ff_cold) and 10.54 dB at tt, met. Input P1dB from -26.41 dBm (ff_cold) to -19.68 dBm
+       (ss_cold), met, by expansion at every corner.
    * - DR-10
      - K and Delta from the ports cannot see an internal mode, and an AC run of an unstable
        circuit still returns finite numbers.
@@ -117,14 +130,21 @@ Runs cited:
      - ip1db is the first level at which the gain leaves +/-1 dB of small-signal, expansion or
        compression; every level prints the drains' peaks, the gates' DC and the supply current,
        and no figure is read past the devices' range.
-     - The p1db bench at every corner (sign-off run): expansion first at every corner, -22.34 dBm (tt), -19.87 (ss_hot), -18.86 (ss_cold) and -25.96 (ff_cold), each from 9 or 10 transients with a final bracket of 0.5 dB. At the bracket's upper level d2 swings 1.45 to 2.13 V at tt and 1.67 to 2.30 V at ff_cold, inside the range. At ff_cold the -20 dBm level is out of range (pin_range_dbm), above the crossing, so the figure stands. tests/test_dr12_p1db_range.py
+     - The p1db bench at every corner (sign-off run): expansion first at every corner, -22.96 dBm
+       (tt), -20.62 (ss_hot), -19.68 (ss_cold) and -26.41 (ff_cold), each from 8 to 10 transients
+       with a final bracket of 0.5 dB. At the bracket's upper level d2 swings 1.46 to 2.11 V at tt
+       and 1.69 to 2.28 V at ff_cold, inside the range. At ff_cold the -20 dBm level is out of
+       range (pin_range_dbm), above the crossing, so the figure stands.
+       tests/test_dr12_p1db_range.py
        runs the deck on closed-form networks that compress, expand or leave the range (passes
        in .ci/run).
    * - DR-13
      - S21 peaked at 2.16 GHz, below the band, and k_min sat at that peak.
      - medium
      - The interstage and output tanks tuned with the real M2 input, gain set by current.
-     - Own rows f_s21_peak (tt) and s21_ripple (every corner) (sign-off run): peak at 2.420 GHz at tt, ripple 0.21 to 0.64 dB, both met; k_min lies at 2.37 to 2.43 GHz with values from 1.64 (ff_cold) to 2.47.
+     - Own rows f_s21_peak (tt) and s21_ripple (every corner) (sign-off run): peak at 2.405 GHz at
+       tt and ripple 0.19 to 0.72 dB, both met. k_min lies at 2.40 to 2.45 GHz, with values from
+       1.58 (ff_cold) to 2.36.
    * - DR-14
      - The first cut drew 2.29 mW, 53% over about 1.5 mW, held by M2.
      - medium
@@ -136,26 +156,29 @@ Runs cited:
      - Each MIM's top plate on the gate, its bottom plate on the quieter node, and the match
        closed on the extracted core.
      - LVS of the core run matches each MIM's plates in the schematic's order (passed); row s11
-       at every corner on the extracted core (sign-off run): -10.33 dB at worst (ff_cold), met. The layout fault
+       at every corner on the extracted core (sign-off run): -10.30 dB at worst (ff_cold), met. The layout fault
        dr15_cin_plates_swapped (CIN's bottom plate drawn on M1's gate) is caught by the core run.
    * - DR-16
      - The replica was trimmed against the inductor model's DC resistance, which a real inductor
        mostly lacks; without it both stages moved +5.1%.
      - medium
      - Nominal stage currents centred between the inductors' full and zero DC resistance.
-     - The idle bench prints both cases at tt (sign-off run): stage 1 -2.57% and +2.99%, stage 2 -0.77% and +2.17%, with the full and with no DC resistance.
+     - The idle bench prints both cases at tt (sign-off run): stage 1 -2.64% and +2.99%, stage 2
+       -0.57% and +2.17%, with the full and with no DC resistance.
    * - DR-17
      - Documents quoted figures that no committed run made, and an IIP3 off its 3:1 slope.
      - medium
      - Every figure names its run; IIP3 only from levels on the 3:1 slope within 0.2 and a spread
        under 1 dB.
-     - The iip3 bench prints its slope and spread (sign-off run): -15.60 dBm from -45 to -35 dBm of input a tone, IM3 slope 2.93 (steps 2.85 and 3.00), spread 0.49 dB. The README, the
+     - The iip3 bench prints its slope and spread (sign-off run): -15.96 dBm from -45 to -35 dBm
+       of input a tone, IM3 slope 2.92 (steps 2.83 and 3.00), spread 0.54 dB. The README, the
        datasheet and this table name their runs.
    * - DR-18
      - S22 was -6.2 dB at every corner.
      - medium
      - LD2 and CD2 set for S22 <= -10 dB over the band.
-     - Own row s22 at every corner (sign-off run): from -17.56 dB (tt) to -11.57 dB (ss_cold), met. Fault dr18_output_unmatched (LD2
+     - Own row s22 at every corner (sign-off run): from -16.71 dB (tt) to -11.06 dB (ss_cold),
+       met. Fault dr18_output_unmatched (LD2
        back to the first cut's value) turns s22 from met to missed (faults check).
    * - DR-19
      - .ci/run took 50 min 42 s on 8 cores beside three other simulations and ended SIGNOFF
@@ -164,20 +187,23 @@ Runs cited:
      - p1db by coarse steps and a bisection of the first +/-1 dB crossing; the model's AM-AM
        from a short deck of its own; the model bench split into a short gain bench and a longer
        one; each bench's time-out three times its time under a full CI load.
-     - .ci/run on a clean clone (sign-off run): 12 min 50 s on 8 cores with no other work
-       beside it, and 63 CPU minutes (61.6 user and 1.5 system); the core's configuration SIGNOFF
-       PASS and the amplifier's SIGNOFF OPEN on power_under_drive (DR-23) alone. Under that load
-       p1db took 5.0 to 5.7 minutes a corner, iip3 7.6, model_ext 3.0 to 4.4 and model 0.3
-       minutes, and every time-out is at least three times its bench's time. A run beside three
-       other simulations was not repeated.
+     - .ci/run on a clean clone (sign-off run): 12 min 35 s on 8 cores and 65.6 CPU minutes
+       (64.1 user and 1.5 system) with the variant's sign-off beside the amplifier's. The core's
+       configuration ended SIGNOFF PASS and the amplifier's SIGNOFF OPEN on power_under_drive
+       (DR-23) alone. Under that load p1db took 5.0 to 6.3 minutes a corner, iip3 7.4, model_ext
+       2.1 to 3.7 and model 0.3 minutes, and every time-out of the amplifier is at least three
+       times its bench's time. The variant's iip3 took 2.1 minutes against a 6 minute time-out,
+       2.8 times. A run beside three other simulations was not repeated.
    * - DR-20
      - The extracted core's 2 um fingers carry about 1.3 times the schematic's threshold spread,
        sigma 3.39%, so a fresh 30-sample draw fails a mismatch row with a probability near 0.4.
      - high
      - Sigma <= 2.5% on the extracted core by design, so that +/-10% is four sigma.
      - Open. Rows stage1_current_mismatch and stage2_current_mismatch at the locked seed
-       (sign-off run): stage 1 -7.35 to +7.01% (sigma 3.39%), stage 2 -6.54 to +7.69% (sigma
-       3.29%), both met, with sigma over the 2.5% target. **seeds run**: seeds 31 to 60, 61 to 90
+       (sign-off run): stage 1 -5.63 to +6.32% (sigma 3.10%), stage 2 -4.71 to +7.78% (sigma
+       2.85%), both met, with sigma over the 2.5% target. With the inductors' DC resistance
+       removed the same samples reach +12.97% at stage 1 and +10.96% at stage 2. The seeds run
+       was made on the circuit of commit 840f5d8. **seeds run**: seeds 31 to 60, 61 to 90
        and 91 to 120 give stage-1 sigmas of 2.58, 2.51 and 3.58% and stage-2 sigmas of 3.47, 2.72
        and 3.67%, and the third set reaches -11.05% at stage 1, outside the row. Over all 300
        seeds the sigmas are 3.02% and 3.36%, with 3 and 1 samples outside +/-10% as designed and
@@ -209,8 +235,8 @@ Runs cited:
      - Stages at a higher density, and an own row on the supply power at -20 dBm of input at
        every corner.
      - Open and listed in signoff/pending. Own row power_under_drive, the p1db bench's
-       p_m20_mw at every corner (sign-off run): 2.81 mW at tt, 2.21 mW at ss_hot, 2.43 mW at
-       ss_cold and 3.96 mW at ff_cold, where the level is past the devices' range (3.29 mW at
+       p_m20_mw at every corner (sign-off run): 2.78 mW at tt, 2.20 mW at ss_hot, 2.41 mW at
+       ss_cold and 3.88 mW at ff_cold, where the level is past the devices' range (3.23 mW at
        -22 dBm, the highest level in range). Design points that held it (2.53 to 2.67 mW at
        ff_cold on the schematic) compressed early or lost gain
        (doc/failures/bias-stage2-own-replica.md). tests/test_dr12_p1db_range.py checks p_m20_mw
@@ -238,12 +264,14 @@ Runs cited:
        overshoot row.
      - Faults (sign-off run and core run): dr15_cin_plates_swapped caught by the core run's
        LVS; model_gain_rg2_unit (RG2 entered as 446 ohm for 0.446 ohm) turns the own row
-       model_gain from met to missed; the faults check of the sign-off run caught its three faults and that of the core run its one. ``make crossings`` (doc/crossings.md, run at
-       commit e55b0ea): every row that holds at every corner is met at the six crossings but
-       s22 at ff_hot_lv (-9.59 dB against -10 dB), which stays listed in signoff/pending
-       (doc/failures/crossings-s22-fast-hot-low-caps.md). The loop bench's own row
-       loop_overshoot (<= 20%) at every corner (sign-off run): 0.85% (tt), 0.73% (ss_hot), 1.35% (ss_cold) and 0.98% (ff_cold), met; at the crossings
-       0.35 to 1.55%.
+       model_gain from met to missed. The faults check of the sign-off run caught its three
+       faults and that of the core run its one. ``make crossings`` (doc/crossings.md, run at
+       commit 8328960, the circuits of the sign-off run): every row that holds at every corner is
+       met at the six crossings, s22 at -10.36 dB at worst (ff_hot_lv) after LD2 went to 7.15 nH
+       (doc/failures/crossings-s22-fast-hot-low-caps.md). S11 there reads -9.79 dB, inside the
+       -8 dB limit and short of the -10 dB target. The loop bench's own row loop_overshoot
+       (<= 20%) at every corner (sign-off run): 0.85% (tt), 0.74% (ss_hot), 1.35% (ss_cold) and
+       0.99% (ff_cold), met, and 0.35 to 1.55% at the crossings.
    * - DR-26
      - In the current-reuse variant two stacked diode replicas put M2's gate at 1.57 V at
        ss_cold, 1.62 V, and starve the PMOS mirror.
@@ -262,10 +290,12 @@ Runs cited:
        about 225 uA; a copy of LS1's drop under the replica was tried and cannot narrow the gap
        between the DC cases (doc/failures/cr-replica-source-resistor.md,
        doc/failures/cr-inductor-dc-cases.md).
-     - Variant run: both mismatch rows met, -2.4 to +8.2% at tt; 30 samples at each corner
-       (lead's runs on the same cells) -7.4 to +8.1% with sigma 2.1 to 2.7%. With the inductors'
-       resistance removed the samples reach +17.5% at ff_cold: not met, listed in
-       signoff/pending.
+     - Variant run: both mismatch rows met at tt, -2.45 to +8.24% with sigma 2.30%. With the
+       inductors' resistance removed the same samples read +4.25 to +16.38%, not met and listed
+       in signoff/pending. The variant run samples tt alone. 30 samples of the idle bench at each
+       corner (``signoff sim signoff/nestmatch_lna_cr.toml idle --corner C``, same seed, circuit
+       of commit 55caeef) read -7.16 to +8.38% with sigma 2.11 to 2.72%, and 0.02 to +17.51%
+       without the resistance (+17.51% at ff_cold).
    * - DR-28
      - A resistive damper at the variant's mid node either steals the stack's current or lifts
        the node's impedance in the band.
@@ -314,13 +344,17 @@ Runs cited:
      - benches/noisepar.sp and the own row nf_excess on both tops; the tuner holds NF - NFmin
        with S11. The cascade's CEX1 went from 4.5 to 3.5 um square with LG1 7.85 to 8.9 nH, LS1
        3.2 nH, LD1 5.35 nH and LS2 1.8 nH, redrawn and extracted.
-     - Sign-off run: see the nf_excess row of the README. Variant run: 0.066 to 0.167 dB.
+     - Own row nf_excess (<= 0.2 dB) at every corner (sign-off run): 0.098 dB (tt), 0.054
+       (ss_hot), 0.090 (ss_cold) and 0.144 (ff_cold), met, and within the 0.1 dB target at tt.
+       Zopt at tt is 59.6 + 15.5j ohm. Variant run: 0.066 to 0.167 dB, met, with 0.108 dB at tt
+       over the 0.1 dB target.
    * - DR-35
      - Sigma <= 2.5% and a bias of 120 uA cannot both hold with a replica bias.
      - medium
      - The variant's fingers are 5 um on M1, M2 and the replica, each a separate device in the
        schematic as extraction gives them; the target is sigma <= 3.0%.
-     - Variant run and the lead's 30-sample runs at each corner: sigma 2.1 to 2.7%.
+     - Variant run: sigma 2.30% at tt; the idle bench's 30 samples at each corner on the same
+       circuit: sigma 2.11 to 2.72%.
    * - BC-1
      - A plan that degenerates stage 2 at DC through 700 ohm bypassed by 5 pF: below the series
        resonance of LS2 and the bypass (1.61 GHz) M2's gate input is negative, -57 ohm at 1 GHz

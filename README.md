@@ -5,25 +5,28 @@ wireless microcontroller, on SKY130 at 1.8 V, at transistor level: two inductive
 common-source nfet_01v8 stages, the input matched by power-constrained simultaneous noise and input
 matching (PCSNIM), a replica bias from a 10 uA reference, and an enable clamp. The core is drawn
 (layout/lna_core.py, klayout.db) and passes Magic DRC, netgen LVS and Magic extraction; every row
-below is measured on its extracted netlist (capacitance only). The five inductors (Q = 8 at
+of the cascade's results is measured on its extracted netlist (capacitance only). The five inductors (Q = 8 at
 2.44 GHz) are lumped models outside the core. A real-number SystemVerilog model (model/lna.sv)
 takes its parameters from block runs at each corner and runs in Icarus Verilog and Verilator; the
 datasheet is doc/datasheet.md. The IP has no clocked logic: the enable inverter is two
-transistors drawn in the core, so there is no digital flow (no OpenROAD run).
+transistors drawn in the core, so there is no digital flow (no OpenROAD run). A second top, the
+current-reuse variant lna_cr, stacks both stages on one current and is judged by the same limits
+on its schematic until its core is drawn (section Current-reuse variant).
 
 ## Block diagram
 
 ```
                                   VDD                               VDD
                                    |                                 |
-                                 [LD1] 5.45n                       [LD2] 7.05n
+                                 [LD1] 5.35n                       [LD2] 7.15n
           RG1   LG1        CIN     | d1  RG2  CD1                    | d2     CD2
  RFIN o--[R]--[ L ]--in--||--+ g1  +--[R]--i2--||--+ g2              +-------||----+--o RFOUT
-         0.36  7.85n         |     |               |                 |             |
+         0.36  8.9n          |     |               |                 |             |
                              +--|| M1              +--||    M2 ------+            RO 130
                              | CEX1| s1            | CEX2   | s2                   |
+                             | 27f |               | 50f    |                      |
                              +-----+               +--------+                     CO 0.1p
-                             |   [LS1] 3.15n       |      [LS2] 1.95n              |
+                             |   [LS1] 3.2n        |      [LS2] 1.8n               |
                            R_b1    |             R_b2       |                     vss
                              |    vss              |       vss
    iref o--[ mirror, 2 steps ]--[ replica, drain loop ]--- vbias -----+
@@ -33,10 +36,11 @@ transistors drawn in the core, so there is no digital flow (no OpenROAD run).
 [L..], RG1 and RG2 are outside the drawn core: the inductors are external parts; RG1 and RG2
 model M1's and M2's poly gate resistance, which the kit's model and a C-only extraction lack
 (DR-4). RO-CO damps the output above the band (doc/failures/layout-extracted-core-unstable.md).
+The MIM values are the kit's nominal area and perimeter capacitance of the drawn squares.
 
 | block | file | holds |
 |---|---|---|
-| lna_stage1 | cells/lna_stage1.spice | M1 150 x 2 um x 0.15 um at 372 uA, CEX1, CIN |
+| lna_stage1 | cells/lna_stage1.spice | M1 150 x 2 um x 0.15 um at 372 uA, CEX1 (3.5 um square), CIN |
 | lna_stage2 | cells/lna_stage2.spice | CD1, M2 120 x 2 um x 0.15 um at 300 uA, CEX2 |
 | lna_output | cells/lna_output.spice | CD2 (with LD2 the L-section to 50 ohm), the damping RO-CO |
 | lna_bias | cells/lna_bias.spice | reference diode, two mirror steps, replica with its drain loop, R_b1, R_b2, decoupling, switches |
@@ -46,45 +50,47 @@ model M1's and M2's poly gate resistance, which the kit's model and a C-only ext
 ## Results
 
 All figures come from the sign-off run `signoff run signoff/nestmatch_lna.toml` made by .ci/run on
-a clean clone of commit 840f5d8 on 2026-12-23 (its spec/values.csv and each bench's run.log or
+a clean clone of commit 55caeef on 2026-12-23 (its spec/values.csv and each bench's run.log or
 command.log), on the extracted core at every corner. The model rows are the real-number model's,
 in Icarus Verilog and Verilator. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res
 and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res
-and cap low). signoff/lna_core.toml ended SIGNOFF PASS and signoff/nestmatch_lna.toml SIGNOFF OPEN:
-its one miss, own row power_under_drive at ff_cold, stands in signoff/pending, which lists what is
-not met or not built. The datasheet (doc/datasheet.md) holds every figure of that run at every corner,
-tagged, with the FoM and the plots.
+and cap low). In that run signoff/lna_core.toml ended SIGNOFF PASS and signoff/nestmatch_lna.toml
+ended SIGNOFF OPEN. Its one miss is the own row power_under_drive at ff_cold, which stands in
+signoff/pending with everything else that is not met or not built. The datasheet
+(doc/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
+plots.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s21 (dB) | >= 7 | 10.57 | 8.87 | 10.89 | 12.34 | met (extracted) |
-| nf (dB) | <= 5.5 | 3.97 | 4.86 | 3.06 | 2.96 | met (extracted) |
-| s11 over 2.40-2.48 GHz (dB) | <= -8 | -14.17 | -17.85 | -20.77 | -10.33 | met (extracted) |
-| k_min, 0.1-20 GHz | >= 1.001 | 2.004 | 2.473 | 2.193 | 1.638 | met (extracted) |
-| delta_max, 0.1-20 GHz | <= 0.999 | 0.9980 | 0.9981 | 0.9980 | 0.9979 | met (extracted) |
-| ip1db (dBm) | >= -30 | -22.34 | -19.87 | -18.86 | -25.96 | met (extracted); the first +/-1 dB crossing is expansion at every corner |
+| s21 (dB) | >= 7 | 10.54 | 8.83 | 10.86 | 12.33 | met (extracted) |
+| nf (dB) | <= 5.5 | 3.95 | 4.84 | 3.06 | 2.93 | met (extracted) |
+| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.52 | -15.50 | -14.26 | -10.30 | met (extracted) |
+| k_min, 0.1-20 GHz | >= 1.001 | 1.923 | 2.358 | 2.084 | 1.577 | met (extracted) |
+| delta_max, 0.1-20 GHz | <= 0.999 | 0.9980 | 0.9981 | 0.9980 | 0.9978 | met (extracted) |
+| ip1db (dBm) | >= -30 | -22.96 | -20.62 | -19.68 | -26.41 | met (extracted); the first +/-1 dB crossing is expansion at every corner |
 | power (mW) | <= 3 at tt | 1.60 | | | | met (extracted) |
-| model_s21 (dB) | <= 1 | 0.0007 | 0.0021 | 0.0023 | 0.0004 | met (model against extracted) |
+| model_s21 (dB) | <= 1 | 0.0008 | 0.0021 | 0.0023 | 0.0000 | met (model against extracted) |
 | enable_settle (us) | <= 2 at ss_cold | | | 1.63 | | met (extracted) |
-| stage1_current_mismatch (%), 30 samples | -10 to 10 | -7.35 to +7.01 (sigma 3.39) | | | | met (extracted) |
-| stage2_current_mismatch (%), 30 samples | -10 to 10 | -6.54 to +7.69 (sigma 3.29) | | | | met (extracted) |
-| tran_gain (dB) | <= 1 | 0.0038 | 0.0016 | 0.0015 | 0.0095 | met (extracted) |
-| nf_typical (dB, stretch) | <= 4.5 at tt | 3.97 | | | | met (extracted) |
-| iip3 (dBm, stretch) | >= -20 at tt | -15.60 | | | | met (extracted): IM3 slope 2.93 from -45 to -35 dBm, spread 0.49 dB |
+| stage1_current_mismatch (%), 30 samples | -10 to 10 | -5.63 to +6.32 (sigma 3.10) | | | | met (extracted) |
+| stage2_current_mismatch (%), 30 samples | -10 to 10 | -4.71 to +7.78 (sigma 2.85) | | | | met (extracted) |
+| tran_gain (dB) | <= 1 | 0.0040 | 0.0017 | 0.0019 | 0.0095 | met (extracted) |
+| nf_typical (dB, stretch) | <= 4.5 at tt | 3.95 | | | | met (extracted) |
+| iip3 (dBm, stretch) | >= -20 at tt | -15.96 | | | | met (extracted), IM3 slope 2.92 from -45 to -35 dBm, spread 0.54 dB |
 | core_area (um2) | reported | 37765 (173.3 x 217.9 um) | | | | measured (drawn core's bounding box) |
-| s21_ripple (dB, own row) | <= 1 | 0.24 | 0.42 | 0.64 | 0.21 | met (extracted) |
-| s22 over the band (dB, own row) | <= -10 | -17.56 | -12.17 | -11.57 | -12.00 | met (extracted) |
-| f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.420 | | | | met (extracted) |
+| s21_ripple (dB, own row) | <= 1 | 0.36 | 0.51 | 0.72 | 0.19 | met (extracted) |
+| s22 over the band (dB, own row) | <= -10 | -16.71 | -11.51 | -11.06 | -13.13 | met (extracted) |
+| f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.405 | | | | met (extracted) |
+| nf_excess (dB, own row) | <= 0.2 | 0.098 | 0.054 | 0.090 | 0.144 | met (extracted): NF - NFmin at 2.44 GHz |
 | power_target (mW, own row) | <= 1.65 at tt | 1.60 | | | | met (extracted) |
 | off_current (uA, own row) | <= 1 | 0.0009 | 0.0026 | 0.0005 | 0.0007 | met (extracted) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
-| ringdown (own row) | <= 0.1 | 8.7e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
-| power_under_drive (mW, own row) | <= 3 | 2.81 | 2.21 | 2.43 | 3.96 | not met at ff_cold, a level past the devices' range (3.29 mW at -22 dBm); listed in signoff/pending |
-| loop_overshoot (%, own row) | <= 20 | 0.85 | 0.73 | 1.35 | 0.98 | met (extracted) |
+| ringdown (own row) | <= 0.1 | 8.8e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
+| power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); listed in signoff/pending |
+| loop_overshoot (%, own row) | <= 20 | 0.85 | 0.74 | 1.35 | 0.99 | met (extracted) |
 | model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |
-| model_gain (dB, own row) | >= 7 | 10.57 | 8.87 | 10.89 | 12.34 | met (model): its gain testbench on the composed gain |
-| model_p1db (dB, own row) | <= 1 | 0.0002 | 0.0035 | 0.0038 | 0.0002 | met (model): its input P1dB against the transistors' from the AM-AM deck |
-| model_enable (%, own row) | <= 10 | 0.04 | 0.06 | 0.03 | 0.04 | met (model): its enable time against the settle deck's |
+| model_gain (dB, own row) | >= 7 | 10.54 | 8.82 | 10.86 | 12.33 | met (model): its gain testbench on the composed gain |
+| model_p1db (dB, own row) | <= 1 | 0.0001 | 0.0011 | 0.0023 | 0.0018 | met (model): its input P1dB against the transistors' from the AM-AM deck |
+| model_enable (%, own row) | <= 10 | 0.06 | 0.02 | 0.05 | 0.06 | met (model): its enable time against the settle deck's |
 
 The sigmas of the mismatch rows are computed from that run's 30 samples (values.csv).
 
@@ -92,36 +98,39 @@ Figures of the same run that gate nothing (each bench's run.log):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21's peak (GHz) and 3 dB band (GHz), sp | 2.420, 2.243-2.740 | 2.390, 2.201-2.721 | 2.355, 2.169-2.682 | 2.445, 2.279-2.755 |
-| Av1 = V(d1)/V(g1) at 2.44 GHz, sp (budget 4) | 3.05 | 2.58 | 2.88 | 3.69 |
-| where k_min lies (GHz), sp | 2.43 | 2.40 | 2.37 | 2.43 |
-| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.39 / 0.25 / 0.09 / 0.011 / 0.77 | 0.46 / 0.35 / 0.13 / 0.014 / 1.11 | 0.30 / 0.17 / 0.05 / 0.008 / 0.49 | 0.30 / 0.16 / 0.05 / 0.008 / 0.47 |
-| small-signal gain and largest gain of the p1db sweep (dB) | 10.57, 11.96 at -20 dBm | 8.84, 10.59 at -16 dBm | 10.85, 12.32 at -16 dBm | 12.38, 14.46 at -20 dBm |
-| drains at the upper level of the ip1db bracket (V), p1db | d1 1.65-1.97, d2 1.45-2.13 | d1 1.45-1.81, d2 1.26-1.94 | d1 1.43-1.85, d2 1.11-2.08 | d1 1.85-2.12, d2 1.67-2.30 |
-| stage currents, full DC resistance / none (uA), idle | 362.5, 297.7 / 383.1, 306.5 | 368.0, 301.4 / 386.8, 309.5 | 343.1, 282.8 / 365.4, 292.3 | 350.7, 289.2 / 373.9, 299.2 |
+| S21's peak (GHz) and 3 dB band (GHz), sp | 2.405, 2.228-2.719 | 2.375, 2.188-2.701 | 2.340, 2.156-2.658 | 2.430, 2.262-2.737 |
+| Av1 = V(d1)/V(g1) at 2.44 GHz, sp (budget 4) | 2.90 | 2.46 | 2.77 | 3.53 |
+| where k_min lies (GHz), sp | 2.45 | 2.43 | 2.40 | 2.45 |
+| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.42 / 0.23 / 0.08 / 0.011 / 0.74 | 0.50 / 0.32 / 0.13 / 0.014 / 1.09 | 0.33 / 0.16 / 0.05 / 0.008 / 0.48 | 0.32 / 0.14 / 0.05 / 0.008 / 0.44 |
+| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.83, 59.6 + 15.5j, 31.3 | 4.77, 56.8 + 10.6j, 39.6 | 2.95, 66.7 + 11.1j, 23.5 | 2.76, 65.3 + 20.3j, 23.0 |
+| small-signal gain and largest gain of the p1db sweep (dB) | 10.53, 12.04 at -20 dBm | 8.79, 9.89 at -20 dBm | 10.81, 12.42 at -16 dBm | 12.34, 14.54 at -20 dBm |
+| drains at the upper level of the ip1db bracket (V), p1db | d1 1.65-1.95, d2 1.46-2.11 | d1 1.47-1.78, d2 1.30-1.90 | d1 1.45-1.81, d2 1.17-2.02 | d1 1.86-2.11, d2 1.69-2.28 |
+| stage currents, full DC resistance / none (uA), idle | 362.2, 298.3 / 383.1, 306.5 | 367.8, 302.0 / 386.8, 309.5 | 342.8, 283.4 / 365.4, 292.3 | 350.4, 289.9 / 373.9, 299.2 |
 
 Power at tt is 1.60 mW from 890 uA (idle bench): M1 362 uA, M2 298 uA, and 230 uA in the bias
 branches. By design those are the reference's 10 uA through MP0, its 10 uA copy, the 25 uA step
 and MP3's 190 uA (the replica's 180 and the drain loop's 10), 235 uA in all. The extracted netlist
 names no device, so only the branches' total is measured. The designed stage currents, 372 and
 300 uA, sit between the inductor model's full series resistance and none at DC (DR-16), at
--2.6/+3.0% and -0.8/+2.2% at tt.
+-2.6/+3.0% and -0.6/+2.2% at tt.
 
-The architecture's design targets that this run misses (no limit of the specification is missed):
+The architecture's design targets that this run misses are listed below. Every locked limit
+holds, and the one own row that misses (power_under_drive) is in the table above.
 
 | target | figure | note |
 |---|---|---|
-| S21 >= 13.5 dB at tt, >= 11.5 dB at ss_hot | 10.57, 8.87 dB | M2 at M1's density loads d1 (DR-22); doc/failures/rf-gain-extracted-core.md; a denser M2 gave less gain at its current (doc/failures/bias-stage2-own-replica.md) |
-| NF <= 3.5 dB at tt, <= 4.3 dB at ss_hot | 3.97, 4.86 dB | LD1 and M2 make a third of F - 1 (DR-22) |
-| input P1dB >= -25 dBm at every corner | -25.96 dBm at ff_cold | expansion first at every corner (DR-23) |
+| S21 >= 13.5 dB at tt, >= 11.5 dB at ss_hot | 10.54, 8.83 dB | M2 at M1's density loads d1 (DR-22); doc/failures/rf-gain-extracted-core.md; a denser M2 gave less gain at its current (doc/failures/bias-stage2-own-replica.md) |
+| NF <= 3.5 dB at tt, <= 4.3 dB at ss_hot | 3.95, 4.84 dB | LD1 and M2 make a third of F - 1 (DR-22) |
+| input P1dB >= -25 dBm at every corner | -26.41 dBm at ff_cold | expansion first at every corner (DR-23) |
 | M2 at a higher density on a replica of its own | not built | every design point tried missed a row on the extracted core or at ff_cold (DR-22, doc/failures/bias-stage2-own-replica.md) |
 | enable settling <= 1 us | 1.63 us at ss_cold | stage 2's gate, R_b2 into CD1 (doc/failures/bias-enable-settle.md) |
-| mismatch sigma <= 2.5% on the extracted core, and three more seeds inside +/-10% | 3.39% and 3.29%; seeds 91 to 120 reach -11.05% | 2 um fingers (DR-20); doc/failures/bias-mismatch-extracted.md; 300 seeds in doc/design_review.rst, DR-20 |
-| bias branches <= 120 uA | 230 uA | the replica at half of M1's current (DR-21); an undegenerated stage 1 needs about 155 uA of replica (doc/failures/bias-degenerated-input-stage.md) |
-| S11 <= -10 dB and S22 <= -10 dB at the crossings | S11 -8.81 dB, S22 -9.59 dB at ff_hot_lv | doc/crossings.md; doc/failures/crossings-s22-fast-hot-low-caps.md; S22 listed in signoff/pending |
+| mismatch sigma <= 3.0% on the extracted core | 3.10% at stage 1 (2.85% at stage 2) | 2 um fingers (DR-20); doc/failures/bias-mismatch-extracted.md |
+| the locked seed and three more inside +/-10% in both DC cases of the inductors | with the DC resistance removed the locked seed reaches +12.97% at stage 1 and +10.96% at stage 2, and seeds 91 to 120 reach -11.05% with it | the other seeds were run on the circuit of commit 840f5d8, before the retune of DR-34 (doc/design_review.rst, DR-20) |
+| bias branches as low as sigma <= 3.0% allows | 230 uA | the replica at half of M1's current (DR-21); an undegenerated stage 1 needs about 155 uA of replica for a sigma near 2.1% (doc/failures/bias-degenerated-input-stage.md) |
+| S11 <= -10 dB and S22 <= -10 dB at the crossings | S11 -9.79 dB at ff_hot_lv | every S22 is met, -10.36 dB at worst (ff_hot_lv), in doc/crossings.md (`make crossings` at commit 8328960, whose circuits are this run's) |
 
 A design point with M2 at a higher density on a replica of its own, degenerated at DC through a
-bypassed resistor, was drawn and tuned on its extracted core and not kept: it held the supply
+bypassed resistor, was drawn and tuned on its extracted core and not kept. It held the supply
 under drive on the schematic and a stage-current sigma near 2% on its extracted core, but missed
 S21 at ss_hot and S22 at ff_cold there.
 doc/failures/bias-stage2-own-replica.md gives its figures and those of the other points tried.
@@ -130,6 +139,143 @@ The 300 seeds of the mismatch rows are recorded in doc/design_review.rst under D
 The noise figure comes from ngspice .noise with the kit's BSIM model, which omits induced gate
 noise. The layout is doc/layout.png (drawn by layout/png.py from build/gds/lna_core.gds). The
 model is described in the datasheet, section Model.
+
+## Current-reuse variant
+
+lna_cr stacks M2 on M1, so that one current I flows from vdd through LD2, M2, LS2, the mid node m,
+LD1, M1 and LS1 to vss, and each stage carries the whole stack current instead of a share of it.
+M1's gate sets I from a replica of the stack, and M2's gate (vb2) sets m. CM holds m at AC ground.
+The variant reuses the cascade's lna_output and lna_enable and has a file of its own for every
+changed block. Its core is not drawn yet, so every figure of this section is on the schematic of
+its leaves with estimated wire loads.
+
+```
+ VDD --[LD2 8.40n]-- d2 --CD2--+--o RFOUT     (L-section with LD2, RO-CO as in lna_output)
+                      |
+                     M2 <- g2 <-CD1 1.36p-- i2 <-RG2 3.35-- d1   (g2 at vb2 through RB2)
+                      | s2
+                 [LS2 1.20n]
+                      |
+                      m ---- CM 22p to vss     (on-chip MIM, stage 2's AC ground)
+                      |
+                 [LD1 6.05n]                   (interstage tank from d1 to m)
+                      |
+                      d1
+                     M1 <- g1 <- CIN <- LG1 7.45n <- RG1 1.67 <- RFIN   (CEX1 42f from g1 to s1, RB1 from vb1)
+                      | s1
+                 [LS1 2.35n]
+                      |
+                     VSS
+```
+
+| block | file | holds |
+|---|---|---|
+| lna_cr_stage1 | cells/lna_cr_stage1.spice | M1 80 x 5 um x 0.15 um, each finger a device of its own, CEX1 (4.4 um square), CIN (36 um square) |
+| lna_cr_stage2 | cells/lna_cr_stage2.spice | CD1 (25.9 um square), M2 40 x 5 um x 0.15 um, each finger a device of its own, CEX2 (6.5 um square) |
+| lna_output | cells/lna_output.spice | the cascade's, unchanged |
+| lna_cr_bias | cells/lna_cr_bias.spice | reference diode and its copy, two mirror steps, the stacked replica (16 M2 fingers over 28 separate M1 fingers, about 225 uA) with its drain loop, the vb2 diode (three M2 fingers at 45 uA on a resistor at m's level), RB1, RB2 (about 720 ohm), decoupling of vb1, vb2 and vdd, switches |
+| lna_enable | cells/lna_enable.spice | the cascade's, unchanged (clamp of vb1; the bias cell clamps vb2) |
+| lna_cr_core, lna_cr | cells/lna_cr_core.spice, cells/lna_cr.spice | the core to be drawn, with CM; the IP with the inductors, RG1 and RG2 |
+
+The designed stack current is 566 uA, centred over the four corners with the inductors' model
+resistance. With that resistance removed the stack reads 6.4 to 9.4% higher over the corners in
+the variant run, because LS1's drop degenerates M1 at DC and not its replica
+(doc/failures/cr-inductor-dc-cases.md).
+
+### Results of the variant
+
+All figures come from the variant run `signoff run signoff/nestmatch_lna_cr.toml`, made by the
+same .ci/run of commit 55caeef on 2026-12-23, on the schematic at every corner. It ended SIGNOFF
+OPEN. Its five misses are the model rows, whose benches are not built, and they stand in
+signoff/pending. The two mismatch rows read the same stack current, at LS1 and at LD2.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| s21 (dB) | >= 7 | 13.64 | 12.50 | 14.58 | 15.23 | met on the schematic |
+| nf (dB) | <= 5.5 | 3.83 | 4.63 | 2.94 | 2.87 | met on the schematic |
+| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.15 | -14.52 | -13.52 | -11.14 | met on the schematic |
+| k_min, 0.1-20 GHz | >= 1.001 | 2.425 | 2.666 | 2.496 | 2.078 | met on the schematic |
+| delta_max, 0.1-20 GHz | <= 0.999 | 0.9955 | 0.9956 | 0.9951 | 0.9960 | met on the schematic |
+| ip1db (dBm) | >= -30 | -24.75 | -22.31 | -25.65 | -28.84 | met on the schematic, compression first at every corner |
+| power (mW) | <= 3 at tt | 1.63 | | | | met on the schematic |
+| model_s21 (dB) | <= 1 | | | | | not built, listed in signoff/pending |
+| enable_settle (us) | <= 2 at ss_cold | | | 1.44 | | met on the schematic |
+| stage1_current_mismatch (%), 30 samples | -10 to 10 | -2.45 to +8.24 (sigma 2.30) | | | | met on the schematic |
+| stage2_current_mismatch (%), 30 samples | -10 to 10 | -2.44 to +8.25 (sigma 2.30) | | | | met on the schematic |
+| tran_gain (dB) | <= 1 | 0.0035 | 0.0026 | 0.0046 | 0.0065 | met on the schematic |
+| nf_typical (dB, stretch) | <= 4.5 at tt | 3.83 | | | | met on the schematic |
+| iip3 (dBm, stretch) | >= -20 at tt | -16.38 | | | | met on the schematic, IM3 slope 2.95 from -45 to -35 dBm, spread 0.13 dB |
+| core_area (um2) | reported | | | | | not measured, the core is not drawn |
+| s21_ripple (dB, own row) | <= 1 | 0.20 | 0.47 | 0.62 | 0.19 | met on the schematic |
+| s22 over the band (dB, own row) | <= -10 | -19.96 | -10.97 | -11.17 | -10.94 | met on the schematic |
+| f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.410 | | | | met on the schematic |
+| nf_excess (dB, own row) | <= 0.2 | 0.108 | 0.066 | 0.070 | 0.167 | met on the schematic |
+| power_target (mW, own row) | <= 1.65 at tt | 1.63 | | | | met on the schematic |
+| off_current (uA, own row) | <= 1 | 0.00013 | 0.00065 | 0.00008 | 0.00013 | met on the schematic |
+| v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.377 | 0.758 | met on the schematic |
+| ringdown (own row), a fifth pulse into m | <= 0.1 | 1.1e-3 | 1.3e-4 | 9.1e-4 | 1.7e-4 | met on the schematic |
+| power_under_drive (mW, own row) | <= 3 | 1.88 | 1.67 | 1.67 | 2.12 | met on the schematic |
+| loop_overshoot (%, own row), worst of the three steps | <= 20 | 14.91 | 15.35 | 18.52 | 14.99 | met on the schematic |
+| v_m (V, own row) | 0.35 to 0.50 | 0.441 | 0.479 | 0.447 | 0.390 | met on the schematic |
+| v_m_startup (V, own row), 4 to 5 us after en | 0.35 to 0.50 | 0.441 | 0.479 | 0.447 | 0.390 | met on the schematic |
+| headroom_stack (%, own row), vdd 100 mV low | -3 to 3 | -0.33 | -0.71 | -2.01 | -0.30 | met on the schematic |
+| headroom_v_m (mV, own row), vdd 100 mV low | -30 to 30 | -5.7 | -9.7 | -14.2 | -4.1 | met on the schematic |
+| loop_dr_overshoot (%, own row) | <= 20 | 2.46 | 2.28 | 2.81 | 4.01 | met on the schematic |
+| loop_jr_overshoot (%, own row) | <= 20 | 2.45 | 2.26 | 2.79 | 4.02 | met on the schematic |
+| loop_m_overshoot (%, own row) | <= 20 | 14.91 | 15.35 | 18.52 | 14.99 | met on the schematic |
+| model_gain, model_nf, model_p1db, model_enable (own rows) | as the cascade's | | | | | not built, listed in signoff/pending |
+
+Figures of the variant run that gate nothing:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21's peak (GHz) and 3 dB band (GHz), sp | 2.410, 2.185-2.780 | 2.360, 2.137-2.721 | 2.325, 2.097-2.684 | 2.460, 2.229-2.847 |
+| Av1 = V(d1)/V(g1) at 2.44 GHz, sp | 3.25 | 3.03 | 3.51 | 3.45 |
+| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.36 / 0.14 / 0.04 / 0.048 / 0.83 | 0.43 / 0.19 / 0.06 / 0.059 / 1.17 | 0.28 / 0.09 / 0.02 / 0.035 / 0.54 | 0.28 / 0.09 / 0.02 / 0.036 / 0.51 |
+| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.69, 57.5 + 17.5j, 29.4 | 4.53, 54.3 + 13.1j, 36.1 | 2.84, 63.3 + 11.2j, 21.3 | 2.66, 63.9 + 23.8j, 22.2 |
+| d1, d2 and the lowest V(m) at the upper level of the ip1db bracket (V), p1db | 0.33-0.57, 1.49-2.08, 0.45 | 0.35-0.65, 1.28-1.90, 0.50 | 0.35-0.56, 1.34-1.86, 0.46 | 0.31-0.47, 1.73-2.23, 0.40 |
+| stack current, full DC resistance / none (uA), idle | 585.5 / 627.9 | 588.8 / 625.2 | 564.7 / 611.4 | 573.5 / 626.9 |
+| bias branches (uA) and vb2 (V), idle | 318.0, 1.165 | 317.3, 1.236 | 311.9, 1.267 | 317.3, 1.078 |
+| V(m) inside 0.35-0.50 V after en rises (us), settle | 0.74 | 0.74 | 0.82 | 1.14 |
+
+Power at tt is 1.63 mW from 903 uA, of which the stack takes 585 uA and the bias branches 318 uA.
+By design the branches are the reference's 10 uA and its copy, the 25 uA step, MP3's 235 uA (the
+replica's 225 and the drain loop's 10) and the vb2 diode's 45 uA, 325 uA in all.
+
+The architecture's targets for the variant, against the variant run. The architecture states
+them on the extracted core, and every figure here is on the schematic.
+
+| target | figure | status |
+|---|---|---|
+| total power <= 1.65 mW at tt | 1.63 mW | met |
+| S21 >= 16 dB at tt | 13.64 dB | missed |
+| S21 >= 12 dB at ss_hot | 12.50 dB | met |
+| S21's peak in 2.40-2.48 GHz at tt, ripple <= 1 dB | 2.410 GHz, 0.62 dB at worst | met |
+| NF <= 3.3 dB at tt | 3.83 dB | missed |
+| NF <= 4.3 dB at ss_hot | 4.63 dB | missed |
+| NF - NFmin <= 0.1 dB at tt, <= 0.2 dB at every corner | 0.108 dB at tt, 0.167 dB at worst (ff_cold) | missed at tt |
+| S11 and S22 <= -10 dB at every corner | S11 -11.14 dB, S22 -10.94 dB at worst (ff_cold) | met |
+| K >= 1.05, ringdown with a pulse into m, each loop's overshoot <= 20% | K 2.078, ringdown 1.1e-3, overshoot 18.52% at worst | met |
+| input P1dB >= -28 dBm at every corner | -28.84 dBm at ff_cold | missed |
+| headroom, stack <= 3% and V(m) <= 30 mV with vdd 100 mV low, m within 0.35-0.50 V | -2.01% and -14.2 mV at ss_cold (1.52 V), m 0.390 to 0.479 V | met |
+| enable settling <= 1.5 us | 1.44 us at ss_cold | met |
+| sigma <= 3.0%, with the inductors' DC offset inside the budget | sigma 2.30% at tt; with the DC resistance removed the samples at tt read +4.25 to +16.38% | sigma met, DC offset missed |
+| FoM >= 2x the cascade's at the same power | 5.98 against 2.34, 2.55 times | met |
+
+The FoM is S21*BW/((F - 1)*PDC) at tt, computed as the datasheet computes it. S21 is taken as the
+linear power gain G = 10^(S21/10) and F = 10^(NF/10), from the sp and noise benches. BW is the sp
+bench's 3 dB band in GHz and PDC the idle bench's total power in mW. The two tops run at nearly
+the same power, the variant 1.5% above the cascade.
+
+| top | S21 (dB) | G | NF (dB) | F - 1 | BW (GHz) | PDC (mW) | FoM |
+|---|---|---|---|---|---|---|---|
+| lna (sign-off run) | 10.54 | 11.32 | 3.95 | 1.481 | 0.491 | 1.602 | 2.34 |
+| lna_cr (variant run) | 13.64 | 23.14 | 3.83 | 1.416 | 0.595 | 1.626 | 5.98 |
+
+The variant's drawn core with its layout fault, its model and model rows, its datasheet section,
+the stack current with the inductors' DC resistance removed and its misses at the crossings
+(doc/crossings.md, section Current-reuse variant) are listed in signoff/pending, each miss with its
+failure note. The variant's sizing by noise measure is doc/sizing_cr.md.
 
 ## Benches
 
@@ -144,7 +290,8 @@ tones are Fourier integrals over whole periods of every tone.
 |---|---|---|
 | sp | .sp between two 50 ohm ports: 2.40-2.48 GHz at 5 MHz, 1-4 GHz at 5 MHz, 0.1-20 GHz at 200 points a decade; one .ac for Av1 | s21_db, s11_band_db, s22_band_db and s21_ripple_db over the band; f_s21_peak_ghz and bw_ghz; k_min, delta_max and where they lie; av1 = V(d1)/V(g1) |
 | noise | .noise at 2.44 GHz, then 2.30-2.60 GHz at 10 MHz, load noisy=0 | nf_db referred to 290 K, the shares of F - 1 of LG1 and LS1, RG1, RG2, LD1, LS2 and LD2, and the core; nf_band_max_db |
-| p1db | transients at 2.44 GHz, one for each available input level: -50, -40, -30, -26, -22, -20, -16 dBm and on in 4 dB steps until the first +/-1 dB crossing and -20 dBm are both passed, then a bisection of the crossing to 0.5 dB (9 or 10 transients a corner) | ip1db_dbm and p1db_kind (1 compression, -1 expansion), g_ss_db, g_max_db, the drains, gates and supply of each level and of the level past the crossing, pin_range_dbm; p_m20_mw, the supply power at -20 dBm, and m20_in_range |
+| noisepar | noise-enabled .sp between two 50 ohm ports, 2.40-2.48 GHz at 5 MHz, noise referred to 290 K | nf_excess_db = NF - NFmin at 2.44 GHz, nfmin_db, gamma_opt and Zopt (r_opt_ohm, x_opt_ohm), rn_ohm; nf_excess_band_max_db |
+| p1db | transients at 2.44 GHz, one for each available input level: -50, -40, -30, -26, -22, -20, -16 dBm and on in 4 dB steps until the first +/-1 dB crossing and -20 dBm are both passed, then a bisection of the crossing to 0.5 dB (8 to 10 transients a corner) | ip1db_dbm and p1db_kind (1 compression, -1 expansion), g_ss_db, g_max_db, the drains, gates and supply of each level and of the level past the crossing, pin_range_dbm; p_m20_mw, the supply power at -20 dBm, and m20_in_range |
 | iip3 | two-tone transients at 2.43 and 2.45 GHz, -45, -40 and -35 dBm a tone | iip3_dbm, with the IM3 slope and the spread of the levels used |
 | tran | one -50 dBm tone and .sp between the same ports | gain_err_db = gain against S21 at 2.44 GHz |
 | idle | 3 us transient, averages over the last 1 us | p_mw, stage currents i1_ua and i2_ua and their deviation from the designed values, i_bias_ua, v_iref; the same with the inductors' series resistance removed (DR-16) |
@@ -155,20 +302,29 @@ tones are Fourier integrals over whole periods of every tone.
 | model | three two-port block runs at 2.44 GHz, composed into S21; the sp deck; the model's gain testbench in Icarus Verilog and Verilator | gain_db, the model's gain (the lower of the two simulators); s21_err_db against the transistors' S21 |
 | model_ext | the noise and settle decks, an AM-AM deck of a few levels (model/decks/amam.sp), then the model's NF, P1dB and enable testbenches in both simulators | nf_err_db, p1db_err_db, t95_err_pct |
 | core_bias | the extracted core alone with ideal inductors (signoff/lna_core.toml) | i1_ua, i2_ua |
+| cr_loop (variant) | 1 uA steps into the replica's upper drain dr, its joint node jr and m | the overshoot of vb1, vb2 and V(m) after each step, and loop_overshoot_pct, the worst of them |
+
+The variant's decks that read ports are written by `make cr-benches` (benches/generate_cr.py)
+from the cascade's into build/cr/benches, with the top, the designed stack current stated in
+cells/lna_cr_bias.spice and the probes substituted. None is copied by hand. In the variant's idle
+deck the stack is probed at LS1 and at LD2, the bias branches are the supply less the stack, and
+the run is repeated with vdd and en 100 mV lower for the headroom rows. Its settle deck also reads
+V(m) after en rises, and its ringdown deck adds a fifth pulse into m. loop is replaced by cr_loop.
 
 A few choices need their reason:
 - ip1db is the first level at which the gain leaves the small-signal gain by 1 dB either way, so
   an expansion counts (DR-12). It is interpolated in dB between the two closest levels around the
   crossing. A level is valid while each drain stays above 0 V and each drain's peak stays within
   1.98 V of its gate's DC, and no figure is read from an invalid level at or below the crossing.
-  Each level settles for 120 ns before its 49-period window, because the stages rectify under
-  drive and the gates' mean returns through R_b with a time constant near 100 ns. The drift
-  against the 49 periods before the window is printed for every level.
+  The variant's M2 has its source at m, so its d2 is judged against the lowest V(m) of the window
+  instead of 0 V. Each level settles for 120 ns before its 49-period window, because the stages
+  rectify under drive and the gates' mean returns through R_b with a time constant near 100 ns.
+  The drift against the 49 periods before the window is printed for every level.
 - The model's P1dB (model_ext) is compared with the crossing of the AM-AM deck's own levels,
-  found by the p1db bench's rule, because benches share no results. That deck runs 4 to 6 levels,
+  found by the p1db bench's rule, because benches share no results. That deck runs 3 to 6 levels,
   and in the sign-off run its crossing (amam_ip1db_dbm) lies within 0.09 dB of the p1db bench's
-  ip1db_dbm at every corner: -22.40 against -22.34 dBm at tt, -19.88 against -19.87 at ss_hot,
-  -18.94 against -18.86 at ss_cold and -25.96 against -25.96 at ff_cold.
+  ip1db_dbm at every corner: -22.96 against -22.96 dBm at tt, -20.70 against -20.62 at ss_hot,
+  -19.71 against -19.68 at ss_cold and -26.50 against -26.41 at ff_cold.
 - The loop bench's row reads the step into the replica's drain, whose response at vbias is the
   loop's closed-loop transfer, so its overshoot follows the phase margin. A step into vbias itself
   reads the closed-loop impedance of vbias instead, which has a zero of its own, so its overshoot
@@ -181,38 +337,52 @@ A few choices need their reason:
   Q = 8 tank decays by about 3e-8 between the two windows; a sustained oscillation reads near 1.
 - The noise bench holds the source at 290 K by scaling the source resistor's noise from the
   circuit temperature, and names only the parts outside the core, whose extracted devices are
-  renumbered.
+  renumbered. ngspice refers the noise-enabled .sp's NF, NFmin and Rn to the circuit temperature,
+  so noisepar scales their noise to a 290 K source in the same way.
 
 ## Sign-off time
 
-.ci/run of commit 840f5d8 took 12 min 50 s on 8 cores with no other work beside it, and 63 CPU
-minutes (61.6 user and 1.5 system, printed by .ci/run). On a 2-core machine that is about 32
-minutes of work a core (an estimate, not run there), within CI's 120. The longer benches' times in
-that run, each under the load of all the others, and their time-outs:
+.ci/run of commit 55caeef took 12 min 35 s on 8 cores and 65.6 CPU minutes (64.1 user and 1.5
+system, printed by .ci/run). The architecture allows 30 minutes on 8 cores and 200 CPU minutes
+with both tops. On a 2-core machine that is about 33 minutes of work a core (an estimate, not run
+there), within CI's 120. `make test` runs pytest (59 s), the drawn core's sign-off, and then the
+two tops' sign-offs side by side, the variant's held to two cores (CR_JOBS). The cascade's spec
+check took 604 s and its three faults 58 s. The variant's spec check took 421 s and its fault
+4 s. The core's checks took 5 s (DRC), 14 s (extraction), 14 s (LVS), 16 s (its spec check) and
+15 s (its fault).
 
-| bench | time under load (min) | time-out (min) |
-|---|---|---|
-| iip3 | 7.6 (tt) | 25 |
-| p1db | 5.0 to 5.7 a corner | 20 |
-| model_ext | 3.0 to 4.4 a corner | 15 |
-| tran | 1.2 a corner | 30, signoff's default |
-| ringdown | 0.6 a corner | 30, signoff's default |
-| model | 0.3 a corner | 4 |
+The longer benches' times in that run, each under the load of all the others, and their time-outs
+(signoff/nestmatch_lna.toml and signoff/nestmatch_lna_cr.toml):
 
-Every other bench takes under 0.3 minutes a run, and the 30 idle samples of the mismatch rows
-take about 4 s each. The spec check took 601 s of the run, the four faults 88 s (72 s for the
-whole amplifier's three, 16 s for the core's one), and pytest about 62 s.
+| bench | cascade, time under load (min) | cascade time-out (min) | variant, time under load (min) | variant time-out (min) |
+|---|---|---|---|---|
+| iip3 | 7.4 (tt) | 25 | 2.1 (tt) | 8 |
+| p1db | 5.0 to 6.3 a corner | 20 | 1.6 to 1.9 a corner | 8 |
+| model_ext | 2.1 to 3.7 a corner | 15 | not built | |
+| tran | 1.4 to 1.6 a corner | 30, signoff's default | 0.4 to 0.5 a corner | 2 |
+| ringdown | 0.7 to 0.8 a corner | 30, signoff's default | 0.2 to 0.3 a corner | 2 |
+| loop, cr_loop | 0.2 to 0.4 a corner | 30, signoff's default | 0.1 a corner | 2 |
+| model | 0.3 a corner | 4 | not built | |
+
+Every other bench takes under 0.15 minutes a run. The 30 idle samples of the mismatch rows take
+4 to 8 s each on the cascade and 2 to 3 s on the variant. Each bench time runs from the writing of
+the run's deck to the last write of its log. Every time-out is at least three times its bench's
+time except the variant's iip3, whose 6 minutes are 2.8 times the 2.1 minutes of this run.
 
 ## Commands
 
     make          # the drawn core (make gds), then every bench at tt through `signoff sim`, then the table
-    make test     # CI: pytest (tests/), make gds, `signoff run signoff/lna_core.toml`, then
-                  # `signoff run signoff/nestmatch_lna.toml`, then signoff/pending
+    make test     # CI: pytest (tests/), make gds, make cr-benches, `signoff run signoff/lna_core.toml`,
+                  # then both tops' `signoff run` side by side, then signoff/pending
     make gds      # layout/lna_core.py writes build/gds/lna_core.gds
     make layout-png  # doc/layout.png from that GDS
     make tune     # the passives tuned on the extracted core over the four corners (sizing/tune.py)
     make crossings   # the short benches at six crossings of the ranges, outside CI: doc/crossings.md
     make sizing   # the noise-measure sweep: writes doc/sizing.md and doc/sizing_contour.png
+    make cr-benches  # the variant's decks from the cascade's, into build/cr/benches
+    make tune-cr     # the variant's passives tuned on its schematic (--top lna_cr, S21 targets 16 and 12 dB)
+    make sizing-cr   # the noise-measure sweep at the stack's current: doc/sizing_cr.md
+    make crossings-cr  # the variant's short benches at the six crossings: its section of doc/crossings.md
     make dr5-grid # DR-5: the sp bench at ten times its K density against the bench itself, at tt
     make model    # the model's four testbenches in Icarus and Verilator on PARAMS (default: the tt case)
     make plots LABEL="..."            # doc/plots/*.png from a sign-off run folder (RUN)
@@ -222,36 +392,43 @@ The project needs `signoff`, the machine's sign-off command. `signoff run signof
 checks the drawn core (DRC in KLayout and Magic, netgen LVS, Magic extraction, one row on the core
 alone, and the layout fault). `signoff run signoff/nestmatch_lna.toml`, from the project's root,
 judges every row of the specification at its corners on the extracted core and runs the other
-three planted faults. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
-that all that fails is listed in signoff/pending, which `make test` prints. The project also needs
-ngspice, Magic, netgen, KLayout's Python module, Icarus Verilog (iverilog, vvp) and Verilator for
-the model, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs the
-Python packages), and the SKY130 kit under $PDK_ROOT.
+three planted faults. `signoff run signoff/nestmatch_lna_cr.toml` judges the same rows and the
+variant's own on its schematic and runs its planted fault (cr_ls2_to_vss). Only a last line that
+reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that fails is listed in
+signoff/pending, which `make test` prints. The project also needs ngspice, Magic, netgen,
+KLayout's Python module, Icarus Verilog (iverilog, vvp) and Verilator for the model, Python 3 with
+numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs the Python packages), and the
+SKY130 kit under $PDK_ROOT.
 
 ## Tuning
 
 sizing/tune.py (`make tune`) sets only the passives of the signal path on the extracted core:
 LG1, LS1, LD1, LS2 and LD2 (Q = 8) and the sides of CEX1, CIN, CD1, CEX2 and CD2. Each corner is
-measured by an .sp sweep over the band at 5 MHz, one over 1 to 4 GHz at 20 MHz for the gain peak
-and its 3 dB band, one over 0.1 to 20 GHz at 40 points a decade for K and |Delta|, an .ac run for
-Av1 and a .noise run referred to 290 K. The cost is NF at tt plus penalties: 2*max(0, S11 - g11)
-with g11 = -13 dB at tt and -11 dB elsewhere, 2*max(0, S22 + 11), 4*max(0, ripple - 0.8),
-20*max(0, 1.1 - K), 4*max(0, Av1 - 3.9), 2*max(0, 13 - S21) at tt and 2*max(0, 9.5 - S21) at
+measured by a noise-enabled .sp sweep over the band at 5 MHz, one over 1 to 4 GHz at 20 MHz for
+the gain peak and its 3 dB band, one over 0.1 to 20 GHz at 40 points a decade for K and |Delta|,
+an .ac run for Av1 and a .noise run referred to 290 K. The cost is NF at tt plus penalties:
+2*max(0, S11 - g11) with g11 = -13 dB at tt and -11 dB elsewhere, 2*max(0, S22 + 11),
+4*max(0, ripple - 0.8), 20*max(0, 1.1 - K), 4*max(0, Av1 - 3.9), 10*max(0, NF - NFmin - e) with
+e = 0.08 dB at tt and 0.15 dB elsewhere, 2*max(0, 13 - S21) at tt and 2*max(0, 9.5 - S21) at
 ss_hot, 0.5*max(0, NF - 5) at ss_hot, 40*max(0, |f_peak - 2.44 GHz| - 0.015 GHz) at tt,
 2*max(0, LG1 + LS1 - 18 nH), and 1e3 for a candidate whose run failed. The search is differential
 evolution (seed 1, with the present values in the first population) and then Nelder-Mead. The
 result is rounded to 0.05 nH and 0.1 um and checked at the four corners. Every simulation runs in
 a folder of its own with its simulator settings written once, and a run whose log lacks the kit's
-compatibility mode is rejected with the run named (DR-24). The bound on Av1 and the two S21 targets
-are options (--av1-max, --s21-tt, --s21-ss-hot); a lower Av1 bound leaves stage 2 less swing and
-raises the input P1dB of a stage 2 whose mean current is held.
+compatibility mode is rejected with the run named (DR-24). The bound on Av1, the two S21 targets
+and the two NF - NFmin bounds are options (--av1-max, --s21-tt, --s21-ss-hot, --nf-excess-tt,
+--nf-excess-max). A lower Av1 bound leaves stage 2 less swing and raises the input P1dB of a stage
+2 whose mean current is held. --top names the top (lna or lna_cr) and refuses any other, and
+--schematic tunes the core's cells instead of the extracted core, as `make tune-cr` does for the
+variant.
 
 ## Layout of the project
 
-cells/ (one block a file), benches/ (one deck a measurement), model/ (the SystemVerilog model,
-its testbenches, its driver run.py, and the model benches' bench.py with its decks in
-model/decks/), layout/ (the core's klayout.db script and its picture), sizing/ (the noise-measure
-script and the tuner), tests/ (pytest, cases/ for the project's own test inputs, and faults/ for
-planted bugs), signoff/ (configurations, the locked limits' copy, pending), doc/ (datasheet with
-its plots and their scripts, sizing report, the review table design_review.rst, the crossings
-record, layout picture, failures/), .ci/run. Build products go to build/.
+cells/ (one block a file, both tops), benches/ (one deck a measurement, and generate_cr.py, which
+writes the variant's decks), model/ (the SystemVerilog model, its testbenches, its driver run.py,
+and the model benches' bench.py with its decks in model/decks/), layout/ (the core's klayout.db
+script and its picture), sizing/ (the noise-measure script and the tuner), tests/ (pytest,
+cases/ for the project's own test inputs, and faults/ for planted bugs), signoff/ (configurations,
+the locked limits' copy, pending), doc/ (datasheet with its plots and their scripts, sizing
+reports, the review table design_review.rst, the crossings record, layout picture, failures/),
+.ci/run. Build products go to build/.

@@ -21,5 +21,6 @@ extracted core at LD2 7.05, 7.10 and 7.15 nH put the worst S22 at the six crossi
 -10.14 and -10.64 dB, and at the four corners at -11.57, about -11.1 and -10.70 dB (ss_cold), so
 7.15 nH holds the most margin at the worst case. `make crossings` at commit d67fa03 reads
 -10.73 dB at ff_hot_lv and -10.64 dB at ss_cold_hv, and meets every row that holds at every
-corner at all six crossings (doc/crossings.md). S11 at ff_hot_lv stays at -9.07 dB, inside its
--8 dB limit and short of the -10 dB target.
+corner at all six crossings (doc/crossings.md). S11 at ff_hot_lv read -9.07 dB there, inside its
+-8 dB limit and short of the -10 dB target; after the noise-match retune of commit 8328960 `make
+crossings` reads -9.79 dB at ff_hot_lv and every S22 met (worst -10.36 dB).

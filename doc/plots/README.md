@@ -1,6 +1,6 @@
 # The datasheet's plots
 
-Drawn by doc/plots.py from the run folder `build/ci_840f5d8/signoff/nestmatch_lna`, labelled: the sign-off run of commit 840f5d8, made by .ci/run on a clean clone on 2026-12-23
+Drawn by doc/plots.py from the run folder `build/ci_55caeef/nestmatch_lna`, labelled: the sign-off run of commit 55caeef, made by .ci/run on a clean clone on 2026-12-23
 
 | PNG | shows | corners drawn | files read (under the run folder) |
 |---|---|---|---|
