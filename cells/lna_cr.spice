@@ -2,7 +2,7 @@
 * gate resistances rsh*wf/(12*nf*l), 5 um fingers contacted at both ends (m1 80, m2 40)
 RG1  rfin ng  1.67
 
-* inductors from `make tune` with the variant's top, on the schematic
+* inductors from sizing/tune.py with the variant's top on the schematic, cd1 bounded to 26 um
 XLG1 ng   in  ind_q8 l=7.45n
 XLS1 s1   vss ind_q8 l=2.35n
 XLD1 m    d1  ind_q8 l=6.05n

@@ -20,6 +20,10 @@ TOPS = {
                                "lna_enable"]),
 }
 
+# a top's own bounds where the cascade's would break it: above about 26 um of side the variant's
+# g2 follows m through cd1 and ld1 and the mid node rings (doc/failures/cr-mid-node-follower.md)
+BOUNDS = {"lna": {}, "lna_cr": {"a_cd1": (6.0, 26.0)}}
+
 # PARAMS name the cascade's cells, and the variant holds the same instances in its own cells
 RENAME = {
     "lna": {},
@@ -438,7 +442,7 @@ def _run(argv):
     if a.check_only:
         xr = x0
     else:
-        bounds = [(p[5], p[6]) for p in PARAMS]
+        bounds = [BOUNDS[a.top].get(p[0], (p[5], p[6])) for p in PARAMS]
         x0c = [min(max(v, lo), hi) for v, (lo, hi) in zip(x0, bounds)]
 
         def vec(xt):

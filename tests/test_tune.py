@@ -196,3 +196,8 @@ def test_cost_holds_nf_excess_at_every_corner():
 def test_a_garbled_bound_stops_the_tuner():
     with pytest.raises(SystemExit):
         tune.main(["--av1-max", "x"])
+
+
+def test_variant_bounds_cd1_below_the_mid_node_ringing():
+    assert tune.BOUNDS["lna_cr"]["a_cd1"][1] <= 26.0
+    assert set(tune.BOUNDS) == set(tune.TOPS)
