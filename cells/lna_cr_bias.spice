@@ -11,10 +11,12 @@ XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8  l=8 nf=2 ad=1.16 as=1.16 pd=9.16
 XMN2 p2 n1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=5 ad=2.9  as=2.9  pd=22.9 ps=22.9
 XMN4 vb1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* pmos step 5:47 to the replica and the drain loop (235 uA), 5:9 to the vb2 diode (45 uA)
+* pmos step 5:47 to the replica and the drain loop (235 uA), 5:5 to the vb2 diode and 5:5 to mv
+* (25 uA each)
 XMP2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5  ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMP3 dr p2 vdd vdd sky130_fd_pr__pfet_01v8 w=470 l=2 nf=47 ad=68.15 as=68.15 pd=497.3 ps=497.3
-XMP4 vb2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=2 nf=9 ad=13.05 as=13.05 pd=95.2 ps=95.2
+XMP4 vb2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMP5 vv  p2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 
 * replica of the stack, m2's finger over m1's at each stage's density: 28 fingers of m1 at about
 * 225 uA for a stack sigma near 2.5%, each its own device
@@ -48,10 +50,15 @@ XMR1_26 jr vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775
 XMR1_27 jr vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 XMR1_28 jr vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 
-* vb2: three m2 fingers at m2's density, their source at the level m should take (0.39 to 0.48 v
-* over the corners); 45 uA charges vb2 fast enough for the enable time
-XMD2 vb2 vb2 mref vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.325 as=2.325 pd=16.86 ps=16.86
-XRM mref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5
+* vb2: two m2 fingers near m2's density, their source on mref, the level m takes. mref mixes the
+* reference's copy on xrm, which follows the resistor corner, with mv's gate voltage through xrv,
+* which falls with fast devices and heat, so the two spreads offset: m 0.38 to 0.47 v over the
+* corners and crossings, where xrm alone gave 0.34 to 0.52 v
+XMD2 vb2 vb2 mref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.55 as=1.55 pd=11.24 ps=11.24
+XRM mref vss vss sky130_fd_pr__res_high_po w=0.35 l=10.3
+* one m1 finger near m1's density; xrv takes 10 to 20 uA of its 25 uA
+XMV vv vv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
+XRV vv mref vss sky130_fd_pr__res_high_po w=0.35 l=21.2
 
 * drain loop: dr a pmos gate-voltage difference below vdd, as m2's drain sits near vdd
 XMA vb1 iref dr dr sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3
@@ -66,8 +73,12 @@ XMSN n1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMSP p2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 vb2 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* decoupling, 52 pf with cm
+* start-up: while m2 is off the drain loop drives vb1 high, and vb2 follows it less a low threshold;
+* off once vb2 is up (vgs about -0.5 v)
+XMK vdd vb1 vb2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.2 as=6.2 pd=44.96 ps=44.96
+
+* decoupling, 55 pf with cm; cvb2 11 pf holds g2 against a step at m
 XCVB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
-XCVB2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
+XCVB2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=74.2 l=74.2
 XCVD vdd vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 .ends lna_cr_bias
