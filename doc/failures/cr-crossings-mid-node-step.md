@@ -8,5 +8,7 @@ overshoot of V(m) of 21.6% after the 1 uA step into m, against 20%; the corners 
 (doc/failures/cr-mid-node-follower.md). High resistors raise RB2, and high capacitors raise CD1,
 so the time constant RB2 C that sets the ringing is longest there, and fast devices raise gm2.
 
-**Status.** A lower RB2 or a smaller CD1 costs S21 at every corner; not changed, listed in
-signoff/pending.
+**Fix.** A lower RB2 or a smaller CD1 costs S21 at every corner. CVB2, which holds RB2's far end,
+went from 8 to 11 pF instead (4 pF had given 29.7%). The step reads 19.0% at ff_cold_high in
+`make crossings-cr` at commit 8ec6fff and 12.1 to 16.4% at the four corners. The larger CVB2 slows
+vb2 at enable, which the start-up follower of doc/failures/cr-enable-vb2-slew.md pays back.

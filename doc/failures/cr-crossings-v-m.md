@@ -10,6 +10,12 @@ cancel each other. The corners pair slow devices with high resistors and fast wi
 hides that; the crossings pair them the other way, and the span over all of them (0.18 V) is
 wider than the 0.15 V window, so no centring holds it.
 
-**Fix, not built.** A level that does not scale with one resistor: a ratio of two resistors
-from a supply-independent reference, or a current that scales as the inverse of the same
-resistor. Listed in signoff/pending.
+**Fix.** mref now mixes two terms through two res_high_po units of one width: the vb2 diode's
+current (25 uA, two M2 fingers) on XRM, which follows the resistor corner, and the gate voltage of
+one M1 finger (MV, fed 25 uA of its own) through XRV, which falls with fast devices and heat. A
+linear fit of V(m) over the ten runs gave 57 mV for the resistor corner, 20 mV for the process and
+15 mV for temperature, so the gate voltage, weighted by XRM/(XRM + XRV), offsets most of the first.
+A tap on vb1 itself served as well but pulled its current out of the drain loop, which moved the
+stack current by -5.6 to +7.8% over the corners and crossings. In `make crossings-cr` at commit
+8ec6fff V(m) reads 0.384 to 0.464 V at the six crossings and 0.400 to 0.448 V at the four corners
+in the sign-off run of the same circuit. The power stays 1.64 mW at tt.
