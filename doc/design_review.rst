@@ -19,9 +19,9 @@ Runs cited:
   ``.ci/run`` on a clean clone on 2026-12-23, on the extracted netlist of the drawn core at every
   corner, with ``build/signoff/nestmatch_lna/spec/values.csv`` and each bench's ``run.log`` of
   that run.
-* **variant run**: ``signoff run signoff/nestmatch_lna_cr.toml`` of the same ``.ci/run``, on the
-  schematic of the variant's leaves at every corner, with
-  ``build/signoff/nestmatch_lna_cr/spec/values.csv`` and each bench's ``run.log``.
+* **variant run**: ``signoff run signoff/nestmatch_lna_cr.toml`` at commit adcbaf2 (the circuit of
+  commit 8ec6fff) on 2026-12-23, outside CI, on the schematic of the variant's leaves at every
+  corner, with ``build/signoff/nestmatch_lna_cr/spec/values.csv`` and each bench's ``run.log``.
 * **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
 * **crossings run**: ``make crossings`` and ``make crossings-cr`` (doc/crossings.md names their
   runs).
@@ -276,12 +276,14 @@ Runs cited:
      - In the current-reuse variant two stacked diode replicas put M2's gate at 1.57 V at
        ss_cold, 1.62 V, and starve the PMOS mirror.
      - high
-     - The mid node held near 0.44 V by a vb2 diode of three M2 fingers whose source sits on a
-       resistor at m's level; a stacked replica (M2's finger over M1's) whose joint node follows
-       vb2 as m does, and whose upper drain the drain loop holds near vdd.
-     - Variant run: v_m 0.390 to 0.479 V over the four corners, the same 4 to 5 us after en
-       rises; with vdd 100 mV low the stack moves at most -2.0% and V(m) -14.2 mV (ss_cold, 1.52
-       V).
+     - The mid node held near 0.43 V by a vb2 diode of two M2 fingers whose source sits on mref,
+       which mixes a resistor's drop with an M1 finger's gate voltage so that the resistor corner
+       and the devices' corner offset (doc/failures/cr-crossings-v-m.md); a stacked replica (M2's
+       finger over M1's) whose joint node follows vb2 as m does, and whose upper drain the drain
+       loop holds near vdd.
+     - Variant run: v_m 0.400 to 0.448 V over the four corners, the same 4 to 5 us after en
+       rises; with vdd 100 mV low the stack moves at most -2.0% and V(m) -8.9 mV (ss_cold, 1.52
+       V). ``make crossings-cr`` at commit 8ec6fff: 0.384 to 0.464 V at the six crossings.
    * - DR-27
      - In the variant both stage currents are one current, with LS1's DC drop lowering it by
        7.2% at tt, so the worst of 30 samples lands near -10.7%.
@@ -290,8 +292,8 @@ Runs cited:
        about 225 uA; a copy of LS1's drop under the replica was tried and cannot narrow the gap
        between the DC cases (doc/failures/cr-replica-source-resistor.md,
        doc/failures/cr-inductor-dc-cases.md).
-     - Variant run: both mismatch rows met at tt, -2.45 to +8.24% with sigma 2.30%. With the
-       inductors' resistance removed the same samples read +4.25 to +16.38%, not met and listed
+     - Variant run: both mismatch rows met at tt, -2.36 to +8.28% with sigma 2.31%. With the
+       inductors' resistance removed the same samples read +4.36 to +16.47%, not met and listed
        in signoff/pending. The variant run samples tt alone. 30 samples of the idle bench at each
        corner (``signoff sim signoff/nestmatch_lna_cr.toml idle --corner C``, same seed, circuit
        of commit 55caeef) read -7.16 to +8.38% with sigma 2.11 to 2.72%, and 0.02 to +17.51%
@@ -301,10 +303,12 @@ Runs cited:
        the node's impedance in the band.
      - medium
      - No damper: CM of 22 pF alone. The mid node's low-frequency ringing came from g2 following
-       m through CD1 and LD1, and was cut with RB2 near 720 ohm, CD1 at most 1.3 pF and 8 pF on
-       vb2 (doc/failures/cr-mid-node-follower.md); a series RC changed it by less than 2%.
-     - Variant run: k_min 2.08 to 2.67 from 0.1 GHz, ringdown with a fifth pulse into m at most
-       0.0011, the 1 uA step into m overshoots 14.9 to 18.5%.
+       m through CD1 and LD1, and was cut with RB2 near 720 ohm, CD1 at most 1.3 pF and a
+       decoupling of vb2 raised from 8 to 11 pF for the fast, cold crossing
+       (doc/failures/cr-mid-node-follower.md, doc/failures/cr-crossings-mid-node-step.md); a
+       series RC changed it by less than 2%.
+     - Variant run: k_min 2.07 to 2.68 from 0.1 GHz, ringdown with a fifth pulse into m at most
+       0.0018, the 1 uA step into m overshoots 12.1 to 16.4%, and 19.0% at ff_cold_high.
    * - DR-29
      - The model's two-port cut between the stages misses the coupling through m.
      - medium
@@ -324,20 +328,21 @@ Runs cited:
      - medium
      - The idle deck reruns with vdd and en 100 mV lower and prints the change of the stack
        current and of V(m); own rows on both and on V(m).
-     - Variant run: -0.3 to -2.0% and -4.1 to -14.2 mV, met at every corner.
+     - Variant run: -0.3 to -2.0% and -3.4 to -8.9 mV, met at every corner.
    * - DR-32
      - Sigma and 1.65 mW together fix the replica's current first.
      - high
      - One stacked replica at about 225 uA, sized before the passives were tuned; the stack
        takes what is left (about 575 uA at tt).
-     - Variant run: power 1.63 mW at tt; sigma as under DR-27.
+     - Variant run: power 1.64 mW at tt; sigma as under DR-27.
    * - DR-33
      - The variant's bias loops need their own stability rows.
      - medium
      - benches/cr_loop.sp steps 1 uA into dr, jr and m and reads vb1, vb2 and V(m); the settle
        deck reads V(m) after en rises.
-     - Variant run: dr and jr steps overshoot 2.3 to 4.0%, the m step 14.9 to 18.5%, all
-       under 20%; enable 1.44 us at ss_cold.
+     - Variant run: dr and jr steps overshoot 2.1 to 3.6%, the m step 12.1 to 16.4%, all
+       under 20%; enable 1.50 us at ss_cold, with a start-up follower that lifts vb2 with vb1
+       (doc/failures/cr-enable-vb2-slew.md).
    * - DR-34
      - The input is matched for power, not for noise as well.
      - medium
@@ -346,7 +351,7 @@ Runs cited:
        3.2 nH, LD1 5.35 nH and LS2 1.8 nH, redrawn and extracted.
      - Own row nf_excess (<= 0.2 dB) at every corner (sign-off run): 0.098 dB (tt), 0.054
        (ss_hot), 0.090 (ss_cold) and 0.144 (ff_cold), met, and within the 0.1 dB target at tt.
-       Zopt at tt is 59.6 + 15.5j ohm. Variant run: 0.066 to 0.167 dB, met, with 0.108 dB at tt
+       Zopt at tt is 59.6 + 15.5j ohm. Variant run: 0.065 to 0.170 dB, met, with 0.107 dB at tt
        over the 0.1 dB target.
    * - DR-35
      - Sigma <= 2.5% and a bias of 120 uA cannot both hold with a replica bias.

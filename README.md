@@ -55,8 +55,9 @@ command.log), on the extracted core at every corner. The model rows are the real
 in Icarus Verilog and Verilator. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res
 and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res
 and cap low). In that run signoff/lna_core.toml ended SIGNOFF PASS and signoff/nestmatch_lna.toml
-ended SIGNOFF OPEN. Its one miss is the own row power_under_drive at ff_cold, which stands in
-signoff/pending with everything else that is not met or not built. The datasheet
+ended SIGNOFF OPEN. Its one miss is the own row power_under_drive at ff_cold, out of reach after three
+recorded attempts (the row's out_of_reach, doc/failures/bias-stage2-own-replica.md), which stands
+in signoff/pending with everything else that is not met or not built. The datasheet
 (doc/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
 plots.
 
@@ -85,7 +86,7 @@ plots.
 | off_current (uA, own row) | <= 1 | 0.0009 | 0.0026 | 0.0005 | 0.0007 | met (extracted) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
 | ringdown (own row) | <= 0.1 | 8.8e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
-| power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); listed in signoff/pending |
+| power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); out of reach after three recorded attempts, listed in signoff/pending |
 | loop_overshoot (%, own row) | <= 20 | 0.85 | 0.74 | 1.35 | 0.99 | met (extracted) |
 | model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |
 | model_gain (dB, own row) | >= 7 | 10.54 | 8.82 | 10.86 | 12.33 | met (model): its gain testbench on the composed gain |
@@ -173,7 +174,7 @@ its leaves with estimated wire loads.
 | lna_cr_stage1 | cells/lna_cr_stage1.spice | M1 80 x 5 um x 0.15 um, each finger a device of its own, CEX1 (4.4 um square), CIN (36 um square) |
 | lna_cr_stage2 | cells/lna_cr_stage2.spice | CD1 (25.9 um square), M2 40 x 5 um x 0.15 um, each finger a device of its own, CEX2 (6.5 um square) |
 | lna_output | cells/lna_output.spice | the cascade's, unchanged |
-| lna_cr_bias | cells/lna_cr_bias.spice | reference diode and its copy, two mirror steps, the stacked replica (16 M2 fingers over 28 separate M1 fingers, about 225 uA) with its drain loop, the vb2 diode (three M2 fingers at 45 uA on a resistor at m's level), RB1, RB2 (about 720 ohm), decoupling of vb1, vb2 and vdd, switches |
+| lna_cr_bias | cells/lna_cr_bias.spice | reference diode and its copy, two mirror steps, the stacked replica (16 M2 fingers over 28 separate M1 fingers, about 225 uA) with its drain loop, the vb2 diode (two M2 fingers at 25 uA) on mref, which mixes a resistor's drop with an M1 finger's gate voltage, the start-up follower of vb2, RB1, RB2 (about 720 ohm), decoupling of vb1, vb2 (11 pF) and vdd, switches |
 | lna_enable | cells/lna_enable.spice | the cascade's, unchanged (clamp of vb1; the bias cell clamps vb2) |
 | lna_cr_core, lna_cr | cells/lna_cr_core.spice, cells/lna_cr.spice | the core to be drawn, with CM; the IP with the inductors, RG1 and RG2 |
 
@@ -184,98 +185,104 @@ the variant run, because LS1's drop degenerates M1 at DC and not its replica
 
 ### Results of the variant
 
-All figures come from the variant run `signoff run signoff/nestmatch_lna_cr.toml`, made by the
-same .ci/run of commit 55caeef on 2026-12-23, on the schematic at every corner. It ended SIGNOFF
+All figures come from the variant run, `signoff run signoff/nestmatch_lna_cr.toml` at commit
+adcbaf2 on 2026-12-23 (the circuit of commit 8ec6fff), on the schematic at every corner. It ended SIGNOFF
 OPEN. Its five misses are the model rows, whose benches are not built, and they stand in
 signoff/pending. The two mismatch rows read the same stack current, at LS1 and at LD2.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s21 (dB) | >= 7 | 13.64 | 12.50 | 14.58 | 15.23 | met on the schematic |
-| nf (dB) | <= 5.5 | 3.83 | 4.63 | 2.94 | 2.87 | met on the schematic |
-| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.15 | -14.52 | -13.52 | -11.14 | met on the schematic |
-| k_min, 0.1-20 GHz | >= 1.001 | 2.425 | 2.666 | 2.496 | 2.078 | met on the schematic |
+| s21 (dB) | >= 7 | 13.63 | 12.47 | 14.58 | 15.28 | met on the schematic |
+| nf (dB) | <= 5.5 | 3.84 | 4.64 | 2.94 | 2.85 | met on the schematic |
+| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.18 | -14.50 | -13.52 | -11.09 | met on the schematic |
+| k_min, 0.1-20 GHz | >= 1.001 | 2.430 | 2.679 | 2.495 | 2.069 | met on the schematic |
 | delta_max, 0.1-20 GHz | <= 0.999 | 0.9955 | 0.9956 | 0.9951 | 0.9960 | met on the schematic |
-| ip1db (dBm) | >= -30 | -24.75 | -22.31 | -25.65 | -28.84 | met on the schematic, compression first at every corner |
-| power (mW) | <= 3 at tt | 1.63 | | | | met on the schematic |
+| ip1db (dBm) | >= -30 | -24.73 | -22.29 | -25.65 | -28.90 | met on the schematic, compression first at every corner |
+| power (mW) | <= 3 at tt | 1.64 | | | | met on the schematic |
 | model_s21 (dB) | <= 1 | | | | | not built, listed in signoff/pending |
-| enable_settle (us) | <= 2 at ss_cold | | | 1.44 | | met on the schematic |
-| stage1_current_mismatch (%), 30 samples | -10 to 10 | -2.45 to +8.24 (sigma 2.30) | | | | met on the schematic |
-| stage2_current_mismatch (%), 30 samples | -10 to 10 | -2.44 to +8.25 (sigma 2.30) | | | | met on the schematic |
-| tran_gain (dB) | <= 1 | 0.0035 | 0.0026 | 0.0046 | 0.0065 | met on the schematic |
-| nf_typical (dB, stretch) | <= 4.5 at tt | 3.83 | | | | met on the schematic |
-| iip3 (dBm, stretch) | >= -20 at tt | -16.38 | | | | met on the schematic, IM3 slope 2.95 from -45 to -35 dBm, spread 0.13 dB |
+| enable_settle (us) | <= 2 at ss_cold | | | 1.50 | | met on the schematic |
+| stage1_current_mismatch (%), 30 samples | -10 to 10 | -2.36 to +8.28 (sigma 2.31) | | | | met on the schematic |
+| stage2_current_mismatch (%), 30 samples | -10 to 10 | -2.35 to +8.28 (sigma 2.31) | | | | met on the schematic |
+| tran_gain (dB) | <= 1 | 0.0036 | 0.0026 | 0.0046 | 0.0079 | met on the schematic |
+| nf_typical (dB, stretch) | <= 4.5 at tt | 3.84 | | | | met on the schematic |
+| iip3 (dBm, stretch) | >= -20 at tt | -16.40 | | | | met on the schematic, IM3 slope 2.95 from -45 to -35 dBm, spread 0.13 dB |
 | core_area (um2) | reported | | | | | not measured, the core is not drawn |
-| s21_ripple (dB, own row) | <= 1 | 0.20 | 0.47 | 0.62 | 0.19 | met on the schematic |
-| s22 over the band (dB, own row) | <= -10 | -19.96 | -10.97 | -11.17 | -10.94 | met on the schematic |
+| s21_ripple (dB, own row) | <= 1 | 0.20 | 0.48 | 0.62 | 0.19 | met on the schematic |
+| s22 over the band (dB, own row) | <= -10 | -19.97 | -11.02 | -11.16 | -10.96 | met on the schematic |
 | f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.410 | | | | met on the schematic |
-| nf_excess (dB, own row) | <= 0.2 | 0.108 | 0.066 | 0.070 | 0.167 | met on the schematic |
-| power_target (mW, own row) | <= 1.65 at tt | 1.63 | | | | met on the schematic |
-| off_current (uA, own row) | <= 1 | 0.00013 | 0.00065 | 0.00008 | 0.00013 | met on the schematic |
+| nf_excess (dB, own row) | <= 0.2 | 0.107 | 0.065 | 0.070 | 0.170 | met on the schematic |
+| power_target (mW, own row) | <= 1.65 at tt | 1.64 | | | | met on the schematic |
+| off_current (uA, own row) | <= 1 | 0.00040 | 0.0018 | 0.00008 | 0.00020 | met on the schematic |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.377 | 0.758 | met on the schematic |
-| ringdown (own row), a fifth pulse into m | <= 0.1 | 1.1e-3 | 1.3e-4 | 9.1e-4 | 1.7e-4 | met on the schematic |
-| power_under_drive (mW, own row) | <= 3 | 1.88 | 1.67 | 1.67 | 2.12 | met on the schematic |
-| loop_overshoot (%, own row), worst of the three steps | <= 20 | 14.91 | 15.35 | 18.52 | 14.99 | met on the schematic |
-| v_m (V, own row) | 0.35 to 0.50 | 0.441 | 0.479 | 0.447 | 0.390 | met on the schematic |
-| v_m_startup (V, own row), 4 to 5 us after en | 0.35 to 0.50 | 0.441 | 0.479 | 0.447 | 0.390 | met on the schematic |
-| headroom_stack (%, own row), vdd 100 mV low | -3 to 3 | -0.33 | -0.71 | -2.01 | -0.30 | met on the schematic |
-| headroom_v_m (mV, own row), vdd 100 mV low | -30 to 30 | -5.7 | -9.7 | -14.2 | -4.1 | met on the schematic |
-| loop_dr_overshoot (%, own row) | <= 20 | 2.46 | 2.28 | 2.81 | 4.01 | met on the schematic |
-| loop_jr_overshoot (%, own row) | <= 20 | 2.45 | 2.26 | 2.79 | 4.02 | met on the schematic |
-| loop_m_overshoot (%, own row) | <= 20 | 14.91 | 15.35 | 18.52 | 14.99 | met on the schematic |
+| ringdown (own row), a fifth pulse into m | <= 0.1 | 1.8e-3 | 7.0e-4 | 1.6e-3 | 6.0e-4 | met on the schematic |
+| power_under_drive (mW, own row) | <= 3 | 1.89 | 1.67 | 1.68 | 2.14 | met on the schematic |
+| loop_overshoot (%, own row), worst of the three steps | <= 20 | 12.22 | 12.56 | 16.38 | 12.08 | met on the schematic |
+| v_m (V, own row) | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.400 | met on the schematic |
+| v_m_startup (V, own row), 4 to 5 us after en | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.400 | met on the schematic |
+| headroom_stack (%, own row), vdd 100 mV low | -3 to 3 | -0.33 | -0.71 | -2.00 | -0.30 | met on the schematic |
+| headroom_v_m (mV, own row), vdd 100 mV low | -30 to 30 | -4.5 | -6.1 | -8.9 | -3.4 | met on the schematic |
+| loop_dr_overshoot (%, own row) | <= 20 | 2.22 | 2.13 | 2.55 | 3.63 | met on the schematic |
+| loop_jr_overshoot (%, own row) | <= 20 | 2.20 | 2.09 | 2.53 | 3.62 | met on the schematic |
+| loop_m_overshoot (%, own row) | <= 20 | 12.22 | 12.56 | 16.38 | 12.08 | met on the schematic |
 | model_gain, model_nf, model_p1db, model_enable (own rows) | as the cascade's | | | | | not built, listed in signoff/pending |
 
 Figures of the variant run that gate nothing:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21's peak (GHz) and 3 dB band (GHz), sp | 2.410, 2.185-2.780 | 2.360, 2.137-2.721 | 2.325, 2.097-2.684 | 2.460, 2.229-2.847 |
-| Av1 = V(d1)/V(g1) at 2.44 GHz, sp | 3.25 | 3.03 | 3.51 | 3.45 |
-| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.36 / 0.14 / 0.04 / 0.048 / 0.83 | 0.43 / 0.19 / 0.06 / 0.059 / 1.17 | 0.28 / 0.09 / 0.02 / 0.035 / 0.54 | 0.28 / 0.09 / 0.02 / 0.036 / 0.51 |
-| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.69, 57.5 + 17.5j, 29.4 | 4.53, 54.3 + 13.1j, 36.1 | 2.84, 63.3 + 11.2j, 21.3 | 2.66, 63.9 + 23.8j, 22.2 |
-| d1, d2 and the lowest V(m) at the upper level of the ip1db bracket (V), p1db | 0.33-0.57, 1.49-2.08, 0.45 | 0.35-0.65, 1.28-1.90, 0.50 | 0.35-0.56, 1.34-1.86, 0.46 | 0.31-0.47, 1.73-2.23, 0.40 |
-| stack current, full DC resistance / none (uA), idle | 585.5 / 627.9 | 588.8 / 625.2 | 564.7 / 611.4 | 573.5 / 626.9 |
-| bias branches (uA) and vb2 (V), idle | 318.0, 1.165 | 317.3, 1.236 | 311.9, 1.267 | 317.3, 1.078 |
-| V(m) inside 0.35-0.50 V after en rises (us), settle | 0.74 | 0.74 | 0.82 | 1.14 |
+| S21's peak (GHz) and 3 dB band (GHz), sp | 2.410, 2.185-2.780 | 2.360, 2.136-2.718 | 2.325, 2.097-2.684 | 2.460, 2.229-2.846 |
+| Av1 = V(d1)/V(g1) at 2.44 GHz, sp | 3.25 | 3.04 | 3.51 | 3.46 |
+| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.36 / 0.14 / 0.04 / 0.048 / 0.84 | 0.43 / 0.19 / 0.06 / 0.058 / 1.17 | 0.28 / 0.09 / 0.02 / 0.035 / 0.54 | 0.28 / 0.09 / 0.02 / 0.036 / 0.50 |
+| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.70, 57.4 + 17.4j, 29.4 | 4.54, 54.3 + 12.9j, 36.2 | 2.84, 63.3 + 11.2j, 21.3 | 2.65, 64.2 + 24.0j, 22.2 |
+| d1, d2 and the lowest V(m) at the upper level of the ip1db bracket (V), p1db | 0.32-0.55, 1.49-2.08, 0.44 | 0.31-0.61, 1.28-1.90, 0.46 | 0.35-0.56, 1.34-1.86, 0.46 | 0.32-0.48, 1.73-2.23, 0.41 |
+| stack current, full DC resistance / none (uA), idle | 585.3 / 627.8 | 588.5 / 625.1 | 564.7 / 611.4 | 573.7 / 627.0 |
+| bias branches (uA) and vb2 (V), idle | 323.1, 1.150 | 322.5, 1.192 | 317.0, 1.268 | 322.4, 1.089 |
+| V(m) inside 0.35-0.50 V after en rises (us), settle | 0.84 | 0.88 | 0.95 | 1.07 |
 
-Power at tt is 1.63 mW from 903 uA, of which the stack takes 585 uA and the bias branches 318 uA.
+Power at tt is 1.64 mW from 908 uA, of which the stack takes 585 uA and the bias branches 323 uA.
 By design the branches are the reference's 10 uA and its copy, the 25 uA step, MP3's 235 uA (the
-replica's 225 and the drain loop's 10) and the vb2 diode's 45 uA, 325 uA in all.
+replica's 225 and the drain loop's 10), the vb2 diode's 25 uA and the 25 uA of MV, the finger
+whose gate voltage mref takes in, 330 uA in all.
 
 The architecture's targets for the variant, against the variant run. The architecture states
 them on the extracted core, and every figure here is on the schematic.
 
 | target | figure | status |
 |---|---|---|
-| total power <= 1.65 mW at tt | 1.63 mW | met |
-| S21 >= 16 dB at tt | 13.64 dB | missed |
-| S21 >= 12 dB at ss_hot | 12.50 dB | met |
+| total power <= 1.65 mW at tt | 1.64 mW | met |
+| S21 >= 16 dB at tt | 13.63 dB | missed, 14.22 dB at best in three attempts |
+| S21 >= 12 dB at ss_hot | 12.47 dB | met |
 | S21's peak in 2.40-2.48 GHz at tt, ripple <= 1 dB | 2.410 GHz, 0.62 dB at worst | met |
-| NF <= 3.3 dB at tt | 3.83 dB | missed |
-| NF <= 4.3 dB at ss_hot | 4.63 dB | missed |
-| NF - NFmin <= 0.1 dB at tt, <= 0.2 dB at every corner | 0.108 dB at tt, 0.167 dB at worst (ff_cold) | missed at tt |
-| S11 and S22 <= -10 dB at every corner | S11 -11.14 dB, S22 -10.94 dB at worst (ff_cold) | met |
-| K >= 1.05, ringdown with a pulse into m, each loop's overshoot <= 20% | K 2.078, ringdown 1.1e-3, overshoot 18.52% at worst | met |
-| input P1dB >= -28 dBm at every corner | -28.84 dBm at ff_cold | missed |
-| headroom, stack <= 3% and V(m) <= 30 mV with vdd 100 mV low, m within 0.35-0.50 V | -2.01% and -14.2 mV at ss_cold (1.52 V), m 0.390 to 0.479 V | met |
-| enable settling <= 1.5 us | 1.44 us at ss_cold | met |
-| sigma <= 3.0%, with the inductors' DC offset inside the budget | sigma 2.30% at tt; with the DC resistance removed the samples at tt read +4.25 to +16.38% | sigma met, DC offset missed |
-| FoM >= 2x the cascade's at the same power | 5.98 against 2.34, 2.55 times | met |
+| NF <= 3.3 dB at tt | 3.84 dB | missed, 3.81 dB at best in three attempts |
+| NF <= 4.3 dB at ss_hot | 4.64 dB | missed, 4.61 dB at best in three attempts |
+| NF - NFmin <= 0.1 dB at tt, <= 0.2 dB at every corner | 0.107 dB at tt, 0.170 dB at worst (ff_cold) | missed at tt, 0.085 dB at best in three attempts |
+| S11 and S22 <= -10 dB at every corner | S11 -11.09 dB, S22 -10.96 dB at worst (ff_cold) | met |
+| K >= 1.05, ringdown with a pulse into m, each loop's overshoot <= 20% | K 2.069, ringdown 1.8e-3, overshoot 16.38% at worst | met |
+| input P1dB >= -28 dBm at every corner | -28.90 dBm at ff_cold | missed, -27.91 dBm at best in three attempts |
+| headroom, stack <= 3% and V(m) <= 30 mV with vdd 100 mV low, m within 0.35-0.50 V | -2.00% and -8.9 mV at ss_cold (1.52 V), m 0.400 to 0.448 V | met |
+| enable settling <= 1.5 us | 1.50 us at ss_cold | met |
+| sigma <= 3.0%, with the inductors' DC offset inside the budget | sigma 2.31% at tt; with the DC resistance removed the samples at tt read +4.36 to +16.47% | sigma met, DC offset missed |
+| FoM >= 2x the cascade's at the same power | 5.91 against 2.34, 2.53 times | met |
+
+The five missed targets, their three recorded attempts and the analysis that puts NF <= 3.3 dB
+out of reach at this current (the input stage alone reads 3.47 dB at its best at 600 uA with Q = 8
+inductors) are in doc/failures/cr-targets-gain-noise.md, and each stands in signoff/pending.
 
 The FoM is S21*BW/((F - 1)*PDC) at tt, computed as the datasheet computes it. S21 is taken as the
 linear power gain G = 10^(S21/10) and F = 10^(NF/10), from the sp and noise benches. BW is the sp
 bench's 3 dB band in GHz and PDC the idle bench's total power in mW. The two tops run at nearly
-the same power, the variant 1.5% above the cascade.
+the same power, the variant 2.1% above the cascade.
 
 | top | S21 (dB) | G | NF (dB) | F - 1 | BW (GHz) | PDC (mW) | FoM |
 |---|---|---|---|---|---|---|---|
 | lna (sign-off run) | 10.54 | 11.32 | 3.95 | 1.481 | 0.491 | 1.602 | 2.34 |
-| lna_cr (variant run) | 13.64 | 23.14 | 3.83 | 1.416 | 0.595 | 1.626 | 5.98 |
+| lna_cr (variant run) | 13.63 | 23.06 | 3.84 | 1.419 | 0.595 | 1.635 | 5.91 |
 
-The variant's drawn core with its layout fault, its model and model rows, its datasheet section,
-the stack current with the inductors' DC resistance removed and its misses at the crossings
-(doc/crossings.md, section Current-reuse variant) are listed in signoff/pending, each miss with its
-failure note. The variant's sizing by noise measure is doc/sizing_cr.md.
+The variant's drawn core with its layout fault, its model and model rows, its datasheet section, the
+stack current with the inductors' DC resistance removed, the missed targets and its one miss at the
+crossings, S22 at ff_hot_lv (doc/crossings.md, section Current-reuse variant), are listed in
+signoff/pending, each miss with its failure note. The variant's sizing by noise measure is
+doc/sizing_cr.md.
 
 ## Benches
 
