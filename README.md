@@ -349,32 +349,32 @@ A few choices need their reason:
 
 ## Sign-off time
 
-.ci/run of commit 55caeef took 12 min 35 s on 8 cores and 65.6 CPU minutes (64.1 user and 1.5
-system, printed by .ci/run). The architecture allows 30 minutes on 8 cores and 200 CPU minutes
-with both tops. On a 2-core machine that is about 33 minutes of work a core (an estimate, not run
-there), within CI's 120. `make test` runs pytest (59 s), the drawn core's sign-off, and then the
-two tops' sign-offs side by side, the variant's held to two cores (CR_JOBS). The cascade's spec
-check took 604 s and its three faults 58 s. The variant's spec check took 421 s and its fault
-4 s. The core's checks took 5 s (DRC), 14 s (extraction), 14 s (LVS), 16 s (its spec check) and
-15 s (its fault).
+.ci/run of commit 4ae960d took 20 min 46 s on 8 cores and 105.9 CPU minutes (104.7 user and 1.2
+system, printed by .ci/run), on a slower machine than earlier runs. The architecture allows 30
+minutes on 8 cores and 200 CPU minutes with both tops. On a 2-core machine that is about 53
+minutes of work a core (an estimate, not run there), within CI's 120. `make test` runs pytest
+(59 s), the drawn core's sign-off, and then the two tops' sign-offs side by side, the variant's
+held to two cores (CR_JOBS). The cascade's spec check took 1034 s and its three faults 110 s. The
+variant's spec check took 596 s and its fault 6 s. The core's checks took 6 s (DRC), 19 s
+(extraction), 19 s (LVS), 22 s (its spec check) and 18 s (its fault).
 
 The longer benches' times in that run, each under the load of all the others, and their time-outs
-(signoff/nestmatch_lna.toml and signoff/nestmatch_lna_cr.toml):
+(signoff/nestmatch_lna.toml and signoff/nestmatch_lna_cr.toml), raised after that run to at least
+three times each time:
 
 | bench | cascade, time under load (min) | cascade time-out (min) | variant, time under load (min) | variant time-out (min) |
 |---|---|---|---|---|
-| iip3 | 7.4 (tt) | 25 | 2.1 (tt) | 8 |
-| p1db | 5.0 to 6.3 a corner | 20 | 1.6 to 1.9 a corner | 8 |
-| model_ext | 2.1 to 3.7 a corner | 15 | not built | |
-| tran | 1.4 to 1.6 a corner | 30, signoff's default | 0.4 to 0.5 a corner | 2 |
-| ringdown | 0.7 to 0.8 a corner | 30, signoff's default | 0.2 to 0.3 a corner | 2 |
-| loop, cr_loop | 0.2 to 0.4 a corner | 30, signoff's default | 0.1 a corner | 2 |
-| model | 0.3 a corner | 4 | not built | |
+| iip3 | 13.6 (tt) | 45 | 3.4 (tt) | 12 |
+| p1db | 8.8 to 10.8 a corner | 35 | 2.0 to 2.5 a corner | 10 |
+| model_ext | 3.3 to 6.3 a corner | 20 | not built | |
+| tran | 2.1 to 2.3 a corner | 30, signoff's default | 0.5 to 0.8 a corner | 3 |
+| ringdown | 1.2 to 1.5 a corner | 30, signoff's default | 0.4 to 0.5 a corner | 2 |
+| loop, cr_loop | 0.4 to 0.7 a corner | 30, signoff's default | 0.2 to 0.3 a corner | 2 |
+| model | 0.3 to 0.4 a corner | 4 | not built | |
 
-Every other bench takes under 0.15 minutes a run. The 30 idle samples of the mismatch rows take
-4 to 8 s each on the cascade and 2 to 3 s on the variant. Each bench time runs from the writing of
-the run's deck to the last write of its log. Every time-out is at least three times its bench's
-time except the variant's iip3, whose 6 minutes are 2.8 times the 2.1 minutes of this run.
+Every other bench takes under 0.2 minutes a run. Each bench time runs from the writing of the
+run's deck to the last write of its log (for model and model_ext, from the first to the last file
+written in the bench's folder).
 
 ## Commands
 
