@@ -56,7 +56,7 @@ XMR1_28 jr vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775
 * corners and crossings, where xrm alone gave 0.34 to 0.52 v
 XMD2 vb2 vb2 mref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.55 as=1.55 pd=11.24 ps=11.24
 XRM mref vss vss sky130_fd_pr__res_high_po w=0.35 l=10.3
-* one m1 finger near m1's density; xrv takes 10 to 20 uA of its 25 uA
+* one m1 finger near m1's density; xrv takes about 8 to 18 uA of its 25 uA
 XMV vv vv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 XRV vv mref vss sky130_fd_pr__res_high_po w=0.35 l=21.2
 
@@ -77,7 +77,7 @@ XMC2 vb2 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * off once vb2 is up (vgs about -0.5 v)
 XMK vdd vb1 vb2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.2 as=6.2 pd=44.96 ps=44.96
 
-* decoupling, 55 pf with cm; cvb2 11 pf holds g2 against a step at m
+* decoupling; cvb2 11 pf holds g2 against a step at m
 XCVB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 XCVB2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=74.2 l=74.2
 XCVD vdd vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
