@@ -9,6 +9,7 @@ Rs rfin 0 50
 Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna
 .save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1)
+.save vdd#branch v(vdd)
 .control
 tran 2n 5u
 meas tran i1f avg i(l.xdut.xld1.l1) from=4u to=5u
@@ -37,5 +38,23 @@ let i_ld2 = i(l.xdut.xld2.l1)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt t_en i_ld1 i_ld2
+
+* peak supply power after en
+let p_sup = -i(Vdd)*v(vdd)
+meas tran p_en max p_sup from=0.5u to=5u
+let p_peak_en_mw = p_en*1e3
+echo "p_peak_en_mw = $&p_peak_en_mw"
+set s_pen = "$&p_peak_en_mw"
+
+* the reference arriving with en already high
+let v_sup = v(vdd)[0]
+alter @Ven[pwl] = [ 0 $&v_sup 5e-6 $&v_sup ]
+tran 2n 5u
+let p_sup = -i(Vdd)*v(vdd)
+meas tran p_ref max p_sup from=0.5u to=5u
+let p_peak_ref_mw = p_ref*1e3
+let p_peak_mw = max($s_pen, p_peak_ref_mw)
+echo "p_peak_ref_mw = $&p_peak_ref_mw"
+echo "p_peak_mw = $&p_peak_mw"
 .endc
 .end

@@ -1,6 +1,7 @@
 .subckt lna_cr_bias iref vb1 vb2 g1 g2 en enb vdd vss
-* designed stack current, the mismatch rows' nominal: 566 uA through m1 and m2, centred over the four
-* corners with the inductors' model resistance; with that resistance removed the stack reads 7 to 9% higher
+* designed stack current, the mismatch rows' nominal: 577 uA through m1 and m2, the centre of the four
+* corners' nominal currents with the inductors' model resistance (565 to 589 uA on the schematic); with
+* that resistance removed the stack reads 7 to 9% higher
 
 * reference diode and its copy, 10 uA each
 XMP0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
@@ -73,9 +74,14 @@ XMSN n1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMSP p2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 vb2 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up: while m2 is off the drain loop drives vb1 high, and vb2 follows it less a low threshold;
-* off once vb2 is up (vgs about -0.5 v)
-XMK vdd vb1 vb2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.2 as=6.2 pd=44.96 ps=44.96
+* start-up: h is high from en's edge, so xmk lifts vb2 while xmh holds vb1 at vss, and xmhs drops h once
+* vb2 is up. Without the hold the drain loop drove m1's gate high while the replica's upper finger was
+* off, and the stack surged to 8 times its current at ff_cold. xmhl's 0.3 to 1 uA is the standing cost
+XMK vdd h vb2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.2 as=6.2 pd=44.96 ps=44.96
+XMHS h vb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHL h enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHC h enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH vb1 h vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decoupling; cvb2 11 pf holds g2 against a step at m
 XCVB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
