@@ -3,7 +3,7 @@ CR_CONFIG := signoff/nestmatch_lna_cr.toml
 BENCHES := sp noise noisepar p1db iip3 tran idle settle off ringdown loop model model_ext
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest tune-cr sizing-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean
+.PHONY: all benches test pytest tune-cr tune-cr-p1db sizing-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean
 
 all: benches
 
@@ -23,9 +23,30 @@ tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
 
-# the variant's passives, on its schematic until it is drawn
+# the variant's passives, on its schematic until it is drawn (CR_CORE names its extracted core)
+# S21 targets of 13 and 12 dB, which the variant reaches, and S21 at ff_cold under the tuner's ceiling
+CR_CORE ?=
 tune-cr:
-	$(PYTHON) -m sizing.tune --top lna_cr --schematic --s21-tt 16 --s21-ss-hot 12
+	$(PYTHON) -m sizing.tune --top lna_cr --build build/tune_cr \
+	  $(if $(CR_CORE),--core $(CR_CORE),--schematic) --s21-tt 13 --s21-ss-hot 12
+
+# p1db at ff_cold on a tune run's values, before they are written into the cells (DR-40)
+# signoff sim exits 1 when the p1db row misses and 2 when it cannot run
+TUNE_CR_RUN ?= $(lastword $(sort $(wildcard build/tune_cr/run-*)))
+TUNE_CR_P1DB := build/tune_cr_p1db
+tune-cr-p1db:
+	@test -n "$(TUNE_CR_RUN)" || { echo 'make tune-cr-p1db: no tune run in build/tune_cr: run make tune-cr, or name one with TUNE_CR_RUN=...'; exit 1; }
+	rm -rf $(TUNE_CR_P1DB) && mkdir -p $(TUNE_CR_P1DB)
+	$(PYTHON) benches/generate_cr.py p1db --out $(TUNE_CR_P1DB)/benches
+	$(PYTHON) -m sizing.tune --apply $(TUNE_CR_RUN) --deck $(TUNE_CR_P1DB)/benches/p1db.sp --out $(TUNE_CR_P1DB)
+	@signoff sim $(TUNE_CR_P1DB)/p1db.toml p1db --corner ff_cold --samples 0 --out $(TUNE_CR_P1DB)/run \
+	  > $(TUNE_CR_P1DB)/sim.log 2>&1; rc=$$?; cat $(TUNE_CR_P1DB)/sim.log; \
+	grep -q 'ip1db_dbm' $(TUNE_CR_P1DB)/sim.log || { echo "make tune-cr-p1db: no ip1db_dbm in $(TUNE_CR_P1DB)/sim.log"; exit 1; }; \
+	case $$rc in \
+	  0) echo "make tune-cr-p1db: the p1db row holds at ff_cold on $(TUNE_CR_RUN)" ;; \
+	  1) echo "make tune-cr-p1db: the p1db row misses at ff_cold on $(TUNE_CR_RUN)"; exit 1 ;; \
+	  *) echo "make tune-cr-p1db: signoff sim stopped (exit $$rc), see $(TUNE_CR_P1DB)/sim.log"; exit 1 ;; \
+	esac
 
 sizing-cr:
 	$(PYTHON) -m sizing.run --top lna_cr

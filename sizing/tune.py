@@ -24,6 +24,23 @@ TOPS = {
 # g2 follows m through cd1 and ld1 and the mid node rings (doc/failures/cr-mid-node-follower.md)
 BOUNDS = {"lna": {}, "lna_cr": {"a_cd1": (6.0, 26.0)}}
 
+# bounds that hold the total capacitance between the MIM's nets, not the MIM alone: on an
+# extracted core the side shrinks by what extraction puts across those nets
+TOTAL_BOUNDS = {"lna": set(), "lna_cr": {"a_cd1"}}
+
+# cap_mim_m3_1 at the nominal corner: C = ca*(side + dw)^2
+MIM_CA = 2.0e-15
+MIM_DW = 0.15
+
+# ceiling on S21 at ff_cold, dB. The variant's P1dB at ff_cold falls about 0.6 dB for each dB of
+# gain there (the third recorded attempt: +0.8 dB of S21, -0.48 dB of P1dB), so its ceiling holds
+# today's gain: 15.28 dB in this tuner's --check-only of the schematic with the passives of commit
+# 7f63efb, where make tune-cr-p1db reads -28.90 dBm
+S21_FF_COLD_MAX = {"lna": None, "lna_cr": 15.3}
+
+# a refused candidate costs more than this, and the cost of every other one is capped at it
+REFUSED = 1e6
+
 # PARAMS name the cascade's cells, and the variant holds the same instances in its own cells
 RENAME = {
     "lna": {},
@@ -148,6 +165,89 @@ def parametrise(cells, top="lna"):
             new = re.sub(r"\bl=[0-9.]+", f"l={{{name}}}", new)
         cells[where] = cells[where].replace(line, new)
     return cells, x0
+
+
+def bound_notes(top, bound, para, core):
+    """A line for each side bound that an extracted core's parasitic shrank."""
+    out = []
+    for name, c in para.items():
+        nets = next(p[3] for p in PARAMS if p[0] == name)
+        hi = BOUNDS[top][name][1]
+        out.append(f"{nets[0]}-{nets[1]} parasitic on {core}: {c * 1e15:.1f} fF besides the MIM; "
+                   f"{name}'s side bound {hi:g} -> {bound[name][1]:g} um, so that MIM and parasitic "
+                   f"stay under {mim_cap(hi) * 1e12:.3f} pF")
+    return out
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)f?$", re.I)
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale (1.3648e-13, 136.48f, 0.136p), or None."""
+    m = _VALUE.match(text)
+    if not m:
+        return None
+    return float(m.group(1)) * _SCALE.get(m.group(2).lower(), 1.0)
+
+
+def parasitic_between(text, path, a, b):
+    """Sum of the capacitors (C lines) between nets a and b of an extracted netlist, in F. A MIM
+    is an X line, so it is not counted. Stops when either net is absent."""
+    nets = set()
+    total = 0.0
+    for n, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] in "*+.$":
+            if words and words[0].lower() == ".subckt":
+                nets.update(words[2:])
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            ends = [i for i, w in enumerate(words) if "=" in w]
+            nets.update(words[1:(ends[0] if ends else len(words)) - 1])
+        else:
+            nets.update(words[1:5 if kind == "m" else 3])
+        if kind == "c" and len(words) >= 4 and {words[1], words[2]} == {a, b}:
+            v = spice_value(words[3])
+            if v is None:
+                raise TuneError(f"{path}:{n}: capacitor value not read: '{line.strip()}'")
+            total += v
+    absent = [net for net in (a, b) if net not in nets]
+    if absent:
+        raise TuneError(f"{path}: no net {' or '.join(absent)} (the capacitance between {a} and "
+                        f"{b} bounds a MIM's side)")
+    return total
+
+
+def mim_cap(side):
+    return MIM_CA * (side + MIM_DW) ** 2
+
+
+def core_bounds(top, core_text=None, core_path=None):
+    """Each parameter's (lower, upper) bound, and the parasitic found across each MIM whose bound
+    is a total. On an extracted core such a side shrinks so that the MIM at its nominal plus the
+    parasitic stays at the total of the side bound alone."""
+    check_top(top)
+    bounds = {p[0]: BOUNDS[top].get(p[0], (p[5], p[6])) for p in PARAMS}
+    found = {}
+    if core_text is None:
+        return bounds, found
+    for name, _cell, _inst, nets, _unit, _lo, _hi, step in PARAMS:
+        if name not in TOTAL_BOUNDS[top]:
+            continue
+        lo, hi = bounds[name]
+        para = parasitic_between(core_text, core_path, *nets)
+        room = mim_cap(hi) - para
+        side = math.sqrt(room / MIM_CA) - MIM_DW if room > 0 else 0.0
+        if side < lo:
+            raise TuneError(f"{core_path}: {para * 1e15:.1f} fF between {nets[0]} and {nets[1]} "
+                            f"leaves {name} a side of {side:.2f} um, under its lower bound {lo:g} um")
+
+        # on the rounding step, so that the rounded result stays inside
+        bounds[name] = (lo, round(math.floor(side / step + 1e-9) * step, 3))
+        found[name] = para
+    return bounds, found
 
 
 FIXTURE_SP = """Vdd vdd 0 {vdd}
@@ -287,10 +387,25 @@ def evaluate(folder, cells, order, cands, corner="tt", tag="batch", top="lna"):
     return [o if all(f in o for f in FIGURES) else None for o in out]
 
 
-def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5, excess_tt=0.08, excess_max=0.15):
+def over_ceiling(figs, s21_ff_cold_max):
+    """dB by which S21 at ff_cold stands over its ceiling (0 under it, or with no ceiling)."""
+    if s21_ff_cold_max is None:
+        return 0.0
+    if "ff_cold" not in kit.SPEC_CORNERS:
+        raise TuneError("the S21 ceiling is set at ff_cold, which is not among the corners run")
+    return max(0.0, figs["ff_cold"]["s21_db"] - s21_ff_cold_max)
+
+
+def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5, excess_tt=0.08, excess_max=0.15,
+         s21_ff_cold_max=None):
     """Tuning objective; figs maps each corner to its figures (or None)."""
     if any(figs.get(c) is None for c in kit.SPEC_CORNERS):
         return 1e3
+
+    # refused past the ceiling, and still led back toward it
+    over = over_ceiling(figs, s21_ff_cold_max)
+    if over > 0:
+        return REFUSED + 1.0 + 100 * over
     p = dict(zip([q[0] for q in PARAMS], x))
     tt, sh = figs["tt"], figs["ss_hot"]
     c = tt["nf_db"]
@@ -307,16 +422,28 @@ def cost(figs, x, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5, excess_tt=0.08, exce
     c += 0.5 * max(0.0, sh["nf_db"] - 5.0)
     c += 40 * max(0.0, abs(tt["f_peak_ghz"] - 2.44) - 0.015)
     c += 2 * max(0.0, p["lg1"] + p["ls1"] - 18.0)
-    return c
+    return c if s21_ff_cold_max is None else min(c, REFUSED)
+
+
+def misses(f, corner, s21_ff_cold_max=None):
+    """Names of the design targets that a corner's figures miss."""
+    out = []
+    for name, op, bound, _why in TARGETS:
+        v = f[name]
+        if (op == ">=" and v < bound) or (op == "<=" and v > bound):
+            out.append(name)
+    if corner == "ff_cold" and s21_ff_cold_max is not None and f["s21_db"] > s21_ff_cold_max:
+        out.append(f"s21_db over its ceiling of {s21_ff_cold_max:g} dB")
+    return out
 
 
 class Evaluator:
     """Counts candidates and splits each population into `workers` runs a corner."""
 
     def __init__(self, folder, cells, order, workers, av1_max=3.9, s21_tt=13.0, s21_ss_hot=9.5,
-                 excess_tt=0.08, excess_max=0.15, top="lna"):
+                 excess_tt=0.08, excess_max=0.15, top="lna", s21_ff_cold_max=None):
         self.folder, self.cells, self.order, self.workers = folder, cells, order, workers
-        self.targets = (av1_max, s21_tt, s21_ss_hot, excess_tt, excess_max)
+        self.targets = (av1_max, s21_tt, s21_ss_hot, excess_tt, excess_max, s21_ff_cold_max)
         self.top = top
         self.n = 0
         self.batches = 0
@@ -372,6 +499,113 @@ def fmt_figs(f):
     return ", ".join(f"{k} {f[k]:.4g}" for k in FIGURES)
 
 
+def write_result(path, top, view, x):
+    with open(path, "w") as f:
+        f.write("# the values of the corner check, written by sizing/tune.py; make tune-cr-p1db reads them\n")
+        f.write(f"top = {top}\nview = {view}\n")
+        for v, p in zip(x, PARAMS):
+            f.write(f"{p[0]} = {v:g}\n")
+
+
+def read_result(run):
+    """(top, view, values by name) from a run folder's result.txt."""
+    path = os.path.join(run, "result.txt")
+    if not os.path.isfile(path):
+        raise TuneError(f"{path}: missing (a tune run writes it once its corner check is done)")
+    got = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            key, eq, value = line.partition("=")
+            if not eq or not value.strip():
+                raise TuneError(f"{path}:{n}: not read: '{line.strip()}'")
+            got[key.strip()] = value.strip()
+    names = [p[0] for p in PARAMS]
+    unknown = sorted(set(got) - set(names) - {"top", "view"})
+    lost = [k for k in ["top", "view"] + names if k not in got]
+    if unknown or lost:
+        raise TuneError(f"{path}: " + "; ".join(
+            ([f"unknown {', '.join(unknown)}"] if unknown else [])
+            + ([f"missing {', '.join(lost)}"] if lost else [])))
+    check_top(got["top"])
+    values = {}
+    for k in names:
+        try:
+            values[k] = float(got[k])
+        except ValueError:
+            raise TuneError(f"{path}: {k} is not a number: '{got[k]}'") from None
+    return got["top"], got["view"], values
+
+
+def valued_cells(run, values):
+    """The subcircuits of a run's cells.spice with its parameters replaced by values, by name."""
+    path = os.path.join(run, "cells.spice")
+    if not os.path.isfile(path):
+        raise TuneError(f"{path}: missing (the tuner writes it when the run starts)")
+    with open(path) as f:
+        text = f.read()
+    for name, v in values.items():
+        text = text.replace(f"{{{name}*1e-9}}", f"{v:g}n").replace(f"{{{name}}}", f"{v:g}")
+    left = re.search(r"\{(" + "|".join(values) + r")\b", text)
+    if left:
+        raise TuneError(f"{path}: parameter {left.group(1)} left after the values were written")
+    cells = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.M | re.S):
+        cells[m.group(1)] = m.group(0).rstrip("\n") + "\n"
+    if not cells:
+        raise TuneError(f"{path}: no subcircuit")
+    return cells
+
+
+def apply_run(run, deck, out):
+    """Write a tune run's cells with its values, its p1db deck pointed at them and a configuration
+    around both into `out`, so that signoff sim reads P1dB before the cells are edited. Returns the
+    configuration's path."""
+    top, view, values = read_result(run)
+    core_cell, leaves = TOPS[top]
+    cells = valued_cells(run, values)
+    need = [top, core_cell] + (leaves if view == "schematic" else [])
+    lost = [c for c in need if c not in cells]
+    if lost:
+        raise TuneError(f"{os.path.join(run, 'cells.spice')}: no subcircuit {', '.join(lost)}")
+    if not os.path.isfile(deck):
+        raise TuneError(f"{deck}: missing (benches/generate_cr.py p1db writes the variant's)")
+    with open(deck) as f:
+        text = f.read()
+    cell_dir = os.path.join(out, "cells")
+    for c in cells:
+        line = f".include cells/{c}.spice\n"
+        if c in (top, core_cell) and line not in text:
+            raise TuneError(f"{deck}: no '{line.strip()}'")
+        text = text.replace(line, f".include {cell_dir}/{c}.spice\n")
+    if re.search(r"^\.include cells/", text, re.M):
+        raise TuneError(f"{deck}: includes a cell that the run does not hold")
+    os.makedirs(cell_dir, exist_ok=True)
+    for c, body in cells.items():
+        with open(os.path.join(cell_dir, c + ".spice"), "w") as f:
+            f.write(body)
+
+    title, _, body = text.partition("\n")
+    with open(os.path.join(out, "p1db.sp"), "w") as f:
+        f.write(f"{title}\n* written by sizing/tune.py --apply from {deck} with the values of {run}\n"
+                f"{body}")
+
+    # leaves of the schematic, or the extracted core as the one leaf
+    listed = ", ".join(f'"{c}"' for c in (leaves if view == "schematic" else [core_cell]))
+    config = os.path.join(out, "p1db.toml")
+    with open(config, "w") as f:
+        f.write(f"# written by sizing/tune.py --apply: the p1db bench on the values of {run}\n"
+                f'include = "signoff/nestmatch_lna.limits.toml"\n\n[library]\n'
+                f"cells = [{listed}]\n"
+                f'schematic = "{cell_dir}/{{cell}}.spice"\n\n[[bench]]\nname = "p1db"\n'
+                f'deck = "{out}/p1db.sp"\nminutes = 10\n')
+    print(f"tune: {top} with the values of {run} ({view}): "
+          + "; ".join(fmt_values([values[p[0]] for p in PARAMS])))
+    print(f"tune: cells in {cell_dir}, deck {out}/p1db.sp, configuration {config}")
+    return config
+
+
 def main(argv=None):
     try:
         return _run(argv)
@@ -405,13 +639,32 @@ def _run(argv):
                     help="NF - NFmin at tt above which the cost grows, dB")
     ap.add_argument("--nf-excess-max", type=float, default=0.15,
                     help="NF - NFmin at the other corners above which the cost grows, dB")
+    ap.add_argument("--s21-ff-cold-max", type=float, default=None,
+                    help="S21 at ff_cold above which a candidate is refused, dB (default: the top's, "
+                         + ", ".join(f"{t} {v if v is not None else 'none'}"
+                                     for t, v in S21_FF_COLD_MAX.items()) + ")")
     ap.add_argument("--check-only", action="store_true",
                     help="no search: evaluate the cells' present values at the four corners")
+    ap.add_argument("--apply", metavar="RUN", default=None,
+                    help="no simulation: write RUN's cells with its result, --deck pointed at them "
+                         "and a configuration of the p1db bench into --out")
+    ap.add_argument("--deck", default=None, help="the p1db deck that --apply points at the cells")
+    ap.add_argument("--out", default=None, help="the folder that --apply writes")
     a = ap.parse_args(argv)
+    if a.apply is not None:
+        if not a.deck or not a.out:
+            ap.error("--apply needs --deck and --out")
+        try:
+            apply_run(a.apply, a.deck, a.out)
+        except TuneError as e:
+            print(f"tune: FAILED: {e}", file=sys.stderr)
+            return 1
+        return 0
     if not 1 <= a.workers <= 4:
         ap.error("--workers must be 1 to 4")
     if a.top not in TOPS:
         ap.error(f"unknown top '{a.top}': the tuner knows {', '.join(sorted(TOPS))}")
+    ceiling = a.s21_ff_cold_max if a.s21_ff_cold_max is not None else S21_FF_COLD_MAX[a.top]
     core_cell = TOPS[a.top][0]
     core = a.core or os.path.join("build", "extracted", core_cell + ".spice")
     now = datetime.datetime.now()
@@ -421,6 +674,7 @@ def _run(argv):
         kit.header()
         texts, order = read_cells(None if a.schematic else core, a.top)
         cells, x0d = parametrise(texts, a.top)
+        bound, para = core_bounds(a.top, texts.get("core"), core)
     except (kit.KitError, TuneError) as e:
         print(f"tune: FAILED: {e}", file=sys.stderr)
         return 1
@@ -432,8 +686,12 @@ def _run(argv):
     print("tune: present values: " + "; ".join(fmt_values(x0)))
     print(f"tune: top {a.top}, core: "
           + (f"cells/{core_cell}.spice and its leaves" if a.schematic else core))
+    for line in bound_notes(a.top, bound, para, core):
+        print("tune: " + line)
+    print("tune: S21 at ff_cold " + (f"refused above {ceiling:g} dB" if ceiling is not None
+                                      else "without a ceiling"))
     ev = Evaluator(run, cells, order, a.workers, a.av1_max, a.s21_tt, a.s21_ss_hot,
-                   a.nf_excess_tt, a.nf_excess_max, a.top)
+                   a.nf_excess_tt, a.nf_excess_max, a.top, ceiling)
     ev.many([x0])
     c0, _x, f0 = ev.best
     print(f"tune: present values, cost {c0:.4f}")
@@ -442,7 +700,7 @@ def _run(argv):
     if a.check_only:
         xr = x0
     else:
-        bounds = [BOUNDS[a.top].get(p[0], (p[5], p[6])) for p in PARAMS]
+        bounds = [bound[p[0]] for p in PARAMS]
         x0c = [min(max(v, lo), hi) for v, (lo, hi) in zip(x0, bounds)]
 
         def vec(xt):
@@ -479,25 +737,27 @@ def _run(argv):
         print(f"tune: polish done: {ev.n} candidates, best cost {ev.best[0]:.4f}")
         xr = rounded(ev.best[1])
     fin = Evaluator(os.path.join(run, "final"), cells, order, a.workers, a.av1_max, a.s21_tt,
-                    a.s21_ss_hot, a.nf_excess_tt, a.nf_excess_max, a.top)
+                    a.s21_ss_hot, a.nf_excess_tt, a.nf_excess_max, a.top, ceiling)
     fin.many([xr])
     cr, _x, fr = fin.best
     print("tune: result (rounded): " + "; ".join(fmt_values(xr)))
     print(f"tune: result, cost {cr:.4f}")
     ok = fr is not None and all(fr.get(c) is not None for c in kit.SPEC_CORNERS)
     print("tune: corner check against the design targets: "
-          + "; ".join(f"{n} {op} {b:g} ({w})" for n, op, b, w in TARGETS))
+          + "; ".join(f"{n} {op} {b:g} ({w})" for n, op, b, w in TARGETS)
+          + (f"; s21_db <= {ceiling:g} at ff_cold (ceiling)" if ceiling is not None else ""))
     for corner in kit.SPEC_CORNERS:
         f = fr.get(corner) if fr else None
-        miss = []
-        if f is not None:
-            for name, op, bound, _why in TARGETS:
-                v = f[name]
-                if (op == ">=" and v < bound) or (op == "<=" and v > bound):
-                    miss.append(name)
+        miss = misses(f, corner, ceiling) if f is not None else []
         ok = ok and not miss
         print(f"tune:   {corner}: {fmt_figs(f)}" + (f"; misses {', '.join(miss)}" if miss else ""))
-    print(f"tune: corner check {'met' if ok else 'NOT met'}; run folder {run}")
+    for v, p in zip(xr, PARAMS):
+        lo, hi = bound[p[0]]
+        if not lo <= v <= hi:
+            ok = False
+            print(f"tune:   {p[0]} {v:g} outside its bound {lo:g} to {hi:g}")
+    write_result(os.path.join(run, "result.txt"), a.top, "schematic" if a.schematic else core, xr)
+    print(f"tune: corner check {'met' if ok else 'NOT met'}; result in {run}/result.txt")
     return 0 if fr is not None else 1
 
 

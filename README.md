@@ -387,7 +387,8 @@ written in the bench's folder).
     make crossings   # the short benches at six crossings of the ranges, outside CI: doc/crossings.md
     make sizing   # the noise-measure sweep: writes doc/sizing.md and doc/sizing_contour.png
     make cr-benches  # the variant's decks from the cascade's, into build/cr/benches
-    make tune-cr     # the variant's passives tuned on its schematic (--top lna_cr, S21 targets 16 and 12 dB)
+    make tune-cr     # the variant's passives tuned on its schematic, or on CR_CORE (S21 targets 13 and 12 dB)
+    make tune-cr-p1db  # the p1db bench at ff_cold on a tune-cr run's values (TUNE_CR_RUN, default the latest)
     make sizing-cr   # the noise-measure sweep at the stack's current: doc/sizing_cr.md
     make crossings-cr  # the variant's short benches at the six crossings: its section of doc/crossings.md
     make dr5-grid # DR-5: the sp bench at ten times its K density against the bench itself, at tt
@@ -428,6 +429,16 @@ and the two NF - NFmin bounds are options (--av1-max, --s21-tt, --s21-ss-hot, --
 2 whose mean current is held. --top names the top (lna or lna_cr) and refuses any other, and
 --schematic tunes the core's cells instead of the extracted core, as `make tune-cr` does for the
 variant.
+
+The variant's P1dB at ff_cold falls with the gain there, so its candidates are refused when S21
+at ff_cold exceeds a ceiling (--s21-ff-cold-max, 15.3 dB by default for lna_cr, none for the
+cascade). A refused candidate costs more than any other and is reported as a miss by the corner
+check. On the variant's extracted core, CD1's side is bounded so that the MIM at its nominal and
+the parasitic capacitance that extraction puts between g2 and i2 stay under 1.368 pF, the MIM
+alone at 26 um. The tuner prints that parasitic and the bound it leaves. Every run writes its
+result to result.txt, and `make tune-cr-p1db` writes the cells with those values into
+build/tune_cr_p1db, with the variant's p1db deck and a configuration around them, and runs
+`signoff sim` there at ff_cold, so that P1dB is read before the values are written into cells/.
 
 ## Layout of the project
 
