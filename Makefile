@@ -3,7 +3,7 @@ CR_CONFIG := signoff/nestmatch_lna_cr.toml
 BENCHES := sp noise noisepar p1db iip3 tran idle settle off ringdown loop model model_ext
 PYTHON  ?= python3
 
-.PHONY: all benches test pytest tune-cr tune-cr-p1db sizing-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean
+.PHONY: all benches test pytest tune-cr tune-cr-p1db sizing-cr gds-cr layout-png-cr signoff signoff-cascade signoff-cr cr-benches sizing tune dr5-grid gds layout-png plots datasheet-tables model crossings crossings-doc crossings-cr crossings-cr-doc clean
 
 all: benches
 
@@ -23,7 +23,7 @@ tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
 
-# the variant's passives, on its schematic until it is drawn (CR_CORE names its extracted core)
+# the variant's passives, on its schematic or on its extracted core (CR_CORE)
 # S21 targets of 13 and 12 dB, which the variant reaches, and S21 at ff_cold under the tuner's ceiling
 CR_CORE ?=
 tune-cr:
@@ -59,6 +59,14 @@ gds:
 
 layout-png: gds
 	$(KLAYOUT_PY) layout/png.py build/gds/lna_core.gds doc/layout.png 900
+
+# the variant's drawn core
+gds-cr:
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/lna_cr_core.py build/gds/lna_cr_core.gds
+
+layout-png-cr: gds-cr
+	$(KLAYOUT_PY) layout/png.py build/gds/lna_cr_core.gds doc/layout_cr.png 900
 
 # datasheet plots, LABEL names the run
 RUN ?= build/signoff/nestmatch_lna
@@ -132,7 +140,7 @@ crossings-doc:
 	  --out doc/crossings.md
 
 # the current-reuse variant on its schematic, the same crossings, its section of doc/crossings.md
-crossings-cr: cr-benches
+crossings-cr: gds-cr cr-benches
 	$(call run_crossings,$(CR_CONFIG),$(CR_CROSSING_RUN),$(CR_CROSSING_BENCHES))
 	@$(MAKE) --no-print-directory crossings-cr-doc
 
@@ -146,6 +154,7 @@ pytest:
 # sign-off, drawn core first
 # only signoff's last line counts: PASS, or OPEN with every miss on signoff/pending
 CORE_CONFIG := signoff/lna_core.toml
+CR_CORE_CONFIG := signoff/lna_cr_core.toml
 define run_signoff
 	signoff run $(1) $(3) 2>&1 | tee build/$(2).log; \
 	last=$$(tail -n 1 build/$(2).log); \
@@ -158,9 +167,10 @@ endef
 # both tops side by side, each log printed whole when its run ends
 # the variant's schematic run is light, so it is held to two cores to leave the rest to the cascade's long benches
 CR_JOBS ?= 2
-signoff: gds cr-benches
+signoff: gds gds-cr cr-benches
 	@mkdir -p build
 	@$(call run_signoff,$(CORE_CONFIG),signoff_core)
+	@$(call run_signoff,$(CR_CORE_CONFIG),signoff_cr_core)
 	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-cascade signoff-cr
 	@echo "--- signoff/pending ---"; cat signoff/pending
 

@@ -1,4 +1,4 @@
-* cr_core_bias: stack current of the variant's core alone
+* cr_core_bias: stack current and the mid node's impedance of the variant's core alone
 .include cells/lna_cr_core.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -10,6 +10,8 @@ LS2 s2 m 2n
 RG2 d1 i2 1.0
 Rin in 0 50
 Rout out 0 50
+* 1 A of ac into m, so that v(m) reads |Z(m)| in ohm; no dc, so the transient does not see it
+Im 0 m dc 0 ac 1
 Xc in s1 d1 i2 m s2 d2 out iref en vdd 0 lna_cr_core
 .save i(LS1) i(LD2) v(m) v(iref)
 .control
@@ -24,5 +26,8 @@ echo "i1_ua = $&i1_ua"
 echo "i2_ua = $&i2_ua"
 echo "v_m = $&vm"
 echo "v_iref = $&vi"
+ac lin 1 2.44e9 2.44e9
+let z_m_ohm = mag(v(m))
+echo "z_m_ohm = $&z_m_ohm"
 .endc
 .end

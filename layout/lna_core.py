@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+from primitives import (BAND, GAP_MIM, Block, bb, bias_row, g5, interdigitate, label, ly, mim, mos_rows, nm,
+                        place, res_high_po, sd_strip, tap_strip)
 
 # Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
 # nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
@@ -39,284 +41,6 @@ DEVICES = [
 ]
 DEV = {d[0]: d[1:] for d in DEVICES}
 MAX_FINGERS_PER_ROW = 28    # M1, M2, MR: rows of equal length, each within 15 um of its tap (LU.2)
-
-
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-          "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-          "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-          "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13)}
-METALS = ["li", "met1", "met2", "met3", "met4"]
-# cut between METALS[i] and METALS[i+1]: (layer, size, space, enclosure kept on every side)
-CUTS = [("mcon", 170, 190, 60), ("via", 150, 170, 85), ("via2", 200, 200, 85), ("via3", 200, 200, 90)]
-
-ly = db.Layout()
-ly.dbu = 0.001                      # all coordinates below are integer nm on the 5 nm grid
-LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
-
-
-def nm(um):
-    v = int(round(um * 1000))
-    assert v % 5 == 0, f"{um} um is off the 5 nm grid"
-    return v
-
-
-def g5(v):                          # snap a computed nm value down to the grid
-    return int(math.floor(v / 5.0)) * 5
-
-
-class Block:
-    """A cell with named terminals: pins[net] = [(layer, Box)] in the cell's coordinates."""
-
-    def __init__(self, name):
-        self.cell = ly.create_cell(name)
-        self.pins = {}
-
-    def rect(self, layer, x0, y0, x1, y1, net=None):
-        b = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(LI[layer]).insert(b)
-        if net:
-            self.pins.setdefault(net, []).append((layer, b))
-        return b
-
-    def cuts(self, layer, box, size, space, enc):
-        """An array of square cuts centred in box, kept enc inside it."""
-        nx = max(1, (box.width() - 2 * enc + space) // (size + space))
-        ny = max(1, (box.height() - 2 * enc + space) // (size + space))
-        sx = g5(box.left + (box.width() - (nx * size + (nx - 1) * space)) / 2)
-        sy = g5(box.bottom + (box.height() - (ny * size + (ny - 1) * space)) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x, y = sx + i * (size + space), sy + j * (size + space)
-                self.cell.shapes(LI[layer]).insert(db.Box(x, y, x + size, y + size))
-
-    def stack(self, box, lo, hi, net=None):
-        """Pads on every metal from lo to hi over box, and the cuts between them."""
-        i0, i1 = METALS.index(lo), METALS.index(hi)
-        for i in range(i0, i1 + 1):
-            self.rect(METALS[i], box.left, box.bottom, box.right, box.top, net if i == i1 else None)
-        for i in range(i0, i1):
-            self.cuts(*CUTS[i][:1], box, *CUTS[i][1:])
-
-
-
-# MOS rows. A row is one diffusion strip of fingers; regions[i] is the net of the diffusion
-# between finger i-1 and finger i. Regions are 0.29 um long (licon 0.17, 0.06 to the gate).
-SD, BAND = 290, 1000            # contacted diffusion length; gate band height between rows
-
-
-def licon_column(n_len, start_pad=60):
-    """Centres (from 0) of a column of 0.17 um contacts along n_len nm, kept start_pad inside."""
-    n = max(1, (n_len - 2 * start_pad - 170) // 340 + 1)
-    span = 170 + (n - 1) * 340
-    s = g5((n_len - span) / 2)
-    return [s + 85 + k * 340 for k in range(n)]
-
-
-def mos_rows(name, typ, wf, l, rows, dummies=True, both=False):
-    """Rows of fingers stacked upwards with a gate band under each row (and one over the top row when
-    both ends are contacted). Every gate is one net; dummies (gate, drain and source on the row's
-    end net) close each row. Returns the block and per-row geometry for the caller's buses."""
-    b = Block(name)
-    pitch = SD + l
-    nreg = len(rows[0])
-    assert all(len(r) == nreg for r in rows), "rows of one array have equal finger counts"
-    if dummies:
-        rows = [[r[0]] + list(r) + [r[-1]] for r in rows]
-        nreg += 2
-    nfin = nreg - 1
-    ldiff = nreg * SD + nfin * l
-    imp = "nsdm" if typ == "nfet" else "psdm"
-    geo = []
-    cy = licon_column(wf)
-    for ri, regs in enumerate(rows):
-        y0 = ri * (wf + BAND)
-        b.rect("diff", 0, y0, ldiff, y0 + wf)
-        b.rect(imp, -125, y0 - 125, ldiff + 125, y0 + wf + 125)
-        li0, li1 = y0 + cy[0] - 85 - 80, y0 + cy[-1] + 85 + 80
-        if li1 - li0 < 500:
-            li0, li1 = g5((li0 + li1) / 2 - 250), g5((li0 + li1) / 2 + 250)
-        strips = []
-        for i, net in enumerate(regs):
-            xc = i * pitch + SD // 2
-            for c in cy:
-                b.rect("licon", xc - 85, y0 + c - 85, xc + 85, y0 + c + 85)
-            b.rect("li", xc - 85, li0, xc + 85, li1)
-            strips.append((xc, net))
-        # gate fingers
-        top_row = ri == len(rows) - 1
-        for j in range(nfin):
-            x = SD + j * pitch
-            dummy = dummies and (j == 0 or j == nfin - 1)
-            ybot = y0 - 640 if dummy else y0 - 485
-            if dummy or (top_row and not both):
-                ytop = y0 + wf + 130
-            elif top_row:
-                ytop = y0 + wf + 485
-            else:
-                ytop = y0 + wf + BAND - 485
-            b.rect("poly", x, ybot, x + l, ytop)
-            if dummy:   # tie the dummy's gate to its outer region (li), in the band under the row
-                xc = x + l // 2
-                b.rect("poly", xc - max(135, l // 2), y0 - 640, xc + max(135, l // 2), y0 - 310)
-                b.rect("licon", xc - 85, y0 - 560, xc + 85, y0 - 390)
-                xo = strips[0][0] if j == 0 else strips[-1][0]
-                b.rect("li", min(xo, xc) - 85, y0 - 640, max(xo, xc) + 85, y0 - 310)
-                b.rect("li", xo - 85, y0 - 640, xo + 85, li0 + 10)
-        # gate bar in the band under the row, and over the top row if both ends are contacted
-        first = SD + (pitch if dummies else 0)
-        last = SD + (nfin - (2 if dummies else 1)) * pitch + l
-        bars = [y0 - 320]
-        if top_row and both:
-            bars.append(y0 + wf + 320)
-        if last - first < 330:                  # a short bar still holds one contact
-            first, last = (first + last) // 2 - 165, (first + last) // 2 + 165
-        for yc in bars:
-            b.rect("poly", first, yc - 165, last, yc + 165)
-            n = (last - first - 160 - 170) // 340 + 1
-            s = g5(first + (last - first - (170 + (n - 1) * 340)) / 2)
-            for k in range(n):
-                b.rect("licon", s + k * 340, yc - 85, s + k * 340 + 170, yc + 85)
-            b.rect("li", s - 80, yc - 85, s + (n - 1) * 340 + 170 + 80, yc + 85)
-            b.cuts("mcon", db.Box(s - 80, yc - 85, s + (n - 1) * 340 + 250, yc + 85), 170, 190, 0)
-            b.rect("met1", s - 140, yc - 115, s + (n - 1) * 340 + 310, yc + 115)
-            bar_m1 = (s - 140, s + (n - 1) * 340 + 310)
-        # npc over the poly contacts of the band under the row (and over the top)
-        nx0 = (SD + l // 2 - 235) if dummies else first - 100
-        nx1 = (ldiff - SD - l // 2 + 235) if dummies else last + 100
-        b.rect("npc", nx0, y0 - 660, nx1, y0 - 135)
-        if top_row and both:
-            b.rect("npc", first - 100, y0 + wf + 135, last + 100, y0 + wf + 505)
-        geo.append(dict(y0=y0, li=(li0, li1), strips=strips, bars=bars, bar_m1=bar_m1))
-    return b, dict(pitch=pitch, ldiff=ldiff, wf=wf, rows=geo, imp=imp)
-
-
-def sd_strip(b, xc, y0, y1):
-    """met1 over a region's li strip from y0 to y1, with mcons where the li is."""
-    b.rect("met1", xc - 130, y0, xc + 130, y1)
-
-
-def tap_strip(b, typ, x0, y0, x1, y1, net):
-    """A substrate (ptap, for nfet) or well (ntap, for pfet) tap with li, mcon and met1 over it."""
-    b.rect("tap", x0, y0, x1, y1)
-    b.rect("psdm" if typ == "nfet" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
-    horiz = (x1 - x0) > (y1 - y0)
-    if horiz:
-        yc = (y0 + y1) // 2
-        for c in licon_column(x1 - x0, 120):
-            b.rect("licon", x0 + c - 85, yc - 85, x0 + c + 85, yc + 85)
-        b.rect("li", x0 + 40, yc - 85, x1 - 40, yc + 85)
-        b.cuts("mcon", db.Box(x0 + 40, yc - 85, x1 - 40, yc + 85), 170, 190, 60)
-        return b.rect("met1", x0 + 40, yc - 130, x1 - 40, yc + 130, net)
-    xc = (x0 + x1) // 2
-    for c in licon_column(y1 - y0, 120):
-        b.rect("licon", xc - 85, y0 + c - 85, xc + 85, y0 + c + 85)
-    b.rect("li", xc - 85, y0 + 40, xc + 85, y1 - 40)
-    b.cuts("mcon", db.Box(xc - 85, y0 + 40, xc + 85, y1 - 40), 170, 190, 60)
-    return b.rect("met1", xc - 130, y0 + 40, xc + 130, y1 - 40, net)
-
-
-def mcons_on_strips(b, g, y0, y1):
-    for (xc, net) in g["strips"]:
-        b.cuts("mcon", db.Box(xc - 85, max(y0, g["li"][0]), xc + 85, min(y1, g["li"][1])), 170, 190, 60)
-
-
-
-def interdigitate(devs, source):
-    """Drain regions of several devices sharing a source net and a gate, spread along one row.
-    devs: [(drain net, fingers)]. Returns the region list (len = total fingers + 1).
-    An inner drain region serves two fingers, an end drain region one: all-even counts give
-    S D S ... S; two odd counts take the two ends (D S ... S D); one odd count takes one end.
-    The inner regions are then dealt out, and swapped while that brings every device's centroid
-    nearer the row's centre."""
-    odd = [d for d, n in devs if n % 2]
-    assert len(odd) <= 2, "at most two devices of an interdigitated row may have odd finger counts"
-    seq = []
-    for d, n in devs:
-        seq += [d] * ((n - (1 if d in odd else 0)) // 2)
-
-    def regions(seq):
-        r = ([odd[0], source] if odd else [source])
-        for d in seq:
-            r += [d, source]
-        return r + [odd[1]] if len(odd) == 2 else r
-
-    def cost(seq):
-        r = regions(seq)
-        nf = len(r) - 1
-        c = 0.0
-        for d, n in devs:                               # fingers of d: those beside its regions
-            f = [j for j in range(nf) if r[j] == d or r[j + 1] == d]
-            c += abs(sum(f) / len(f) - (nf - 1) / 2) * n
-        return c + 0.5 * sum(seq[k] == seq[k + 1] for k in range(len(seq) - 1))   # and spread
-    seq.sort(key=lambda d: seq.count(d))
-    seq = [seq[k] for k in sorted(range(len(seq)), key=lambda k: ((k * 0.618) % 1))]
-    best = cost(seq)
-    improved = True
-    while improved:
-        improved = False
-        for a in range(len(seq)):
-            for b_ in range(a + 1, len(seq)):
-                if seq[a] != seq[b_]:
-                    seq[a], seq[b_] = seq[b_], seq[a]
-                    c = cost(seq)
-                    if c < best - 1e-9:
-                        best, improved = c, True
-                    else:
-                        seq[a], seq[b_] = seq[b_], seq[a]
-    r = regions(seq)
-    assert len(r) == sum(n for _, n in devs) + 1
-    return r
-
-
-def bias_row(name, typ, wf, l, regs, gate, tapnet, dummies=True, well=True):
-    """One row contacted at one end: gate band and tap under the diffusion, met2 buses over it,
-    one met3 stub a net rising from its bus (pins 'up:<net>' mark each stub's foot)."""
-    b, g = mos_rows(name, typ, wf, l, [regs], dummies=dummies, both=False)
-    r = g["rows"][0]
-    nets = []
-    for _, n in r["strips"]:
-        if n not in nets:
-            nets.append(n)
-    nstub = len(nets)
-    xb1 = max(g["ldiff"], nstub * 1000 + 200)
-    upper_tap = wf + BAND + 910 > 14000          # a tall row gets a second tap over it (LU.2: 15 um)
-    yb0 = wf + (1300 if upper_tap else 600)
-    ybus = {n: yb0 + k * 800 for k, n in enumerate(nets)}
-    for n in nets:
-        b.rect("met2", 0, ybus[n], xb1, ybus[n] + 500)
-    for (xc, n) in r["strips"]:
-        sd_strip(b, xc, r["li"][0], ybus[n] + 500)
-        b.cuts("via", db.Box(xc - 130, ybus[n], xc + 130, ybus[n] + 500), 150, 170, 55)
-    mcons_on_strips(b, r, r["li"][0], r["li"][1])
-    ytop = yb0 + nstub * 800
-    for k, n in enumerate(nets):                     # stubs: one per net, spread over the buses
-        xs = g5(xb1 * (k + 0.5) / nstub)
-        bx = db.Box(xs - 300, ybus[n], xs + 300, ybus[n] + 500)
-        b.cuts("via2", bx, 200, 200, 85)
-        b.rect("met3", xs - 300, ybus[n], xs + 300, ytop, "up:" + n)
-    # gate: bar to the left, up on met3
-    yc = r["bars"][0]
-    b.rect("met1", -1300, yc - 115, r["bar_m1"][0] + 10, yc + 115)
-    b.stack(db.Box(-1300, yc - 300, -700, yc + 300), "met1", "met3")
-    b.rect("met3", -1300, yc - 300, -700, ytop, "up:" + gate)
-    # tap strip under the band, up on met3 at the right
-    t = tap_strip(b, typ, 0, -BAND - 910, g["ldiff"], -BAND - 500, None)
-    b.rect("met1", t.left, t.bottom, xb1 + 1300, t.top)
-    b.stack(db.Box(xb1 + 700, t.bottom - 170, xb1 + 1300, t.top + 170), "met1", "met3")
-    b.rect("met3", xb1 + 700, t.bottom - 170, xb1 + 1300, ytop, "up:" + tapnet)
-    ywell = wf + 400
-    if upper_tap:       # tap strip over the diffusion, its li run out to the tap's stub
-        ty0 = wf + 300
-        b.rect("tap", 0, ty0, g["ldiff"], ty0 + 410)
-        b.rect("psdm" if typ == "nfet" else "nsdm", -125, ty0 - 125, g["ldiff"] + 125, ty0 + 535)
-        for c in licon_column(g["ldiff"], 120):
-            b.rect("licon", c - 85, ty0 + 120, c + 85, ty0 + 290)
-        b.rect("li", 40, ty0 + 120, xb1 + 1300, ty0 + 290)
-        b.stack(db.Box(xb1 + 700, ty0 - 95, xb1 + 1300, ty0 + 505), "li", "met3")
-        ywell = ty0 + 410 + 200
-    if typ == "pfet" and well:
-        b.rect("nwell", -400, -BAND - 1100, g["ldiff"] + 400, ywell)
-    return b
 
 
 def rf_array(name, wf, l, nf):
@@ -359,64 +83,12 @@ def rf_array(name, wf, l, nf):
     return b, dict(g, ytop=ytop, h=h, nrows=nrows, per=per)
 
 
-def mim(name, w, l, via_pitch):
-    """cap_mim_m3_1: capm w x l in met3 (0.14 around, the bottom plate, pin 'bot'), via3 in capm
-    0.2 inside its edge, met4 over them (the top plate, pin 'top')."""
-    b = Block(name)
-    W, L = nm(w), nm(l)
-    b.rect("capm", 0, 0, W, L)
-    b.rect("met3", -140, -140, W + 140, L + 140, "bot")
-    b.rect("met4", 100, 100, W - 100, L - 100, "top")
-    b.cuts("via3", db.Box(200, 200, W - 200, L - 200), 200, via_pitch - 200, 0)
-    return b
-
-
-def res_high_po(name, w, l):
-    """res_high_po of body w x l (66/13 marks the body; heads of 2.08 um), drawn vertical; pins 'a'
-    (top head) and 'b' (bottom head) on met1. Each head holds a row of 0.19 x 2.0 um licon slots
-    across its width, 0.08 um in from its sides and 0.52 um apart (the slots Magic's sky130A.tech
-    cuts from a resistor contact): one slot at 0.35 um, eight at 5.73 um."""
-    b = Block(name)
-    W, L = nm(w), nm(l)
-    hw = W // 2
-    n = max(1, (W - 160 + 520) // 710)
-    span = 190 + (n - 1) * 710
-    xs = [g5(-span / 2) + k * 710 for k in range(n)]
-    mh = span // 2 + 30                                   # met1 half width: 0.125 um for one slot
-    b.rect("poly", -hw, -2080, hw, L + 2080)
-    b.rect("polyres", -hw, 0, hw, L)
-    b.rect("rpm", -hw - 460, -2280, hw + 460, L + 2280)
-    b.rect("psdm", -hw - 110, -2190, hw + 110, L + 2190)
-    b.rect("npc", -hw - 95, -2175, hw + 95, L + 2175)
-    for y0, pin in ((L, "a"), (-2000, "b")):
-        for x in xs:
-            b.rect("licon", x, y0, x + 190, y0 + 2000)
-            b.cuts("mcon", db.Box(x + 10, y0, x + 180, y0 + 2000), 170, 190, 0)
-        b.rect("li", -hw, y0 - 80, hw, y0 + 2080)
-        b.rect("met1", -mh, y0 - 55, mh, y0 + 2055, pin)
-    return b
-
-
-
-def place(parent, blk, x, y):
-    """Instance blk in parent with its cell origin at (x, y); returns blk's pins moved there."""
-    t = db.Trans(x, y)
-    parent.cell.insert(db.CellInstArray(blk.cell.cell_index(), t))
-    return {n: [(l, b.transformed(t)) for (l, b) in v] for n, v in blk.pins.items()}
-
-
-def bb(blk):
-    return blk.cell.bbox()
-
-
 def fu(name):                                      # finger width and length in nm
     kind, w, l, nf = DEV[name]
     wf = nm(w) // nf
     assert wf * nf == nm(w) and wf % 5 == 0, f"{name}: finger width off the grid"
     return wf, nm(l)
 
-
-GAP_MIM = 1340 + 140 + 300          # unrelated met3 stays 1.34 um from any capm (capm.11)
 
 # the blocks
 assert fu("MR") == fu("M1"), "the replica is M1's finger"
@@ -687,21 +359,16 @@ for k, n in enumerate(TRACKS):      # risers at the left edge join each net's tr
 top.rect("met3", 300, 0, X0 + 10, 1500)     # the decoupling bottom plate to the vss riser
 
 
-def label(net, layer, box):
-    top.cell.shapes(ly.layer(LAYERS[layer][0], 5)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
-    top.cell.shapes(ly.layer(LAYERS[layer][0], 16)).insert(box)
-
-
 for n in ("vss", "vdd", "iref", "en"):
     a, c = port_track[n]
-    label(n, "met2", db.Box(0, a, 1000, c))
+    label(top, n, "met2", db.Box(0, a, 1000, c))
 for n, v in p_rf.items():
     if n == "port:out":             # out runs on to the core's right edge
         o = v[0][1]
         top.rect("met3", o.left, o.bottom, x_right, o.top)
-        label("out", "met3", db.Box(x_right - 1000, o.bottom, x_right, o.top))
+        label(top, "out", "met3", db.Box(x_right - 1000, o.bottom, x_right, o.top))
     elif n.startswith("port:"):
-        label(n[5:], v[0][0], v[0][1])
+        label(top, n[5:], v[0][0], v[0][1])
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
 ly.write(out)

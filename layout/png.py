@@ -11,7 +11,8 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 STYLE = [((64, 20), 0x80c080, 5), ((65, 20), 0x40a040, 0), ((65, 44), 0xa0a000, 0),
          ((66, 20), 0xd03030, 0), ((66, 13), 0xff8000, 0), ((67, 20), 0xc080ff, 1),
          ((68, 20), 0x4060ff, 9), ((69, 20), 0xe040e0, 10), ((70, 20), 0x00c0c0, 11),
-         ((89, 44), 0xffd000, 1), ((71, 20), 0x808080, 12), ((70, 5), 0x000000, 1), ((69, 5), 0x000000, 1)]
+         ((89, 44), 0xffd000, 1), ((71, 20), 0x808080, 12), ((70, 5), 0x000000, 1), ((69, 5), 0x000000, 1),
+         ((71, 5), 0x000000, 1)]
 v = lay.LayoutView()
 v.load_layout(gds, True)
 v.clear_layers()
@@ -26,13 +27,14 @@ v.set_config("background-color", "#ffffff")
 v.set_config("text-visible", "true")
 v.set_config("default-text-size", "6")
 v.max_hier()
-bx = v.active_cellview().layout().top_cell().dbbox()
+topcell = v.active_cellview().layout().top_cell()
+bx = topcell.dbbox()
 h = int(width * bx.height() / bx.width())
 v.resize(width, h)
 v.zoom_box(bx.enlarged(2, 6))
 a = lay.Annotation()                    # the caption names the script and the GDS it drew
 a.p1, a.p2 = db.DPoint(bx.left, bx.bottom - 3), db.DPoint(bx.right, bx.bottom - 3)
-a.fmt = f"lna_core, {bx.width():.1f} x {bx.height():.1f} um: layout/png.py from {gds}"
+a.fmt = f"{topcell.name}, {bx.width():.1f} x {bx.height():.1f} um: layout/png.py from {gds}"
 a.style = lay.Annotation.StyleLine
 v.insert_annotation(a)
 v.save_image(png, width, h)
