@@ -76,10 +76,10 @@ XMC2 vb2 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 
 * start-up: h is high from en's edge, so xmk lifts vb2 while xmh holds vb1 at vss, and xmhs drops h once
 * vb2 is up. Without the hold the drain loop drove m1's gate high while the replica's upper finger was
-* off, and the stack surged to 8 times its current at ff_cold. xmhl's 0.3 to 1 uA is the standing cost
+* off, and the stack surged to 8 times its current at ff_cold. xmhl's 1 to 4 uA is the standing cost
 XMK vdd h vb2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.2 as=6.2 pd=44.96 ps=44.96
-XMHS h vb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHL h enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHS h vb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL h enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHC h enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH vb1 h vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -24,3 +24,10 @@ reference arriving with en high: the supply peaks at 1.64 mW (tt), 1.48 mW (ss_h
 (ss_cold) and 1.78 mW (ff_cold), equal to the final values, and t95 fell from 1.50 to 1.34 us at
 ss_cold. The standing cost is XMHL's 0.3 to 1 uA. The new own row enable_power_peak (at most 3 mW
 at every corner) holds it on both tops.
+
+**On the extracted core.** The settle deck gave t95 = 1.64 us at ss_cold (target 1.5 us). h carries
+about 100 fF of wiring beside XMK's gate, and XMHL's 0.3 uA at l = 20 um took 0.6 us to raise it,
+so vb2 and then vb1 started late. XMHL at l = 5 um (1.2 to 3.9 uA over the corners, standing while enabled) and XMHS at 2 um, which
+drops h at a lower vb2, give t95 = 1.46 us at ss_cold, 1.21 us at tt, 1.39 us at ss_hot and
+1.07 us at ff_cold, with the supply's peak still at its final value. What remains is the mirror's
+start (p2 falls about 0.45 us after en at ss_cold) and g1's rise through RB1.
