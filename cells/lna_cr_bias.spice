@@ -1,7 +1,7 @@
 .subckt lna_cr_bias iref vb1 vb2 g1 g2 en enb vdd vss
-* designed stack current, the mismatch rows' nominal: 577 uA through m1 and m2, the centre of the four
-* corners' nominal currents with the inductors' model resistance (565 to 589 uA on the schematic); with
-* that resistance removed the stack reads 7 to 9% higher
+* designed stack current, the mismatch rows' nominal: 581 uA through m1 and m2, the centre of the four
+* corners' nominal currents on the extracted core with the inductors' model resistance (569 to 592 uA);
+* with that resistance removed the stack reads 5 to 8% higher
 
 * reference diode and its copy, 10 uA each
 XMP0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9

@@ -83,7 +83,7 @@ XM1_79 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd
 XM1_80 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 
 * with lg1 and ls1 tuned so that zopt and zin's conjugate meet near 50 ohm
-XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+XCEX1 g1 s1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * dc block, about ten times ct; top plate on g1
 XCIN g1 in sky130_fd_pr__cap_mim_m3_1 w=36.0 l=36.0

@@ -1,6 +1,7 @@
 .subckt lna_cr_stage2 i2 g2 s2 d2 vss
-* coupling, 1.3 pF at most: above it g2 follows m through ld1 and m rings (doc/failures/cr-mid-node-follower.md)
-XCD1 g2 i2 sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+* coupling, 1.3 pF at most with the 58 fF that extraction adds across it: above it g2 follows m through
+* ld1 and m rings (doc/failures/cr-mid-node-follower.md)
+XCD1 g2 i2 sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
 
 * 40 fingers of 5 um, about 2.9 uA/um at the stack's current: denser than m1, so less load on d1
 XM2_01 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
@@ -44,5 +45,5 @@ XM2_38 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd
 XM2_39 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 XM2_40 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.775 as=0.775 pd=5.62 ps=5.62
 
-XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCEX2 g2 s2 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 .ends lna_cr_stage2
