@@ -12,8 +12,9 @@ Rl rfout 0 50
 Xdut rfin rfout iref en vdd 0 lna_cr
 
 * steps 3 us apart
-Idr 0 xdut.xc.xb.dr PWL(0 0 3u 0 3.005u 1u)
-Ijr 0 xdut.xc.xb.jr PWL(0 0 6u 0 6.005u 1u)
+* xb_dr and xb_jr as the extracted core names them
+Idr 0 xdut.xc.xb_dr PWL(0 0 3u 0 3.005u 1u)
+Ijr 0 xdut.xc.xb_jr PWL(0 0 6u 0 6.005u 1u)
 Im  0 xdut.m        PWL(0 0 9u 0 9.005u 1u)
 .save v(xdut.xc.vb1) v(xdut.xc.vb2) v(xdut.m)
 
