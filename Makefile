@@ -23,12 +23,12 @@ tune: gds
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m sizing.tune --core build/extracted/lna_core.spice
 
-# the variant's passives, on its schematic or on its extracted core (CR_CORE)
+# the variant's passives on its extracted core
 # S21 targets of 13 and 12 dB, which the variant reaches, and S21 at ff_cold under the tuner's ceiling
-CR_CORE ?=
-tune-cr:
-	$(PYTHON) -m sizing.tune --top lna_cr --build build/tune_cr \
-	  $(if $(CR_CORE),--core $(CR_CORE),--schematic) --s21-tt 13 --s21-ss-hot 12
+tune-cr: gds-cr
+	signoff extract $(CR_CORE_CONFIG)
+	$(PYTHON) -m sizing.tune --top lna_cr --build build/tune_cr --core build/extracted/lna_cr_core.spice \
+	  --s21-tt 13 --s21-ss-hot 12
 
 # p1db at ff_cold on a tune run's values, before they are written into the cells (DR-40)
 # signoff sim exits 1 when the p1db row misses and 2 when it cannot run

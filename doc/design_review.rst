@@ -4,7 +4,8 @@ Design review
 The plan and the design were reviewed in rounds: the plan before any circuit was drawn
 (DR-1 to DR-11), the first schematic cut (DR-12 to DR-18), the drawn core with its model and
 datasheet (DR-19 to DR-25), the plan of the current-reuse variant (DR-26 to DR-28), its review against the landed cascade
-(DR-29 to DR-33) and the cascade's noise match and spread (DR-34, DR-35). A
+(DR-29 to DR-33), the cascade's noise match and spread (DR-34, DR-35) and the variant's drawing
+(DR-36 to DR-41). A
 further round read a change of the bias that was then not adopted (BC-1 to BC-4). Each
 finding below has its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with the result of that run.
@@ -23,6 +24,14 @@ Runs cited:
   commit 8ec6fff) on 2026-12-23, outside CI, on the schematic of the variant's leaves at every
   corner, with ``build/signoff/nestmatch_lna_cr/spec/values.csv`` and each bench's ``run.log``.
 * **core run**: ``signoff run signoff/lna_core.toml`` of the same ``.ci/run``.
+* **drawn variant run**: ``signoff run signoff/nestmatch_lna_cr.toml -j 5`` at commit b8b2736 on
+  2026-12-24, outside CI, on the extracted netlist of the drawn lna_cr_core at every corner, with
+  its ``spec/values.csv`` and each bench's ``run.log``; ``signoff run signoff/lna_cr_core.toml`` of
+  the same commit ended SIGNOFF PASS.
+* **variant seeds run**: ``signoff sim signoff/nestmatch_lna_cr.toml idle --corner tt --samples
+  120 -j 4`` on the extracted core with the cells of commit c70234e (the locked seed is samples 1
+  to 30, and three more seeds are samples 31 to 60, 61 to 90 and 91 to 120), from each sample's
+  ``run.log``.
 * **crossings run**: ``make crossings`` and ``make crossings-cr`` (doc/crossings.md names their
   runs).
 * **seeds run**: ``signoff sim signoff/nestmatch_lna.toml idle --corner tt --samples 300 -j 8`` on
@@ -360,6 +369,60 @@ Runs cited:
        schematic as extraction gives them; the target is sigma <= 3.0%.
      - Variant run: sigma 2.30% at tt; the idle bench's 30 samples at each corner on the same
        circuit: sigma 2.11 to 2.72%.
+   * - DR-36
+     - The variant's figures carried no wire loads, while the documents said they did, and CD1's
+       bound counted none of the capacitance that extraction puts across it.
+     - high
+     - The variant's core is drawn (layout/lna_cr_core.py) and every row of its configuration
+       runs on the extracted core; the tuner bounds CD1 by the total g2-i2 capacitance (57.9 fF of
+       wiring left a side of 25.4 um); the passives were re-tuned there
+       (doc/failures/cr-extracted-gain.md); the wording of the README and doc/crossings.md follows
+       the runs.
+     - Drawn variant run: SIGNOFF OPEN, every row met at every corner on the extracted core but the
+       model rows, which are not built. S21 12.83 dB at tt (13.63 dB on the schematic), NF 3.98
+       dB. The FoM from extracted runs of both tops is 4.84 against 2.34, 2.07 times.
+       ``make crossings-cr`` on the extracted core misses S22 at ff_hot_lv alone (-9.02 dB).
+   * - DR-37
+     - Every enable of the variant drew a surge through the stack: 4.74 mA at ff_cold against
+       about 575 uA final, 10.1 mW from the supply.
+     - high
+     - Traced node by node at ff_cold: the drain loop drove vb1 high while the replica's upper
+       finger was off. A hold from en's edge lifts vb2 and keeps vb1 at vss until vb2 is up
+       (doc/failures/cr-enable-surge.md). The settle deck prints the supply's peak after en and
+       after a late reference; own row enable_power_peak on both tops.
+     - Drawn variant run: 1.65, 1.48, 1.44 and 1.79 mW at tt, ss_hot, ss_cold and ff_cold, each its
+       final value, and t95 1.46 us at ss_cold. The cascade's settle deck (``signoff sim`` at commit
+       236e912, extracted): 1.60, 1.46, 1.38 and 1.73 mW.
+   * - DR-38
+     - Nothing bounds the high-gain state at Bluetooth LE's -10 dBm maximum input.
+     - high
+     - The low-gain mode of the architecture's section Low-gain mode.
+     - Open: not built, listed in signoff/pending (lna_cr_low_gain).
+   * - DR-39
+     - The low-gain window of -6 to +2 dB is empty over the corners.
+     - medium
+     - The window is -14 to 0 dB with a step of at least 12 dB, and the model carries the mode.
+     - Open with DR-38.
+   * - DR-40
+     - Re-tuning the drawn variant would spend its P1dB margin: the tuner aimed at an S21 no
+       attempt reached and held no term for P1dB.
+     - medium
+     - The tuner's S21 targets are 13 dB at tt and 12 dB at ss_hot, and a candidate whose S21 at
+       ff_cold exceeds 15.3 dB is refused; ``make tune-cr-p1db`` reads P1dB at ff_cold on a tune
+       run's values before they are written into the cells.
+     - tests/test_tune.py refuses a candidate past the ceiling and keeps the same one under it.
+       ``make tune-cr-p1db`` on the extracted core's re-tune: -28.43 dBm at ff_cold. Drawn
+       variant run: ip1db -28.53 dBm at ff_cold with S21 14.34 dB there.
+   * - DR-41
+     - The variant's designed stack current sat at the low end of its corners, so the positive
+       samples carried the corner offset.
+     - medium
+     - The designed current is the centre of the four corners' nominal currents on the extracted
+       core: 581 uA (569 to 592 uA).
+     - Variant seeds run, stage current against 581 uA: -5.12 to +5.49% (sigma 2.32%) for the
+       locked seed, -2.35 to +9.30% (2.46%), -4.40 to +9.16% (2.55%) and -4.73 to +4.75% (2.45%)
+       for the three more, all inside +/-10%. With the inductors' DC resistance removed they reach
+       +16.9%, listed in signoff/pending (lna_cr_dc0_case).
    * - BC-1
      - A plan that degenerates stage 2 at DC through 700 ohm bypassed by 5 pF: below the series
        resonance of LS2 and the bypass (1.61 GHz) M2's gate input is negative, -57 ohm at 1 GHz

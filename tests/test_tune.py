@@ -395,7 +395,7 @@ def test_apply_on_an_extracted_core_lists_the_core_as_its_leaf(tmp_path):
 
 def test_apply_refuses_a_garbled_result(tmp_path):
     run, deck = _run_folder(tmp_path, {})
-    text = (run / "result.txt").read_text().replace("a_cd1 = 25.9", "a_cd1 = wide")
+    text = re.sub(r"(?m)^a_cd1 = .*$", "a_cd1 = wide", (run / "result.txt").read_text())
     (run / "result.txt").write_text(text)
     with pytest.raises(tune.TuneError, match="result.txt: a_cd1 is not a number"):
         tune.apply_run(str(run), str(deck), str(tmp_path / "out"))

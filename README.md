@@ -11,7 +11,7 @@ takes its parameters from block runs at each corner and runs in Icarus Verilog a
 datasheet is doc/datasheet.md. The IP has no clocked logic: the enable inverter is two
 transistors drawn in the core, so there is no digital flow (no OpenROAD run). A second top, the
 current-reuse variant lna_cr, stacks both stages on one current and is judged by the same limits
-on its schematic until its core is drawn (section Current-reuse variant).
+on its own drawn and extracted core (section Current-reuse variant).
 
 ## Block diagram
 
@@ -87,6 +87,7 @@ plots.
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
 | ringdown (own row) | <= 0.1 | 8.8e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
 | power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); out of reach after three recorded attempts, listed in signoff/pending |
+| enable_power_peak (mW, own row), supply's peak after en and after a late reference | <= 3 | 1.60 | 1.46 | 1.38 | 1.73 | met (extracted); added after that run, figures from the settle deck (`signoff sim signoff/nestmatch_lna.toml settle` at commit 236e912, whose cascade circuit is that run's) |
 | loop_overshoot (%, own row) | <= 20 | 0.85 | 0.74 | 1.35 | 0.99 | met (extracted) |
 | model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |
 | model_gain (dB, own row) | >= 7 | 10.54 | 8.82 | 10.86 | 12.33 | met (model): its gain testbench on the composed gain |
@@ -147,142 +148,165 @@ lna_cr stacks M2 on M1, so that one current I flows from vdd through LD2, M2, LS
 LD1, M1 and LS1 to vss, and each stage carries the whole stack current instead of a share of it.
 M1's gate sets I from a replica of the stack, and M2's gate (vb2) sets m. CM holds m at AC ground.
 The variant reuses the cascade's lna_output and lna_enable and has a file of its own for every
-changed block. Its core is not drawn yet, so every figure of this section is on the schematic of
-its leaves with estimated wire loads.
+changed block. Its core lna_cr_core is drawn (layout/lna_cr_core.py, doc/layout_cr.png) and passes
+Magic DRC, netgen LVS and Magic extraction in signoff/lna_cr_core.toml, and every row of
+signoff/nestmatch_lna_cr.toml runs on its extracted netlist (capacitance only). Its schematic
+carries no wire loads, so no figure of the variant is taken from it any more.
 
 ```
- VDD --[LD2 8.40n]-- d2 --CD2--+--o RFOUT     (L-section with LD2, RO-CO as in lna_output)
+ VDD --[LD2 7.45n]-- d2 --CD2--+--o RFOUT     (L-section with LD2, RO-CO as in lna_output)
                       |
-                     M2 <- g2 <-CD1 1.36p-- i2 <-RG2 3.35-- d1   (g2 at vb2 through RB2)
+                     M2 <- g2 <-CD1 1.31p-- i2 <-RG2 3.35-- d1   (g2 at vb2 through RB2)
                       | s2
                  [LS2 1.20n]
                       |
                       m ---- CM 22p to vss     (on-chip MIM, stage 2's AC ground)
                       |
-                 [LD1 6.05n]                   (interstage tank from d1 to m)
+                 [LD1 6.00n]                   (interstage tank from d1 to m)
                       |
                       d1
-                     M1 <- g1 <- CIN <- LG1 7.45n <- RG1 1.67 <- RFIN   (CEX1 42f from g1 to s1, RB1 from vb1)
+                     M1 <- g1 <- CIN <- LG1 6.55n <- RG1 1.67 <- RFIN   (CEX1 33f from g1 to s1, RB1 from vb1)
                       | s1
-                 [LS1 2.35n]
+                 [LS1 2.05n]
                       |
                      VSS
 ```
 
 | block | file | holds |
 |---|---|---|
-| lna_cr_stage1 | cells/lna_cr_stage1.spice | M1 80 x 5 um x 0.15 um, each finger a device of its own, CEX1 (4.4 um square), CIN (36 um square) |
-| lna_cr_stage2 | cells/lna_cr_stage2.spice | CD1 (25.9 um square), M2 40 x 5 um x 0.15 um, each finger a device of its own, CEX2 (6.5 um square) |
+| lna_cr_stage1 | cells/lna_cr_stage1.spice | M1 80 x 5 um x 0.15 um, each finger a device of its own, CEX1 (3.9 um square), CIN (36 um square) |
+| lna_cr_stage2 | cells/lna_cr_stage2.spice | CD1 (25.4 um square), M2 40 x 5 um x 0.15 um, each finger a device of its own, CEX2 (3.1 um square) |
 | lna_output | cells/lna_output.spice | the cascade's, unchanged |
-| lna_cr_bias | cells/lna_cr_bias.spice | reference diode and its copy, two mirror steps, the stacked replica (16 M2 fingers over 28 separate M1 fingers, about 225 uA) with its drain loop, the vb2 diode (two M2 fingers at 25 uA) on mref, which mixes a resistor's drop with an M1 finger's gate voltage, the start-up follower of vb2, RB1, RB2 (about 720 ohm), decoupling of vb1, vb2 (11 pF) and vdd, switches |
+| lna_cr_bias | cells/lna_cr_bias.spice | reference diode and its copy, two mirror steps, the stacked replica (16 M2 fingers over 28 separate M1 fingers, about 225 uA) with its drain loop, the vb2 diode (two M2 fingers at 25 uA) on mref, which mixes a resistor's drop with an M1 finger's gate voltage, the start-up hold (XMK lifts vb2 and XMH holds vb1 from en's edge until vb2 is up), RB1, RB2 (about 720 ohm), decoupling of vb1, vb2 (11 pF) and vdd, switches |
 | lna_enable | cells/lna_enable.spice | the cascade's, unchanged (clamp of vb1; the bias cell clamps vb2) |
-| lna_cr_core, lna_cr | cells/lna_cr_core.spice, cells/lna_cr.spice | the core to be drawn, with CM; the IP with the inductors, RG1 and RG2 |
+| lna_cr_core, lna_cr | cells/lna_cr_core.spice, cells/lna_cr.spice | the drawn core, with CM; the IP with the inductors, RG1 and RG2 |
 
-The designed stack current is 566 uA, centred over the four corners with the inductors' model
-resistance. With that resistance removed the stack reads 6.4 to 9.4% higher over the corners in
-the variant run, because LS1's drop degenerates M1 at DC and not its replica
-(doc/failures/cr-inductor-dc-cases.md).
+The drawn core is 269.1 x 255.6 um (68,781 um2). M1's fingers and the replica's M1 fingers are
+one array of four rows of 20 and 7 fingers in one orientation, the replica's placed symmetrically
+in each row, with dummies at the row ends; M2 and the replica's M2 fingers likewise (rows of 10 and 4). MV
+and MD2 sit beside their stages, the PMOS mirror's copies share one row about its centre, and XMK
+is drawn with its low-threshold implant, which LVS sees. CM is at m's pin. The layout fault
+cr_xmk_without_lvt (XMK drawn without its implant) is caught by LVS.
+
+The designed stack current is 581 uA, the centre of the four corners' nominal currents on the
+extracted core (569 to 592 uA) with the inductors' model resistance. With that resistance removed
+the stack reads 5 to 8% higher over the corners, because LS1's drop degenerates M1 at DC and not
+its replica (doc/failures/cr-inductor-dc-cases.md).
 
 ### Results of the variant
 
-All figures come from the variant run, `signoff run signoff/nestmatch_lna_cr.toml` at commit
-adcbaf2 on 2026-12-23 (the circuit of commit 8ec6fff), on the schematic at every corner. It ended SIGNOFF
-OPEN. Its five misses are the model rows, whose benches are not built, and they stand in
-signoff/pending. The two mismatch rows read the same stack current, at LS1 and at LD2.
+All figures come from the drawn variant run, `signoff run signoff/nestmatch_lna_cr.toml -j 5` at
+commit b8b2736 on 2026-12-24 (its spec/values.csv and each bench's run.log), outside CI, on the
+extracted core at every corner. It ended SIGNOFF OPEN. Its five misses are the model rows, whose
+benches are not built, and they stand in signoff/pending. `signoff run signoff/lna_cr_core.toml`
+at the same commit ended SIGNOFF PASS. The two mismatch rows read the same stack current, at LS1
+and at LD2.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s21 (dB) | >= 7 | 13.63 | 12.47 | 14.58 | 15.28 | met on the schematic |
-| nf (dB) | <= 5.5 | 3.84 | 4.64 | 2.94 | 2.85 | met on the schematic |
-| s11 over 2.40-2.48 GHz (dB) | <= -8 | -13.18 | -14.50 | -13.52 | -11.09 | met on the schematic |
-| k_min, 0.1-20 GHz | >= 1.001 | 2.430 | 2.679 | 2.495 | 2.069 | met on the schematic |
-| delta_max, 0.1-20 GHz | <= 0.999 | 0.9955 | 0.9956 | 0.9951 | 0.9960 | met on the schematic |
-| ip1db (dBm) | >= -30 | -24.73 | -22.29 | -25.65 | -28.90 | met on the schematic, compression first at every corner |
-| power (mW) | <= 3 at tt | 1.64 | | | | met on the schematic |
+| s21 (dB) | >= 7 | 12.83 | 11.82 | 13.98 | 14.34 | met (extracted) |
+| nf (dB) | <= 5.5 | 3.98 | 4.82 | 3.04 | 2.95 | met (extracted) |
+| s11 over 2.40-2.48 GHz (dB) | <= -8 | -12.16 | -14.19 | -15.51 | -10.41 | met (extracted) |
+| k_min, 0.1-20 GHz | >= 1.001 | 2.741 | 2.956 | 2.710 | 2.388 | met (extracted) |
+| delta_max, 0.1-20 GHz | <= 0.999 | 0.9955 | 0.9956 | 0.9951 | 0.9959 | met (extracted) |
+| ip1db (dBm) | >= -30 | -24.85 | -22.75 | -25.73 | -28.53 | met (extracted), compression first at every corner |
+| power (mW) | <= 3 at tt | 1.647 | | | | met (extracted) |
 | model_s21 (dB) | <= 1 | | | | | not built, listed in signoff/pending |
-| enable_settle (us) | <= 2 at ss_cold | | | 1.50 | | met on the schematic |
-| stage1_current_mismatch (%), 30 samples | -10 to 10 | -2.36 to +8.28 (sigma 2.31) | | | | met on the schematic |
-| stage2_current_mismatch (%), 30 samples | -10 to 10 | -2.35 to +8.28 (sigma 2.31) | | | | met on the schematic |
-| tran_gain (dB) | <= 1 | 0.0036 | 0.0026 | 0.0046 | 0.0079 | met on the schematic |
-| nf_typical (dB, stretch) | <= 4.5 at tt | 3.84 | | | | met on the schematic |
-| iip3 (dBm, stretch) | >= -20 at tt | -16.40 | | | | met on the schematic, IM3 slope 2.95 from -45 to -35 dBm, spread 0.13 dB |
-| core_area (um2) | reported | | | | | not measured, the core is not drawn |
-| s21_ripple (dB, own row) | <= 1 | 0.20 | 0.48 | 0.62 | 0.19 | met on the schematic |
-| s22 over the band (dB, own row) | <= -10 | -19.97 | -11.02 | -11.16 | -10.96 | met on the schematic |
-| f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.410 | | | | met on the schematic |
-| nf_excess (dB, own row) | <= 0.2 | 0.107 | 0.065 | 0.070 | 0.170 | met on the schematic |
-| power_target (mW, own row) | <= 1.65 at tt | 1.64 | | | | met on the schematic |
-| off_current (uA, own row) | <= 1 | 0.00040 | 0.0018 | 0.00008 | 0.00020 | met on the schematic |
-| v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.377 | 0.758 | met on the schematic |
-| ringdown (own row), a fifth pulse into m | <= 0.1 | 1.8e-3 | 7.0e-4 | 1.6e-3 | 6.0e-4 | met on the schematic |
-| power_under_drive (mW, own row) | <= 3 | 1.89 | 1.67 | 1.68 | 2.14 | met on the schematic |
-| loop_overshoot (%, own row), worst of the three steps | <= 20 | 12.22 | 12.56 | 16.38 | 12.08 | met on the schematic |
-| v_m (V, own row) | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.400 | met on the schematic |
-| v_m_startup (V, own row), 4 to 5 us after en | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.400 | met on the schematic |
-| headroom_stack (%, own row), vdd 100 mV low | -3 to 3 | -0.33 | -0.71 | -2.00 | -0.30 | met on the schematic |
-| headroom_v_m (mV, own row), vdd 100 mV low | -30 to 30 | -4.5 | -6.1 | -8.9 | -3.4 | met on the schematic |
-| loop_dr_overshoot (%, own row) | <= 20 | 2.22 | 2.13 | 2.55 | 3.63 | met on the schematic |
-| loop_jr_overshoot (%, own row) | <= 20 | 2.20 | 2.09 | 2.53 | 3.62 | met on the schematic |
-| loop_m_overshoot (%, own row) | <= 20 | 12.22 | 12.56 | 16.38 | 12.08 | met on the schematic |
+| enable_settle (us) | <= 2 at ss_cold | | | 1.46 | | met (extracted) |
+| stage1_current_mismatch (%), 30 samples | -10 to 10 | -5.12 to +5.49 (sigma 2.32) | | | | met (extracted) |
+| stage2_current_mismatch (%), 30 samples | -10 to 10 | -5.12 to +5.49 (sigma 2.32) | | | | met (extracted) |
+| tran_gain (dB) | <= 1 | 0.0034 | 0.0028 | 0.0045 | 0.0069 | met (extracted) |
+| nf_typical (dB, stretch) | <= 4.5 at tt | 3.98 | | | | met (extracted) |
+| iip3 (dBm, stretch) | >= -20 at tt | -16.13 | | | | met (extracted) |
+| core_area (um2) | reported | 68,781 (269.1 x 255.6 um) | | | | measured by signoff/lna_cr_core.toml (lna_cr_core.area_um2); the locked row names lna_core |
+| s21_ripple (dB, own row) | <= 1 | 0.20 | 0.46 | 0.58 | 0.13 | met (extracted) |
+| s22 over the band (dB, own row) | <= -10 | -20.73 | -13.14 | -13.03 | -10.36 | met (extracted) |
+| f_s21_peak (GHz, own row) | 2.40 to 2.48 at tt | 2.405 | | | | met (extracted) |
+| nf_excess (dB, own row) | <= 0.2 | 0.115 | 0.091 | 0.056 | 0.148 | met (extracted) |
+| power_target (mW, own row) | <= 1.65 at tt | 1.647 | | | | met (extracted) |
+| off_current (uA, own row) | <= 1 | 0.00047 | 0.0020 | 0.00016 | 0.00025 | met (extracted) |
+| v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
+| ringdown (own row), a fifth pulse into m | <= 0.1 | 1.7e-3 | 4.0e-4 | 1.2e-3 | 6.1e-4 | met (extracted) |
+| power_under_drive (mW, own row) | <= 3 | 1.84 | 1.64 | 1.64 | 2.05 | met (extracted) |
+| enable_power_peak (mW, own row), supply's peak after en and after a late reference | <= 3 | 1.65 | 1.48 | 1.44 | 1.79 | met (extracted), each its final value |
+| loop_overshoot (%, own row), worst of the three steps | <= 20 | 10.49 | 10.94 | 14.17 | 10.51 | met (extracted) |
+| v_m (V, own row) | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.399 | met (extracted) |
+| v_m_startup (V, own row), 4 to 5 us after en | 0.35 to 0.50 | 0.427 | 0.442 | 0.448 | 0.399 | met (extracted) |
+| headroom_stack (%, own row), vdd 100 mV low | -3 to 3 | -0.33 | -0.71 | -2.01 | -0.30 | met (extracted) |
+| headroom_v_m (mV, own row), vdd 100 mV low | -30 to 30 | -4.5 | -6.1 | -8.9 | -3.4 | met (extracted) |
+| loop_dr_overshoot (%, own row) | <= 20 | 5.29 | 3.79 | 4.08 | 7.33 | met (extracted) |
+| loop_jr_overshoot (%, own row) | <= 20 | 5.35 | 3.82 | 4.11 | 7.32 | met (extracted) |
+| loop_m_overshoot (%, own row) | <= 20 | 10.49 | 10.94 | 14.17 | 10.51 | met (extracted) |
 | model_gain, model_nf, model_p1db, model_enable (own rows) | as the cascade's | | | | | not built, listed in signoff/pending |
 
-Figures of the variant run that gate nothing:
+The core's own rows (`signoff run signoff/lna_cr_core.toml` of the same circuit, the core alone
+with ideal inductors): stack current 610.9 to 627.8 uA over tt, ss_cold and ff_cold (436 to 726 uA
+allowed) and |Z(m)| at 2.44 GHz 2.52 to 3.18 ohm over tt,
+ss_cold and ff_cold (at most 5 ohm).
+
+Figures of the drawn variant run that gate nothing:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21's peak (GHz) and 3 dB band (GHz), sp | 2.410, 2.185-2.780 | 2.360, 2.136-2.718 | 2.325, 2.097-2.684 | 2.460, 2.229-2.846 |
-| Av1 = V(d1)/V(g1) at 2.44 GHz, sp | 3.25 | 3.04 | 3.51 | 3.46 |
-| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.36 / 0.14 / 0.04 / 0.048 / 0.84 | 0.43 / 0.19 / 0.06 / 0.058 / 1.17 | 0.28 / 0.09 / 0.02 / 0.035 / 0.54 | 0.28 / 0.09 / 0.02 / 0.036 / 0.50 |
-| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.70, 57.4 + 17.4j, 29.4 | 4.54, 54.3 + 12.9j, 36.2 | 2.84, 63.3 + 11.2j, 21.3 | 2.65, 64.2 + 24.0j, 22.2 |
-| d1, d2 and the lowest V(m) at the upper level of the ip1db bracket (V), p1db | 0.32-0.55, 1.49-2.08, 0.44 | 0.31-0.61, 1.28-1.90, 0.46 | 0.35-0.56, 1.34-1.86, 0.46 | 0.32-0.48, 1.73-2.23, 0.41 |
-| stack current, full DC resistance / none (uA), idle | 585.3 / 627.8 | 588.5 / 625.1 | 564.7 / 611.4 | 573.7 / 627.0 |
-| bias branches (uA) and vb2 (V), idle | 323.1, 1.150 | 322.5, 1.192 | 317.0, 1.268 | 322.4, 1.089 |
-| V(m) inside 0.35-0.50 V after en rises (us), settle | 0.84 | 0.88 | 0.95 | 1.07 |
+| S21's peak (GHz) and 3 dB band (GHz), sp | 2.405, 2.172-2.795 | 2.360, 2.131-2.730 | 2.325, 2.093-2.701 | 2.455, 2.209-2.870 |
+| Av1 = V(d1)/V(g1) at 2.44 GHz, sp | 3.42 | 3.16 | 3.61 | 3.69 |
+| F - 1: LG1 + LS1 / LD1 / LS2 + LD2 / RG1 + RG2 / core, noise | 0.32 / 0.14 / 0.04 / 0.047 / 0.95 | 0.38 / 0.20 / 0.06 / 0.056 / 1.34 | 0.25 / 0.09 / 0.02 / 0.034 / 0.61 | 0.25 / 0.09 / 0.02 / 0.035 / 0.58 |
+| NFmin (dB), Zopt (ohm) and Rn (ohm) at 2.44 GHz, noisepar | 3.83, 49.3 + 18.0j, 27.5 | 4.70, 47.0 + 14.6j, 34.1 | 2.95, 54.3 + 13.6j, 19.8 | 2.76, 54.4 + 23.2j, 20.5 |
+| d1, d2 and the lowest V(m) at the upper level of the ip1db bracket (V), p1db | 0.32-0.55, 1.53-2.05, 0.44 | 0.32-0.59, 1.34-1.86, 0.46 | 0.36-0.56, 1.36-1.84, 0.46 | 0.32-0.48, 1.76-2.20, 0.41 |
+| stack current, full DC resistance / none (uA), idle | 589.6 / 627.8 | 592.1 / 624.8 | 569.1 / 610.9 | 578.0 / 626.1 |
+| bias branches (uA) and vb2 (V), idle | 325.4, 1.150 | 323.3, 1.193 | 317.5, 1.268 | 327.1, 1.089 |
+| t95 (us) and V(m) inside 0.35-0.50 V after en rises (us), settle | 1.21, 0.61 | 1.39, 0.67 | 1.46, 0.70 | 1.07, 0.61 |
 
-Power at tt is 1.64 mW from 908 uA, of which the stack takes 585 uA and the bias branches 323 uA.
+Power at tt is 1.647 mW from 915 uA, of which the stack takes 590 uA and the bias branches 325 uA.
 By design the branches are the reference's 10 uA and its copy, the 25 uA step, MP3's 235 uA (the
-replica's 225 and the drain loop's 10), the vb2 diode's 25 uA and the 25 uA of MV, the finger
-whose gate voltage mref takes in, 330 uA in all.
+replica's 225 and the drain loop's 10), the vb2 diode's 25 uA, the 25 uA of MV, the finger whose
+gate voltage mref takes in, and the hold's 2 uA pull-up, 332 uA in all.
 
-The architecture's targets for the variant, against the variant run. The architecture states
-them on the extracted core, and every figure here is on the schematic.
+The targets that the issue of the drawn variant sets on the extracted core, against the drawn
+variant run (the seeds from the variant seeds run of doc/design_review.rst, DR-41):
+
+| target on the extracted core | figure | status |
+|---|---|---|
+| S21 >= 13 dB at tt | 12.83 dB | missed, 12.86 dB at best in three attempts (doc/failures/cr-extracted-gain.md) |
+| S21 >= 12 dB at ss_hot | 11.82 dB | missed, 11.83 dB at best in the same attempts |
+| NF <= 4.0 dB at tt | 3.98 dB | met |
+| S11 and S22 <= -10 dB at every corner | S11 -10.41 dB, S22 -10.36 dB at worst (ff_cold) | met |
+| input P1dB >= -29 dBm at ff_cold | -28.53 dBm | met |
+| sigma <= 3.0% | 2.32% (locked seed), 2.46, 2.55 and 2.45% (three more seeds) | met |
+| the locked seed and three more inside +/-10% | -5.12 to +9.30% over the 120 samples | met; with the inductors' DC resistance removed up to +16.9%, listed in signoff/pending |
+| t95 <= 1.5 us at ss_cold | 1.46 us | met |
+| supply's peak after en <= 3 mW at every corner | 1.79 mW at worst (ff_cold) | met |
+
+The architecture's own targets for the variant, against the same run:
 
 | target | figure | status |
 |---|---|---|
-| total power <= 1.65 mW at tt | 1.64 mW | met |
-| S21 >= 16 dB at tt | 13.63 dB | missed, 14.22 dB at best in three attempts |
-| S21 >= 12 dB at ss_hot | 12.47 dB | met |
-| S21's peak in 2.40-2.48 GHz at tt, ripple <= 1 dB | 2.410 GHz, 0.62 dB at worst | met |
-| NF <= 3.3 dB at tt | 3.84 dB | missed, 3.81 dB at best in three attempts |
-| NF <= 4.3 dB at ss_hot | 4.64 dB | missed, 4.61 dB at best in three attempts |
-| NF - NFmin <= 0.1 dB at tt, <= 0.2 dB at every corner | 0.107 dB at tt, 0.170 dB at worst (ff_cold) | missed at tt, 0.085 dB at best in three attempts |
-| S11 and S22 <= -10 dB at every corner | S11 -11.09 dB, S22 -10.96 dB at worst (ff_cold) | met |
-| K >= 1.05, ringdown with a pulse into m, each loop's overshoot <= 20% | K 2.069, ringdown 1.8e-3, overshoot 16.38% at worst | met |
-| input P1dB >= -28 dBm at every corner | -28.90 dBm at ff_cold | missed, -27.91 dBm at best in three attempts |
-| headroom, stack <= 3% and V(m) <= 30 mV with vdd 100 mV low, m within 0.35-0.50 V | -2.00% and -8.9 mV at ss_cold (1.52 V), m 0.400 to 0.448 V | met |
-| enable settling <= 1.5 us | 1.50 us at ss_cold | met |
-| sigma <= 3.0%, with the inductors' DC offset inside the budget | sigma 2.31% at tt; with the DC resistance removed the samples at tt read +4.36 to +16.47% | sigma met, DC offset missed |
-| FoM >= 2x the cascade's at the same power | 5.91 against 2.34, 2.53 times | met |
-
-The five missed targets, their three recorded attempts and the analysis that puts NF <= 3.3 dB
-out of reach at this current (the input stage alone reads 3.47 dB at its best at 600 uA with Q = 8
-inductors) are in doc/failures/cr-targets-gain-noise.md, and each stands in signoff/pending.
+| total power <= 1.65 mW at tt | 1.647 mW | met |
+| S21 >= 16 dB at tt | 12.83 dB | missed (doc/failures/cr-targets-gain-noise.md) |
+| S21's peak in 2.40-2.48 GHz at tt, ripple <= 1 dB | 2.405 GHz, 0.58 dB at worst | met |
+| NF <= 3.3 dB at tt, <= 4.3 dB at ss_hot | 3.98, 4.82 dB | missed (doc/failures/cr-targets-gain-noise.md) |
+| NF - NFmin <= 0.1 dB at tt, <= 0.2 dB at every corner | 0.115 dB at tt, 0.148 dB at worst (ff_cold) | missed at tt |
+| K >= 1.05, ringdown with a pulse into m, each loop's overshoot <= 20% | K 2.388, ringdown 1.7e-3, overshoot 14.17% at worst | met |
+| input P1dB >= -28 dBm at every corner | -28.53 dBm at ff_cold | missed |
+| headroom, stack <= 3% and V(m) <= 30 mV with vdd 100 mV low, m within 0.35-0.50 V | -2.01% and -8.9 mV at ss_cold, m 0.399 to 0.448 V | met |
+| enable settling <= 1.5 us | 1.46 us at ss_cold | met |
+| FoM >= 2x the cascade's at the same power | 4.84 against 2.34, 2.07 times | met, both extracted |
 
 The FoM is S21*BW/((F - 1)*PDC) at tt, computed as the datasheet computes it. S21 is taken as the
 linear power gain G = 10^(S21/10) and F = 10^(NF/10), from the sp and noise benches. BW is the sp
-bench's 3 dB band in GHz and PDC the idle bench's total power in mW. The two tops run at nearly
-the same power, the variant 2.1% above the cascade.
+bench's 3 dB band in GHz and PDC the idle bench's total power in mW. Both rows are on extracted
+cores. The two tops run at nearly the same power, the variant 2.8% above the cascade.
 
 | top | S21 (dB) | G | NF (dB) | F - 1 | BW (GHz) | PDC (mW) | FoM |
 |---|---|---|---|---|---|---|---|
-| lna (sign-off run) | 10.54 | 11.32 | 3.95 | 1.481 | 0.491 | 1.602 | 2.34 |
-| lna_cr (variant run) | 13.63 | 23.06 | 3.84 | 1.419 | 0.595 | 1.635 | 5.91 |
+| lna (sign-off run of commit 55caeef) | 10.54 | 11.32 | 3.95 | 1.481 | 0.491 | 1.602 | 2.34 |
+| lna_cr (drawn variant run) | 12.83 | 19.19 | 3.98 | 1.500 | 0.623 | 1.647 | 4.84 |
 
-The variant's drawn core with its layout fault, its model and model rows, its datasheet section, the
-stack current with the inductors' DC resistance removed, the missed targets and its one miss at the
-crossings, S22 at ff_hot_lv (doc/crossings.md, section Current-reuse variant), are listed in
-signoff/pending, each miss with its failure note. The variant's sizing by noise measure is
-doc/sizing_cr.md.
+The variant's model and model rows, its datasheet section, the stack current with the inductors'
+DC resistance removed, the missed targets, its one miss at the crossings (S22 at ff_hot_lv,
+-9.02 dB in `make crossings-cr` at commit b8b2736 on the extracted core, doc/crossings.md) and the
+low-gain mode are listed in signoff/pending, each miss with its failure note. The variant's sizing
+by noise measure is doc/sizing_cr.md.
 
 ## Benches
 
@@ -302,13 +326,14 @@ tones are Fourier integrals over whole periods of every tone.
 | iip3 | two-tone transients at 2.43 and 2.45 GHz, -45, -40 and -35 dBm a tone | iip3_dbm, with the IM3 slope and the spread of the levels used |
 | tran | one -50 dBm tone and .sp between the same ports | gain_err_db = gain against S21 at 2.44 GHz |
 | idle | 3 us transient, averages over the last 1 us | p_mw, stage currents i1_ua and i2_ua and their deviation from the designed values, i_bias_ua, v_iref; the same with the inductors' series resistance removed (DR-16) |
-| settle | en and the reference stepped on at 0.5 us | t95_us, the later of the two stage currents' last entry into 5% of final |
+| settle | en and the reference stepped on at 0.5 us; then en high from the start and the reference stepped on | t95_us, the later of the two stage currents' last entry into 5% of final; p_peak_mw, the supply's peak power after each step (p_peak_en_mw, p_peak_ref_mw), the larger of the two |
 | off | en = 0 and the reference off, 2 us | i_off_ua, supply and reference current |
 | ringdown | 100 uA, 1 ns pulses into g1, d1, g2 and d2, no input | ring_decay, the largest ratio of the ringing's envelope 18 ns after a pulse to that just after it |
 | loop | 1 uA steps into the replica's drain at 2 us and into vbias at 4 us | loop_overshoot_pct and loop_settle2_ns of vbias after the drain step; vbias_overshoot_pct after the vbias step |
 | model | three two-port block runs at 2.44 GHz, composed into S21; the sp deck; the model's gain testbench in Icarus Verilog and Verilator | gain_db, the model's gain (the lower of the two simulators); s21_err_db against the transistors' S21 |
 | model_ext | the noise and settle decks, an AM-AM deck of a few levels (model/decks/amam.sp), then the model's NF, P1dB and enable testbenches in both simulators | nf_err_db, p1db_err_db, t95_err_pct |
 | core_bias | the extracted core alone with ideal inductors (signoff/lna_core.toml) | i1_ua, i2_ua |
+| cr_core_bias (variant) | the variant's extracted core alone with ideal inductors, and an .ac current into m (signoff/lna_cr_core.toml) | i1_ua, i2_ua, z_m_ohm = \|Z(m)\| at 2.44 GHz |
 | cr_loop (variant) | 1 uA steps into the replica's upper drain dr, its joint node jr and m | the overshoot of vb1, vb2 and V(m) after each step, and loop_overshoot_pct, the worst of them |
 
 The variant's decks that read ports are written by `make cr-benches` (benches/generate_cr.py)
@@ -379,15 +404,18 @@ written in the bench's folder).
 ## Commands
 
     make          # the drawn core (make gds), then every bench at tt through `signoff sim`, then the table
-    make test     # CI: pytest (tests/), make gds, make cr-benches, `signoff run signoff/lna_core.toml`,
-                  # then both tops' `signoff run` side by side, then signoff/pending
+    make test     # CI: pytest (tests/), make gds, make gds-cr, make cr-benches, `signoff run` of
+                  # signoff/lna_core.toml and signoff/lna_cr_core.toml, then both tops' side by side,
+                  # then signoff/pending
     make gds      # layout/lna_core.py writes build/gds/lna_core.gds
     make layout-png  # doc/layout.png from that GDS
+    make gds-cr   # layout/lna_cr_core.py writes build/gds/lna_cr_core.gds
+    make layout-png-cr  # doc/layout_cr.png from that GDS
     make tune     # the passives tuned on the extracted core over the four corners (sizing/tune.py)
     make crossings   # the short benches at six crossings of the ranges, outside CI: doc/crossings.md
     make sizing   # the noise-measure sweep: writes doc/sizing.md and doc/sizing_contour.png
     make cr-benches  # the variant's decks from the cascade's, into build/cr/benches
-    make tune-cr     # the variant's passives tuned on its schematic, or on CR_CORE (S21 targets 13 and 12 dB)
+    make tune-cr     # the variant's passives tuned on its extracted core (S21 targets 13 and 12 dB)
     make tune-cr-p1db  # the p1db bench at ff_cold on a tune-cr run's values (TUNE_CR_RUN, default the latest)
     make sizing-cr   # the noise-measure sweep at the stack's current: doc/sizing_cr.md
     make crossings-cr  # the variant's short benches at the six crossings: its section of doc/crossings.md
@@ -400,8 +428,10 @@ The project needs `signoff`, the machine's sign-off command. `signoff run signof
 checks the drawn core (DRC in KLayout and Magic, netgen LVS, Magic extraction, one row on the core
 alone, and the layout fault). `signoff run signoff/nestmatch_lna.toml`, from the project's root,
 judges every row of the specification at its corners on the extracted core and runs the other
-three planted faults. `signoff run signoff/nestmatch_lna_cr.toml` judges the same rows and the
-variant's own on its schematic and runs its planted fault (cr_ls2_to_vss). Only a last line that
+three planted faults. `signoff run signoff/lna_cr_core.toml` checks the variant's drawn core in the same way, with its
+stack current and |Z(m)| rows and its layout fault. `signoff run signoff/nestmatch_lna_cr.toml`
+judges the same rows and the variant's own on the variant's extracted core and runs its planted
+fault (cr_ls2_to_vss). Only a last line that
 reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that fails is listed in
 signoff/pending, which `make test` prints. The project also needs ngspice, Magic, netgen,
 KLayout's Python module, Icarus Verilog (iverilog, vvp) and Verilator for the model, Python 3 with
@@ -427,8 +457,8 @@ compatibility mode is rejected with the run named (DR-24). The bound on Av1, the
 and the two NF - NFmin bounds are options (--av1-max, --s21-tt, --s21-ss-hot, --nf-excess-tt,
 --nf-excess-max). A lower Av1 bound leaves stage 2 less swing and raises the input P1dB of a stage
 2 whose mean current is held. --top names the top (lna or lna_cr) and refuses any other, and
---schematic tunes the core's cells instead of the extracted core, as `make tune-cr` does for the
-variant.
+--schematic tunes the core's cells instead of the extracted core, as `make tune-cr` did for the
+variant before its core was drawn.
 
 The variant's P1dB at ff_cold falls with the gain there, so its candidates are refused when S21
 at ff_cold exceeds a ceiling (--s21-ff-cold-max, 15.3 dB by default for lna_cr, none for the
@@ -444,9 +474,9 @@ build/tune_cr_p1db, with the variant's p1db deck and a configuration around them
 
 cells/ (one block a file, both tops), benches/ (one deck a measurement, and generate_cr.py, which
 writes the variant's decks), model/ (the SystemVerilog model, its testbenches, its driver run.py,
-and the model benches' bench.py with its decks in model/decks/), layout/ (the core's klayout.db
-script and its picture), sizing/ (the noise-measure script and the tuner), tests/ (pytest,
+and the model benches' bench.py with its decks in model/decks/), layout/ (each core's klayout.db
+script, primitives.py with the kit's primitives that both share, and png.py for the pictures), sizing/ (the noise-measure script and the tuner), tests/ (pytest,
 cases/ for the project's own test inputs, and faults/ for planted bugs), signoff/ (configurations,
 the locked limits' copy, pending), doc/ (datasheet with its plots and their scripts, sizing
-reports, the review table design_review.rst, the crossings record, layout picture, failures/),
+reports, the review table design_review.rst, the crossings record, both layout pictures, failures/),
 .ci/run. Build products go to build/.
