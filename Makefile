@@ -165,8 +165,8 @@ define run_signoff
 endef
 
 # both tops side by side, each log printed whole when its run ends
-# the variant's schematic run is light, so it is held to two cores to leave the rest to the cascade's long benches
-CR_JOBS ?= 2
+# the variant's run is held to three cores to leave the rest to the cascade's long benches
+CR_JOBS ?= 3
 signoff: gds gds-cr cr-benches
 	@mkdir -p build
 	@$(call run_signoff,$(CORE_CONFIG),signoff_core)
