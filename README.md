@@ -199,8 +199,8 @@ All figures come from the drawn variant run, `signoff run signoff/nestmatch_lna_
 commit b8b2736 on 2026-12-24 (its spec/values.csv and each bench's run.log), outside CI, on the
 extracted core at every corner. It ended SIGNOFF OPEN. Its five misses are the model rows, whose
 benches are not built, and they stand in signoff/pending. `signoff run signoff/lna_cr_core.toml`
-at the same commit ended SIGNOFF PASS. The two mismatch rows read the same stack current, at LS1
-and at LD2.
+at the same commit ended SIGNOFF PASS. The .ci/run of commit a390133 gave the same values.csv.
+The two mismatch rows read the same stack current, at LS1 and at LD2.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -374,30 +374,29 @@ A few choices need their reason:
 
 ## Sign-off time
 
-.ci/run of commit 4ae960d took 20 min 46 s on 8 cores and 105.9 CPU minutes (104.7 user and 1.2
-system, printed by .ci/run), on a slower machine than earlier runs. The architecture allows 30
-minutes on 8 cores and 200 CPU minutes with both tops. On a 2-core machine that is about 53
-minutes of work a core (an estimate, not run there), within CI's 120. `make test` runs pytest
-(59 s), the drawn core's sign-off, and then the two tops' sign-offs side by side, the variant's
-held to two cores (CR_JOBS). The cascade's spec check took 1034 s and its three faults 110 s. The
-variant's spec check took 596 s and its fault 6 s. The core's checks took 6 s (DRC), 19 s
-(extraction), 19 s (LVS), 22 s (its spec check) and 18 s (its fault).
+.ci/run of commit a390133 on a clean clone took 18 min 44 s on 8 cores and 106.8 CPU minutes
+(104.8 user and 2.0 system, printed by .ci/run). The architecture allows 30 minutes on 8 cores and
+200 CPU minutes with both tops. On a 2-core machine that is about 53 minutes of work a core (an
+estimate, not run there), within CI's 120. `make test` runs pytest (67 s), the two drawn cores'
+sign-offs, and then the two tops' sign-offs side by side, the variant's held to three cores
+(CR_JOBS). The cascade's spec check took 838 s and its three faults 64 s. The variant's spec check,
+now on its extracted core, took 894 s and its fault 48 s. signoff/lna_core.toml's spec check took
+16 s and signoff/lna_cr_core.toml's 39 s, with its fault 40 s.
 
 The longer benches' times in that run, each under the load of all the others, and their time-outs
-(signoff/nestmatch_lna.toml and signoff/nestmatch_lna_cr.toml), raised after that run to at least
-three times each time:
+(signoff/nestmatch_lna.toml and signoff/nestmatch_lna_cr.toml), each at least three times its time:
 
 | bench | cascade, time under load (min) | cascade time-out (min) | variant, time under load (min) | variant time-out (min) |
 |---|---|---|---|---|
-| iip3 | 13.6 (tt) | 45 | 3.4 (tt) | 12 |
-| p1db | 8.8 to 10.8 a corner | 35 | 2.0 to 2.5 a corner | 10 |
-| model_ext | 3.3 to 6.3 a corner | 20 | not built | |
-| tran | 2.1 to 2.3 a corner | 30, signoff's default | 0.5 to 0.8 a corner | 3 |
-| ringdown | 1.2 to 1.5 a corner | 30, signoff's default | 0.4 to 0.5 a corner | 2 |
-| loop, cr_loop | 0.4 to 0.7 a corner | 30, signoff's default | 0.2 to 0.3 a corner | 2 |
-| model | 0.3 to 0.4 a corner | 4 | not built | |
+| iip3 | 10.3 (tt) | 45 | 4.7 (tt) | 30, signoff's default |
+| p1db | 8.2 to 9.7 a corner | 35 | 5.1 to 5.3 a corner | 30, signoff's default |
+| model_ext | 2.9 to 5.5 a corner | 20 | not built | |
+| tran | 2.1 to 2.4 a corner | 30, signoff's default | 1.0 to 1.5 a corner | 30, signoff's default |
+| ringdown | 0.8 to 1.2 a corner | 30, signoff's default | 0.5 a corner | 30, signoff's default |
+| loop, cr_loop | 0.3 to 0.6 a corner | 30, signoff's default | 0.3 to 0.4 a corner | 30, signoff's default |
+| model | 0.3 a corner | 4 | not built | |
 
-Every other bench takes under 0.2 minutes a run. Each bench time runs from the writing of the
+Every other bench takes 0.3 minutes a run or less. Each bench time runs from the writing of the
 run's deck to the last write of its log (for model and model_ext, from the first to the last file
 written in the bench's folder).
 
