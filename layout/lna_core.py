@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from primitives import (BAND, GAP_MIM, Block, bb, bias_row, g5, interdigitate, label, ly, mim, mos_rows, nm,
-                        place, res_high_po, sd_strip, tap_strip)
+from primitives import (BAND, GAP_MIM, Block, bb, bias_row, g5, gate_feed, interdigitate, label, ly, mim,
+                        mos_rows, nm, place, res_high_po, sd_strip, stubs, tap_strip)
 
 # Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
 # nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
@@ -172,16 +172,8 @@ def stage(rf, arr, info, x_left, ytop, cex, rb):
     foot = db.Box(tp.left, ytap, tp.right + 300, ytap + 600)
     rf.stack(foot, "met2", "met3")
     rf.pins.setdefault("up:vss", []).append(("met3", foot))
-    # R_b: left of the gate spine; its top head joins the spine in met1, its foot goes to vbias
-    rbb = bb(rb)
-    xr = gsp.left - 1500 - rbb.right
-    pr = place(rf, rb, xr, (gsp.bottom + gsp.top) // 2 + 300 - rbb.top)
-    ha, hb = pr["a"][0][1], pr["b"][0][1]
-    rf.rect("met1", ha.left, ha.top - 600, gsp.left + 10, ha.top - 370)
-    foot = db.Box(hb.left - 175, hb.bottom, hb.right + 175, hb.bottom + 600)
-    rf.stack(foot, "met1", "met3")
-    rf.pins.setdefault("up:vbias", []).append(("met3", foot))
-    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=xr + rbb.left)
+    left = gate_feed(rf, rb, gsp, "vbias")
+    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=left)
 
 
 def port(blk, net, layer, box):
@@ -341,13 +333,7 @@ for (p, net, xr) in ((p_cvb, "vbias", X0 + 500), (p_cvd, "vdd", x_line0_end - 15
 for track in channels:
     for n, (a, c) in track.items():
         top.rect("met2", 0, a, x_right, c)
-for (n, f, track) in ups:
-    a, c = track[n]
-    if f.bottom > c:
-        top.rect("met3", f.left, a, f.right, f.bottom + 10)
-    else:
-        top.rect("met3", f.left, f.top - 10, f.right, c)
-    top.cuts("via2", db.Box(f.left, a, f.right, c), 200, 200, 85)
+stubs(top, ups)
 for k, n in enumerate(TRACKS):      # risers at the left edge join each net's tracks
     xr = 300 + k * 1000
     ys = [t[n] for t in channels if n in t]

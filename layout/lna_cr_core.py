@@ -6,8 +6,9 @@ import sys
 
 import klayout.db as db
 
-from primitives import (GAP_MIM, SD, Block, bb, bias_row, dummy_tie, g5, gate_bar, interdigitate, label,
-                        licon_column, ly, mim, nm, place, res_high_po, row_positions, sd_strip, tap_strip)
+from primitives import (GAP_MIM, SD, Block, bb, bias_row, dummy_tie, g5, gate_bar, gate_feed, interdigitate,
+                        label, licon_column, ly, mim, nm, place, res_high_po, row_positions, sd_strip, stubs,
+                        swap_descent, tap_strip)
 
 # sizes and nets come from the cells, and every device of theirs must be drawn
 CELLS = ["lna_cr_core", "lna_cr_stage1", "lna_cr_stage2", "lna_cr_bias", "lna_output", "lna_enable"]
@@ -337,19 +338,7 @@ def interdigitate_split(devs, source):
     for ends in set(itertools.permutations(odd + [None] * (2 * nseg - len(odd)))):
         seq = sorted(pairs, key=lambda d: pairs.count(d))
         seq = [seq[k] for k in sorted(range(len(seq)), key=lambda k: ((k * 0.618) % 1))]
-        c0 = cost(ends, seq)
-        improved = True
-        while improved:
-            improved = False
-            for a in range(len(seq)):
-                for b_ in range(a + 1, len(seq)):
-                    if seq[a] != seq[b_]:
-                        seq[a], seq[b_] = seq[b_], seq[a]
-                        c = cost(ends, seq)
-                        if c < c0 - 1e-9:
-                            c0, improved = c, True
-                        else:
-                            seq[a], seq[b_] = seq[b_], seq[a]
+        c0 = swap_descent(seq, lambda q: cost(ends, q))
         if best is None or c0 < best[0] - 1e-9:
             best = (c0, regions(ends, seq))
     return best[1]
@@ -477,22 +466,14 @@ def stage(rf, arr, info, x_left, ytop, cex, rb, side):
     cbot, ctop = pc["bot"][0][1], pc["top"][0][1]
     rf.rect("met4", gsp.left, ctop.bottom, gsp.right, gsp.top)
     rf.rect("met4", gsp.left, ctop.bottom, ctop.left + 1000, ctop.bottom + 2000)
-    # R_b left of the gate spine: its top head joins the spine in met1, its foot goes down
-    rbb = bb(rb)
-    xr = gsp.left - 1500 - rbb.right
-    pr = place(rf, rb, xr, (gsp.bottom + gsp.top) // 2 + 300 - rbb.top)
-    ha, hb = pr["a"][0][1], pr["b"][0][1]
-    rf.rect("met1", ha.left, ha.top - 600, gsp.left + 10, ha.top - 370)
-    foot = db.Box(hb.left - 175, hb.bottom, hb.right + 175, hb.bottom + 600)
-    rf.stack(foot, "met1", "met3")
-    rf.pins.setdefault("up:" + rb_net[rb.cell.name], []).append(("met3", foot))
+    left = gate_feed(rf, rb, gsp, rb_net[rb.cell.name])
     # the side block (MV or MD2) under CEX, upside down so that its stubs point down
     sbb = bb(side)
     ps = place(rf, side, ox - sbb.left, cbot.bottom - GAP_MIM + sbb.bottom, mirror=True)
     for n, v in ps.items():
         if n.startswith("up:"):
             rf.pins.setdefault(n, []).extend(v)
-    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=xr + rbb.left)
+    return dict(gate=gsp, s_strip=s_strip, d_spine=d_spine, right=s_strip.right, left=left)
 
 
 def port(blk, net, layer, box):
@@ -752,13 +733,7 @@ top.cuts("via2", db.Box(plate_right - 1500, a, plate_right, c), 200, 200, 85)
 for track, x1 in channels:
     for n, (a, c) in track.items():
         top.rect("met2", 0, a, x1, c)
-for (n, f, track) in ups:
-    a, c = track[n]
-    if f.bottom > c:
-        top.rect("met3", f.left, a, f.right, f.bottom + 10)
-    else:
-        top.rect("met3", f.left, f.top - 10, f.right, c)
-    top.cuts("via2", db.Box(f.left, a, f.right, c), 200, 200, 85)
+stubs(top, ups)
 for k, n in enumerate(riser_nets):
     xr = 300 + k * 1000
     ys = [t[n] for t, _ in channels if n in t]

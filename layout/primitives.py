@@ -232,6 +232,49 @@ def mcons_on_strips(b, g, y0, y1):
 
 
 
+def swap_descent(seq, cost):
+    """Swaps unequal pairs of seq in place while a swap lowers cost(seq); returns the last cost."""
+    best = cost(seq)
+    improved = True
+    while improved:
+        improved = False
+        for a in range(len(seq)):
+            for b_ in range(a + 1, len(seq)):
+                if seq[a] != seq[b_]:
+                    seq[a], seq[b_] = seq[b_], seq[a]
+                    c = cost(seq)
+                    if c < best - 1e-9:
+                        best, improved = c, True
+                    else:
+                        seq[a], seq[b_] = seq[b_], seq[a]
+    return best
+
+
+def gate_feed(blk, rb, gsp, net):
+    """R_b left of the gate spine gsp: its top head joins the spine in met1, and its foot rises on
+    met3 to a stub of net ('up:<net>'). Returns R_b's left edge."""
+    rbb = bb(rb)
+    xr = gsp.left - 1500 - rbb.right
+    pr = place(blk, rb, xr, (gsp.bottom + gsp.top) // 2 + 300 - rbb.top)
+    ha, hb = pr["a"][0][1], pr["b"][0][1]
+    blk.rect("met1", ha.left, ha.top - 600, gsp.left + 10, ha.top - 370)
+    foot = db.Box(hb.left - 175, hb.bottom, hb.right + 175, hb.bottom + 600)
+    blk.stack(foot, "met1", "met3")
+    blk.pins.setdefault("up:" + net, []).append(("met3", foot))
+    return xr + rbb.left
+
+
+def stubs(top, ups):
+    """A met3 stub from each foot to its net's track, with the vias onto the track."""
+    for (n, f, track) in ups:
+        a, c = track[n]
+        if f.bottom > c:
+            top.rect("met3", f.left, a, f.right, f.bottom + 10)
+        else:
+            top.rect("met3", f.left, f.top - 10, f.right, c)
+        top.cuts("via2", db.Box(f.left, a, f.right, c), 200, 200, 85)
+
+
 def interdigitate(devs, source):
     """Drain regions of several devices sharing a source net and a gate, spread along one row.
     devs: [(drain net, fingers)]. Returns the region list (len = total fingers + 1).
@@ -261,19 +304,7 @@ def interdigitate(devs, source):
         return c + 0.5 * sum(seq[k] == seq[k + 1] for k in range(len(seq) - 1))   # and spread
     seq.sort(key=lambda d: seq.count(d))
     seq = [seq[k] for k in sorted(range(len(seq)), key=lambda k: ((k * 0.618) % 1))]
-    best = cost(seq)
-    improved = True
-    while improved:
-        improved = False
-        for a in range(len(seq)):
-            for b_ in range(a + 1, len(seq)):
-                if seq[a] != seq[b_]:
-                    seq[a], seq[b_] = seq[b_], seq[a]
-                    c = cost(seq)
-                    if c < best - 1e-9:
-                        best, improved = c, True
-                    else:
-                        seq[a], seq[b_] = seq[b_], seq[a]
+    swap_descent(seq, cost)
     r = regions(seq)
     assert len(r) == sum(n for _, n in devs) + 1
     return r
