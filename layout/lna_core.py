@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from primitives import (BAND, GAP_MIM, Block, bb, bias_row, g5, gate_feed, interdigitate, label, ly, mim,
-                        mos_rows, nm, place, res_high_po, sd_strip, stubs, tap_strip)
+from primitives import (BAND, GAP_MIM, Block, bb, bias_row, damper_column, g5, gate_feed, interdigitate,
+                        label, ly, mim, mos_rows, nm, place, res_high_po, sd_strip, stubs, tap_strip)
 
 # Device table: the schematic's sizes (cells/*.spice). w is the total width (um), l the length,
 # nf the finger count; a MIM is w x l of capm; a resistor is w x l of its body.
@@ -239,27 +239,13 @@ rf.rect("met3", cd2b.right - 10, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 
 out_box = db.Box(cd2b.right + 500, cd2b.top - 5000, cd2b.right + 1500, cd2b.top - 1000)
 port(rf, "out", "met3", out_box)
 
-# RO, CO: the output's damping network, in a column right of CD2. RO upright, its top head
-# under the out strip (met1 up to met3, on out), its bottom head up to met4 (xo), which drops to
-# CO's top plate; CO's bottom plate (vss) goes on down as a 4 um met3 strip over a substrate tap
-# to the channel's vss track. The column keeps GAP_MIM from CD2's plate.
+# RO, CO: the output's damping network in a column right of CD2, GAP_MIM from its plate
 rob = bb(RO)
 co = caps["CO"]
 wco, lco = nm(DEV["CO"][1]), nm(DEV["CO"][2])
 ro_a = RO.pins["a"][0][1]
 xc_ro = cd2b.right + GAP_MIM + max(wco // 2 + 140, ro_a.right, rob.right)
-p_ro = place(rf, RO, xc_ro, out_box.bottom - 400 - RO.pins["b"][0][1].top)
-ra, rb_ = p_ro["a"][0][1], p_ro["b"][0][1]
-rf.stack(ra, "met1", "met3")
-rf.rect("met3", cd2b.right - 10, ra.bottom, ra.right, ra.top)          # out strip to RO's head
-rf.stack(rb_, "met1", "met4")                                          # xo
-p_co = place(rf, co, xc_ro - wco // 2, rb_.bottom - GAP_MIM - 140 - lco)
-cob, cot = p_co["bot"][0][1], p_co["top"][0][1]
-rf.rect("met4", xc_ro - 1500, cot.top - 1500, xc_ro + 1500, rb_.bottom + 10)
-tail = rf.rect("met3", xc_ro - 2000, cob.bottom - 3000, xc_ro + 2000, cob.bottom + 10)
-t = tap_strip(rf, "nfet", xc_ro - 1800, tail.bottom + 1000, xc_ro + 1800, tail.bottom + 1410, None)
-rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1", "met3")
-rf.pins.setdefault("up:vss", []).append(("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
+damper_column(rf, RO, co, wco, lco, xc_ro, out_box.bottom, cd2b.right, "vss")
 
 # the core: decoupling row, bias lines under their channels, rf row
 TRACKS = ["vss", "vbias", "dr", "iref", "en", "enb", "n1", "p2", "vdd"]     # a channel, top to bottom

@@ -6,9 +6,9 @@ import sys
 
 import klayout.db as db
 
-from primitives import (GAP_MIM, SD, Block, bb, bias_row, dummy_tie, g5, gate_bar, gate_feed, interdigitate,
-                        label, licon_column, ly, mim, nm, place, res_high_po, row_positions, sd_strip, stubs,
-                        swap_descent, tap_strip)
+from primitives import (GAP_MIM, SD, Block, bb, bias_row, damper_column, dummy_tie, g5, gate_bar, gate_feed,
+                        interdigitate, label, licon_column, ly, mim, nm, place, res_high_po, row_positions,
+                        sd_strip, stubs, swap_descent, tap_strip)
 
 # sizes and nets come from the cells, and every device of theirs must be drawn
 CELLS = ["lna_cr_core", "lna_cr_stage1", "lna_cr_stage2", "lna_cr_bias", "lna_output", "lna_enable"]
@@ -574,19 +574,7 @@ rob = bb(RO)
 wco, lco = nm(dco["w"]), nm(dco["l"])
 ro_a = RO.pins["a"][0][1]
 xc_ro = cd2b.right + 1500 + GAP_MIM + max(wco // 2 + 140, ro_a.right, rob.right)
-p_ro = place(rf, RO, xc_ro, out_box.bottom - 400 - RO.pins["b"][0][1].top)
-ra, rb_ = p_ro["a"][0][1], p_ro["b"][0][1]
-rf.stack(ra, "met1", "met3")
-rf.rect("met3", cd2b.right - 10, ra.bottom, ra.right, ra.top)
-rf.stack(rb_, "met1", "met4")
-p_co = place(rf, co, xc_ro - wco // 2, rb_.bottom - GAP_MIM - 140 - lco)
-cob, cot = p_co["bot"][0][1], p_co["top"][0][1]
-rf.rect("met4", xc_ro - 1500, cot.top - 1500, xc_ro + 1500, rb_.bottom + 10)
-tail = rf.rect("met3", xc_ro - 2000, cob.bottom - 3000, xc_ro + 2000, cob.bottom + 10)
-t = tap_strip(rf, "nfet", xc_ro - 1800, tail.bottom + 1000, xc_ro + 1800, tail.bottom + 1410, None)
-rf.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1", "met3")
-rf.pins.setdefault("up:" + dco["nets"][1], []).append(
-    ("met3", db.Box(tail.left, tail.bottom, tail.right, tail.bottom + 600)))
+damper_column(rf, RO, co, wco, lco, xc_ro, out_box.bottom, cd2b.right, dco["nets"][1])
 if (dro["nets"][0], dro["nets"][1], dco["nets"][0]) != (dcd2["nets"][1], "xo", "xo"):
     fail("the output's RO and CO are drawn from out through xo to vss")
 

@@ -264,6 +264,26 @@ def gate_feed(blk, rb, gsp, net):
     return xr + rbb.left
 
 
+def damper_column(blk, ro, co, wco, lco, xc, y_out, x_out, vss):
+    """The output's RO-CO column centred on xc. RO stands upright with its top head under the out
+    strip (whose bottom is y_out), joined to it from x_out on met3; its bottom head rises to met4
+    (xo) and drops to CO's top plate. CO's bottom plate goes on down as a 4 um met3 tail over a
+    substrate tap, a stub of vss ('up:<vss>')."""
+    p_ro = place(blk, ro, xc, y_out - 400 - ro.pins["b"][0][1].top)
+    ra, rb_ = p_ro["a"][0][1], p_ro["b"][0][1]
+    blk.stack(ra, "met1", "met3")
+    blk.rect("met3", x_out - 10, ra.bottom, ra.right, ra.top)
+    blk.stack(rb_, "met1", "met4")
+    p_co = place(blk, co, xc - wco // 2, rb_.bottom - GAP_MIM - 140 - lco)
+    cob, cot = p_co["bot"][0][1], p_co["top"][0][1]
+    blk.rect("met4", xc - 1500, cot.top - 1500, xc + 1500, rb_.bottom + 10)
+    tail = blk.rect("met3", xc - 2000, cob.bottom - 3000, xc + 2000, cob.bottom + 10)
+    t = tap_strip(blk, "nfet", xc - 1800, tail.bottom + 1000, xc + 1800, tail.bottom + 1410, None)
+    blk.stack(db.Box(t.left, t.center().y - 300, t.right, t.center().y + 300), "met1", "met3")
+    blk.pins.setdefault("up:" + vss, []).append(("met3", db.Box(tail.left, tail.bottom, tail.right,
+                                                                  tail.bottom + 600)))
+
+
 def stubs(top, ups):
     """A met3 stub from each foot to its net's track, with the vias onto the track."""
     for (n, f, track) in ups:
