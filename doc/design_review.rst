@@ -397,7 +397,9 @@ Runs cited:
      - Nothing bounds the high-gain state at Bluetooth LE's -10 dBm maximum input.
      - high
      - The low-gain mode of the architecture's section Low-gain mode.
-     - Open: not built, listed in signoff/pending (lna_cr_low_gain).
+     - Open: not built, listed in signoff/pending (lna_cr_low_gain). The high-gain state fails at
+       -10 dBm: both tops draw more than 3 mW and drive M2's drain-source voltage past 1.98 V (the
+       variant at tt and ff_cold).
    * - DR-39
      - The low-gain window of -6 to +2 dB is empty over the corners.
      - medium

@@ -55,9 +55,11 @@ command.log), on the extracted core at every corner. The model rows are the real
 in Icarus Verilog and Verilator. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, res
 and cap high), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res
 and cap low). In that run signoff/lna_core.toml ended SIGNOFF PASS and signoff/nestmatch_lna.toml
-ended SIGNOFF OPEN. Its one miss is the own row power_under_drive at ff_cold, out of reach after three
-recorded attempts (the row's out_of_reach, doc/failures/bias-stage2-own-replica.md), which stands
-in signoff/pending with everything else that is not met or not built. The datasheet
+ended SIGNOFF OPEN. Its one miss is the own row power_under_drive, 3.88 mW at -20 dBm at ff_cold
+and met at -20 dBm at the other three corners; at higher levels the supply exceeds 3 mW at every
+corner (the datasheet's operating conditions give the largest input). The row is out of reach
+after three recorded attempts (the row's out_of_reach, doc/failures/bias-stage2-own-replica.md),
+and stands in signoff/pending with everything else that is not met or not built. The datasheet
 (doc/datasheet.md) holds every figure of that run at every corner, tagged, with the FoM and the
 plots.
 
@@ -86,7 +88,7 @@ plots.
 | off_current (uA, own row) | <= 1 | 0.0009 | 0.0026 | 0.0005 | 0.0007 | met (extracted) |
 | v_iref (V, own row) | >= 0.3 | 0.667 | 0.564 | 0.376 | 0.759 | met (extracted) |
 | ringdown (own row) | <= 0.1 | 8.8e-6 | 5.4e-6 | 5.8e-6 | 1.5e-5 | met (extracted) |
-| power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); out of reach after three recorded attempts, listed in signoff/pending |
+| power_under_drive (mW, own row) | <= 3 | 2.78 | 2.20 | 2.41 | 3.88 | not met at ff_cold, a level past the devices' range (3.23 mW at -22 dBm); met at -20 dBm at the other three corners; at higher levels the supply exceeds 3 mW at every corner; out of reach after three recorded attempts, listed in signoff/pending |
 | enable_power_peak (mW, own row), supply's peak after en and after a late reference | <= 3 | 1.60 | 1.46 | 1.38 | 1.73 | met (extracted); added after that run, figures from the settle deck (`signoff sim signoff/nestmatch_lna.toml settle` at commit 236e912, whose cascade circuit is that run's) |
 | loop_overshoot (%, own row) | <= 20 | 0.85 | 0.74 | 1.35 | 0.99 | met (extracted) |
 | model_nf (dB, own row) | <= 0.3 | 0.019 | 0.020 | 0.018 | 0.018 | met (model): its NF from output SNR against its NF parameter |

@@ -49,6 +49,17 @@ has these terminals for the parts outside it (cells/lna.spice):
 | Reference | 10 uA sink on iref; compliance: the sink must hold its current with the pin at 0.3 V above vss or more (the pin sits at v_iref, least 0.376 V at ss_cold in the table) |
 | Inductors | LG1 8.9 nH, LS1 3.2 nH, LD1 5.35 nH, LS2 1.8 nH, LD2 7.15 nH, each Q = 8 at 2.44 GHz: a series resistance of 17.06, 6.13, 10.25, 3.45 and 13.70 ohm (cells/ind_q8.spice, R = 2*pi*2.44 GHz*L/8) |
 | Source and load | 50 ohm |
+| Input, available power at rfin | at most -20 dBm at tt, -20 dBm at ss_hot, -18 dBm at ss_cold and -26 dBm at ff_cold: the highest level of the p1db sweep at which the supply stays within 3 mW and each drain inside the devices' range as the p1db bench judges it (at tt and ss_hot, -20 dBm is the sweep's highest level; at ss_cold -16 dBm draws 3.52 mW; at ff_cold -22 dBm draws 3.23 mW). The variant's sweep stays within both at its highest level, -20 dBm, at every corner |
+
+The IP has one gain state. Above that level the stages rectify and the supply exceeds 3 mW. At
+-10 dBm, the maximum usable input of Bluetooth LE, the cascade draws more than 3 mW and drives
+M2's drain-source voltage past 1.98 V at every corner, and the variant does both at tt and
+ff_cold, so the receiver must keep the input at rfin under the level given here. The levels are
+read from each level's line in the p1db bench's run.log, `signoff sim signoff/nestmatch_lna.toml
+p1db` and `signoff sim signoff/nestmatch_lna_cr.toml p1db` at commit 7e8ee01 on the extracted
+cores, the sign-off configurations' bench; their p_m20_mw and ip1db_dbm equal those of the
+sign-off run of commit 55caeef (the tables below) and of the drawn variant run of commit b8b2736
+at every corner.
 
 The corners of every table: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and
 capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low).
